@@ -1,0 +1,36 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all gmid rtl build wakeup test pytest signoff phase-sweep clean
+
+all: build
+
+gmid:
+	$(PYTHON) design/gmid.py
+
+rtl:
+	bash tests/sequencer/run.sh
+
+build: gmid rtl
+
+# whole macro wake-up at typical, figures and envelope plot
+wakeup: rtl
+	$(SIGNOFF) sim signoff/amecolpitts.toml wakeup --corner tt
+	$(PYTHON) benches/plot_wakeup.py build/signoff/amecolpitts.sim.wakeup/spec/wakeup/tt/wakeup.txt build/wakeup_envelope.png
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(RUNS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+test: pytest signoff
+
+# EN at 8 phases of CLK_REF at typical, results into doc/wakeup_phase_sweep.txt
+phase-sweep: rtl
+	$(PYTHON) benches/phase_sweep.py > doc/wakeup_phase_sweep.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,14 @@
+* mismatch, code 3 at mid VTUNE, one sample a run
+.include vco_bench.inc
+
+.param code=3 vtune=0.9 vddd=1.8
+
+.tran 5p 40n 0 5p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(tp) v(tn)
+run
+wrdata mismatch.txt v(tp) v(tn)
+.endc
+.end

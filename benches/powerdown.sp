@@ -1,0 +1,16 @@
+* powerdown, whole macro after a wake-up, EN low with CLK_REF running
+.include macro_bench.inc
+
+.param code=0 vtune=0.2 vddd=1.8 vdd=1.8
+.param clk_delay=5n
+ven en_in 0 pwl(0 0 5n 0 5.3n {vddd} 180n {vddd} 180.3n 0)
+
+.tran 10p 350n 0 10p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(xdut.trip) v(ready) v(xdut.pwr) v(xdut.clk_g) i(vpin_vdd) i(vpin_vddd) i(vpin_iref) v(vdd) v(vddd)
+run
+wrdata powerdown.txt v(en) v(xdut.trip) v(ready) v(xdut.pwr) v(xdut.clk_g) i(vpin_vdd) i(vpin_vddd) i(vpin_iref) v(vdd) v(vddd)
+.endc
+.end

@@ -1,0 +1,73 @@
+* cascode tail mirror with power-down and boost legs
+.subckt tail_mirror IREF PWR BOOST SRC_P SRC_N VBN VBC VDD VSS
+
+* control inverters
+xm_pbn pwr_b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_pbp pwr_b PWR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm_bbn boost_b BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_bbp boost_b BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* wake-up delay of about 5 ns, pwr_late follows PWR through 50 kohm and 100 fF
+xr_dly PWR dly VSS sky130_fd_pr__res_high_po w=0.35 l=54
+xc_dly dly VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xm_d1n dly_b dly VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d1p dly_b dly VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm_d2n pwr_late dly_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_d2p pwr_late dly_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* dump window, dump = PWR and not pwr_late
+xm_w1p dump_a pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xm_w2p dump pwr_late dump_a VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xm_w1n dump pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_w2n dump pwr_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* the IREF pin rises to VDD in power-down, and its source's own capacitance would overshoot the bias at wake-up
+* so for the first 5 ns the pin settles into a dummy of the reference diode, and only then reaches ref
+xm_dsw IREF dump dummy VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_dummy dummy dummy VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.9
+
+* reference diode, its path opened in power-down so IREF sinks nothing
+xm_rs IREF pwr_late ref VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_ref ref ref VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.9
+xm_refoff ref pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pre-mirror 1:5 to 50 uA, then 1:6 into the vbn and vbc diodes
+* 300 uA slews the 3 pF of leg gates on vbn in under 10 ns and restores vbn within 5 ns after a leg switches
+xm_pre pd ref VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=46.3 ps=58
+* l 0.25 keeps pd light, so it slews within 2 ns
+xm_pd pd pd VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xm_pdoff pd PWR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm_pn VBN pd VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
+xm_pc VBC pd VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
+
+* vbn diode, each leg is a multiple of it
+xm_bn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=10.2 pd=34.8 ps=40.6
+xm_bnoff VBN pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vbc diode, w/l cut so the mirror devices keep 0.3 V across them
+xm_bc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xm_bcoff VBC pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* cascode gate switches, nominal legs on PWR and boost legs on BOOST
+xm_gnn cgn PWR VBC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_gnp cgn pwr_b VBC VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_gno cgn pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_gbn cgb BOOST VBC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_gbp cgb boost_b VBC VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_gbo cgb boost_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* nominal legs, 5 times the vbn diode for 1.5 mA a half
+xm_mnp dnp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=43.5 as=46.4 pd=167.4 ps=178.6
+xm_cnp SRC_P cgn dnp VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
+xm_mnn dnn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=43.5 as=46.4 pd=167.4 ps=178.6
+xm_cnn SRC_N cgn dnn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
+
+* boost legs, 5/3 of the diode for 0.5 mA a half, capped so the boosted amplitude stays under 1.9 V
+xm_mbp dbp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=17.4 pd=55.8 ps=66.7
+xm_cbp SRC_P cgb dbp VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.25 pd=23.2 ps=29
+xm_mbn dbn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=17.4 pd=55.8 ps=66.7
+xm_cbn SRC_N cgb dbn VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.25 pd=23.2 ps=29
+
+* estimated wire load, bias rails
+cw_vbn VBN VSS 15f
+cw_vbc VBC VSS 10f
+.ends tail_mirror
