@@ -3,7 +3,7 @@
 
 .param code=0 vtune=0.2 vddd=1.8
 
-.tran 5p 32n 0 5p
+.tran 5p 48n 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -14,7 +14,7 @@ foreach c 0 1 2 3 4 5 6 7
     alterparam code=$c
     alterparam vtune=$t
     reset
-    tran 5p 32n 0 5p
+    tran 5p 48n 0 5p
     wrdata tuning_{$c}_{$t}.txt v(tp) v(tn) v(sp) v(sn) v(vt) v(xv.xbank.gp) v(xv.xbank.gn) v(xv.xbank.s2p) v(xv.xbank.s2n) v(xv.xbank.on2)
     let run = run + 1
   end

@@ -7,7 +7,7 @@ from analysis.measure import read_wrdata, frequency, envelope, overlap, peak
 
 CODES = range(8)
 ENDS = (0.2, 1.6)
-WINDOW = (24e-9, 32e-9)
+WINDOW = (38e-9, 48e-9)
 
 
 def measure(path):

@@ -66,9 +66,10 @@ xc_vp TANK_P gp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc_vn TANK_N gn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xm_vp VTUNE gp VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=30 ad=87 as=90 pd=354 ps=366
 xm_vn VTUNE gn VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=30 ad=87 as=90 pd=354 ps=366
-* 20 kohm settles the gates within 7 ns of wake-up and costs under 1% of tank q
-xr_gp gp n12 VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
-xr_gn gn n12 VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
+* the gate node carries the 1.7 pF coupling mim, so 5 kohm is needed for a 10 ns settling after power-down
+* it costs about 3% of tank q
+xr_gp gp n12 VSS sky130_fd_pr__res_high_po w=0.35 l=3.6
+xr_gn gn n12 VSS sky130_fd_pr__res_high_po w=0.35 l=3.6
 
 * fixed trim, 0.35 pF a half, sets code 7 at 2.72 GHz at typical
 xc_tp TANK_P VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1

@@ -16,9 +16,9 @@ xr_n gn vbb VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
 xm_p LO_N gp tail VSS sky130_fd_pr__nfet_01v8 w=38 l=0.15 nf=8 ad=11 as=12.4 pd=44 ps=49.6
 xm_n LO_P gn tail VSS sky130_fd_pr__nfet_01v8 w=38 l=0.15 nf=8 ad=11 as=12.4 pd=44 ps=49.6
 
-* poly loads, about 600 ohm each for a gain near 3
-xr_lp VDD LO_P VSS sky130_fd_pr__res_high_po w=5 l=7
-xr_ln VDD LO_N VSS sky130_fd_pr__res_high_po w=5 l=7
+* poly loads, about 700 ohm each for 300 mV at the mixer gates at ss_cold
+xr_lp VDD LO_P VSS sky130_fd_pr__res_high_po w=5 l=8.5
+xr_ln VDD LO_N VSS sky130_fd_pr__res_high_po w=5 l=8.5
 
 * tail, 20/3 of the vbn diode for 2 mA
 xm_t tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=58 as=59.5 pd=216 ps=221.8

@@ -64,9 +64,8 @@ module sequencer (
         end
     end
 
-    // Every output is gated by en so that it falls with en itself, before the
-    // flops leave their state. strobe_on and release_timeout may both be high
-    // for half a cycle, and without the gate their reset race could glitch strobe_en.
+    // every output is gated by en so that it falls with en itself, before the flops leave their state
+    // strobe_on and release_timeout may both be high for half a cycle, and their reset race could glitch strobe_en
     assign pwr       = en;
     assign boost     = en & ~released;
     assign strobe_en = en & strobe_on & ~release_timeout;

@@ -12,9 +12,8 @@ module carrier_model (
     int  threshold_ps;
 
     // log envelope in 10 ps steps
-    // The level counts picoseconds of growth with boost, so that the threshold
-    // is reached threshold_ns after pwr. The nominal tail grows at half that
-    // rate, and the tank dies ten times faster than it grows.
+    // the level counts picoseconds of growth with boost, so the threshold is reached threshold_ns after pwr
+    // the nominal tail grows at half that rate, and the tank dies ten times faster than it grows
     always #0.01 begin
         threshold_ps = $rtoi(threshold_ns * 1000.0);
         if (pwr === 1'b1) begin
@@ -48,8 +47,8 @@ module trip_latch (
         else
             state <= above;
 
-    // stale_hold models a latch that kept its last decision through
-    // power-down. Only a strobe overwrites it, and the clear does not.
+    // stale_hold models a latch that kept its last decision through power-down
+    // only a strobe overwrites it, and the clear does not
     always @(posedge strobe)
         stale_hold <= 1'b0;
 

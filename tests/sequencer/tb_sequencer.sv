@@ -92,7 +92,7 @@ module tb_sequencer;
     always @(ready)     note(4, ready);
 
     // unknown outputs, on every change and every 0.5 ns
-    // Icarus 13 gives $isunknown of a concatenation as 1, so reduce with xor.
+    // icarus 13 gives $isunknown of a concatenation as 1, so reduce with xor
     function automatic bit outputs_unknown();
         return (^{pwr, boost, strobe_en, clk_run, ready}) === 1'bx;
     endfunction

@@ -18,7 +18,31 @@ amecolpitts is a 2.4 GHz differential Colpitts VCO hard macro for SKY130 at 1.8 
 
 Every figure below comes from the schematic with estimated wire loads, since vco_core is not drawn yet. The run that made each figure is named in the last column. Rows that are not met yet, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| band_low, code 0 lowest frequency | at most 2.33 GHz | 2.2795 GHz | ff_hot | schematic | `signoff run`, bench tuning |
+| band_high, code 7 highest frequency | at least 2.55 GHz | 2.6184 GHz | ss_cold | schematic | `signoff run`, bench tuning |
+| band_overlap, adjacent codes | at least 0 MHz | 68.91 MHz | ss_cold | schematic | `signoff run`, bench tuning |
+| amplitude, steady differential peak | at least 300 mV | 466.4 mV | ss_cold | schematic | `signoff run`, bench tuning |
+| wakeup, EN to within 10% | at most 150 ns | 79.05 ns | ss_hot | schematic | `signoff run`, bench wakeup |
+| wakeup_mismatch, 6 samples | at most 150 ns | 78.80 ns | tt | schematic | `signoff run`, bench wakeup |
+| wakeup_stretch | at most 80 ns, stretch | 78.77 ns | tt | schematic | `signoff run`, bench wakeup |
+| function_typical, LO at the mixer gates | at least 300 mV | 529.6 mV | tt | schematic | `signoff run`, bench wakeup |
+| function | at least 300 mV | 315.6 mV | ss_cold | schematic | `signoff run`, bench wakeup |
+| active_power, boost off | at most 21 mW | 10.405 mW | tt | schematic | `signoff run`, bench wakeup |
+| negative_conductance, boost off | at least 1.5 | 2.535 | ss_hot | schematic | `signoff run`, bench negres |
+| startup, boost held off | at least 300 mV | 466.5 mV | ss_cold | schematic | `signoff run`, bench startup |
+| powerdown_current | at most 5 uA | 3.070 uA | ff_hot | schematic | `signoff run`, bench powerdown |
+| phase_noise at 1 MHz, estimate | at most -108 dBc/Hz | -108.57 dBc/Hz | ss_hot | schematic | `signoff run`, bench pnoise |
+| phase_noise_stretch, estimate | at most -115 dBc/Hz, stretch | -103.08 dBc/Hz | tt | schematic | `signoff run`, bench pnoise |
+| mismatch_frequency, one sigma of 10 samples | none, stretch | 0.49 MHz | tt | schematic | `signoff run`, bench mismatch |
+| mismatch_imbalance, 10 samples | none, stretch | -0.70 to 0.61% | tt | schematic | `signoff run`, bench mismatch |
+| model_agreement | at most 1% | not built | | | pending |
+| sequencer_bench, failed checks | 0 | 0 | | Icarus | `signoff run`, bench sequencer |
+| sequencer_reset, unknown outputs | 0 | 0 | | Icarus | `signoff run`, bench sequencer |
+| flow rows | no violation, no negative slack | not built | | | pending |
+
+The project's own rows hold the wake-up to what the radio needs. READY comes 115.17 ns after EN at worst (ss_cold, at most 150), BOOST is released by the detector at every corner, and TRIP comes when the envelope is at least 103.8% of its final value. The peak tank voltage during wake-up is 1.261 V (ff_hot, at most 1.9). The varactor and the off bank switches still see 2.04 V and 2.29 V at ff_hot, against 1.9 V, and stay pending.
 
 ## Commands
 
