@@ -115,8 +115,8 @@ Results
      - code 0, VTUNE 0.2 V, second wake-up
      - 78.8
      - 79.1
-     - 78.6 to 95.5
-     - 78.5
+     - 79.0
+     - 78.6
      - at most 150
    * - EN to READY (ns)
      - the same run
@@ -128,16 +128,16 @@ Results
    * - LO at the mixer gates (mV peak, differential)
      - after READY
      - 529.6
-     - 443
+     - 443.5
      - 315.6
-     - 514
+     - 514.5
      - at least 300
    * - active power, boost off (mW)
      - VDD, VDDD and IREF
      - 10.41
-     - 8.17
-     - 6.02
-     - 13.42
+     - 8.15
+     - 6.01
+     - 13.40
      - at most 21 at tt
    * - power-down current (uA)
      - EN low, CLK_REF running
@@ -154,7 +154,7 @@ Results
      -
      - at most -108 at ss_hot
 
-The figures of tt, ss_hot and ff_hot in the wake-up rows come from one run at each corner. The ss_cold wake-up ranged from 78.6 to 95.5 ns over the last runs of the design. The six mismatch samples of the wake-up at tt gave 78.77 to 78.80 ns. Ten mismatch samples of code 3 at VTUNE 0.9 V gave a frequency spread of 0.49 MHz (one sigma) at 2.323 GHz and an amplitude imbalance of -0.70 to 0.61%.
+The wake-up rows come from one run at each corner. The power-down current is 2.60 uA from VDD, 0.45 uA from VDDD and 0.01 uA through IREF. The six mismatch samples of the wake-up at tt gave 78.77 to 78.80 ns. Ten mismatch samples of code 3 at VTUNE 0.9 V gave a frequency spread of 0.49 MHz (one sigma) at 2.323 GHz and an amplitude imbalance of -0.70 to 0.61%.
 
 The phase noise estimate at ss_hot is 94% flicker noise of the tail current, which the mirrors carry from the IREF diode and the pre-mirror to both sources together. It acts through frequency pushing, which a differential injection does not see. The estimate leaves out the noise of the varactor, the bank switches and the bias resistors.
 
