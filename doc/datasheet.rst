@@ -154,7 +154,7 @@ Results
      -
      - at most -108 at ss_hot
 
-The wake-up rows come from one run at each corner. The power-down current is 2.60 uA from VDD, 0.45 uA from VDDD and 0.01 uA through IREF. The six mismatch samples of the wake-up at tt gave 78.77 to 78.80 ns. Ten mismatch samples of code 3 at VTUNE 0.9 V gave a frequency spread of 0.49 MHz (one sigma) at 2.323 GHz and an amplitude imbalance of -0.70 to 0.61%.
+The wake-up rows come from one run at each corner. The power-down current is 2.60 uA from VDD, 0.45 uA from VDDD and 0.01 uA through IREF. The six mismatch samples of the wake-up at tt gave 78.77 to 78.80 ns. Ten mismatch samples of code 3 at VTUNE 0.9 V gave a frequency spread of 0.63 MHz (one sigma) at 2.323 GHz and an amplitude imbalance of -0.70 to 0.62%.
 
 The phase noise estimate at ss_hot is 94% flicker noise of the tail current, which the mirrors carry from the IREF diode and the pre-mirror to both sources together. It acts through frequency pushing, which a differential injection does not see. The estimate leaves out the noise of the varactor, the bank switches and the bias resistors.
 

@@ -49,7 +49,7 @@ Plan review
      - Boost and the off bank switches overstress the gate oxide.
      - high
      - The boost legs carry a third of the nominal current, off switches sit at 0.9 V and the varactor gate at 2/3 of VDD.
-     - Rows wakeup_device_voltage, pair_voltage, varactor_voltage and switch_voltage. The wake-up peak is still above 1.9 V and stays pending.
+     - Rows wakeup_device_voltage, pair_voltage, varactor_voltage and switch_voltage. The varactor and the off switches still exceed 1.9 V at ff_hot and stay pending.
    * - R8
      - IREF kept flowing and the clock tree toggled in power-down.
      - medium

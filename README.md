@@ -16,7 +16,7 @@ amecolpitts is a 2.4 GHz differential Colpitts VCO hard macro for SKY130 at 1.8 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, since vco_core is not drawn yet. The run that made each figure is named in the last column. Rows that are not met yet, and parts that are not built, are listed in `signoff/pending`, which CI prints.
+Every figure below comes from the schematic with estimated wire loads, since vco_core is not drawn yet. The run that made each figure is named in the last column. It is `signoff run signoff/amecolpitts.toml` at this commit, as `.ci/run` runs it on a clean clone. Rows that are not met yet, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -35,14 +35,14 @@ Every figure below comes from the schematic with estimated wire loads, since vco
 | powerdown_current | at most 5 uA | 3.070 uA | ff_hot | schematic | `signoff run`, bench powerdown |
 | phase_noise at 1 MHz, estimate | at most -108 dBc/Hz | -108.57 dBc/Hz | ss_hot | schematic | `signoff run`, bench pnoise |
 | phase_noise_stretch, estimate | at most -115 dBc/Hz, stretch | -103.08 dBc/Hz | tt | schematic | `signoff run`, bench pnoise |
-| mismatch_frequency, one sigma of 10 samples | none, stretch | 0.49 MHz | tt | schematic | `signoff run`, bench mismatch |
-| mismatch_imbalance, 10 samples | none, stretch | -0.70 to 0.61% | tt | schematic | `signoff run`, bench mismatch |
+| mismatch_frequency, one sigma of 10 samples | none, stretch | 0.63 MHz | tt | schematic | `signoff run`, bench mismatch |
+| mismatch_imbalance, 10 samples | none, stretch | -0.70 to 0.62% | tt | schematic | `signoff run`, bench mismatch |
 | model_agreement | at most 1% | not built | | | pending |
 | sequencer_bench, failed checks | 0 | 0 | | Icarus | `signoff run`, bench sequencer |
 | sequencer_reset, unknown outputs | 0 | 0 | | Icarus | `signoff run`, bench sequencer |
 | flow rows | no violation, no negative slack | not built | | | pending |
 
-The project's own rows hold the wake-up to what the radio needs. READY comes 115.17 ns after EN at worst (ss_cold, at most 150), BOOST is released by the detector at every corner, and TRIP comes when the envelope is at least 103.8% of its final value. The peak tank voltage during wake-up is 1.261 V (ff_hot, at most 1.9). The varactor and the off bank switches still see 2.04 V and 2.29 V at ff_hot, against 1.9 V, and stay pending.
+The project's own rows hold the wake-up to what the radio needs. READY comes 115.17 ns after EN at worst (ss_cold, at most 150), BOOST is released by the detector at every corner, and TRIP comes when the envelope is at least 125.5% of its final value. The peak tank voltage during wake-up is 1.261 V (ff_hot, at most 1.9). The varactor and the off bank switches still see 2.04 V and 2.29 V at ff_hot, against 1.9 V, and stay pending.
 
 ## Commands
 
@@ -51,7 +51,7 @@ The project's own rows hold the wake-up to what the radio needs. READY comes 115
 | `make wakeup` | the whole macro's wake-up at typical with the sequencer in the loop, printing its figures and writing `build/wakeup_envelope.png` |
 | `make test` | the tests and `signoff run` on every configuration in `signoff/`, as CI runs them |
 
-`make phase-sweep` moves EN over 8 phases of CLK_REF at typical and writes `doc/wakeup_phase_sweep.txt`. Both commands run on a fresh machine with no other set-up step, and `.ci/run` calls `make test`.
+`make phase-sweep` moves EN over 8 phases of CLK_REF at typical and writes `doc/wakeup_phase_sweep.txt`. Each phase also runs the six mismatch samples of the wakeup rows, so the sweep takes about 30 CPU-minutes, and its results are not recorded yet. `make wakeup` and `make test` run on a fresh machine with no other set-up step, and `.ci/run` calls `make test`.
 
 ## Tools
 
