@@ -59,7 +59,7 @@ xr_u2n s2n bias2 VSS sky130_fd_pr__res_high_po w=0.35 l=54
 * varactors, wells and channels at VTUNE, gates ac-coupled
 * gate at 2/3 vdd keeps the device in accumulation to depletion, so capacitance falls with VTUNE
 * and the oxide stays under 1.9 V at 0.8 V of single-ended swing
-* w 300 spans 1.6 steps in small signal, since the swing compresses the large-signal span to about 1.2
+* size.py asks 27 um2 at l 0.5 for 1.6 steps with no coupling mim, the series 1.7 pF and l 0.3 need w 300
 * l 0.3 because the accumulation loss grows as l squared, q 6 at l 0.3 against 3.4 at l 0.5
 * coupling mim of 1.7 pF, twice the varactor maximum
 xc_vp TANK_P gp sky130_fd_pr__cap_mim_m3_1 w=29 l=29

@@ -2,7 +2,7 @@
 .subckt colpitts_core TANK_P TANK_N SRC_P SRC_N VSS
 
 * pair, each gate on the opposite drain
-* w 60 l 0.15 gives gm 12 mS at 1.5 mA (gm/ID 8), 0.15 pF of pair capacitance per half
+* size.py gives w 34 for gm/ID 8 at 1.5 mA, w 60 runs nearer gm/ID 10 so ss_hot keeps a negative conductance ratio above 2.5
 xm_p TANK_P TANK_N SRC_P VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
 xm_n TANK_N TANK_P SRC_N VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
 
