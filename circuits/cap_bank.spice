@@ -58,7 +58,7 @@ xr_u2n s2n bias2 VSS sky130_fd_pr__res_high_po w=0.35 l=54
 
 * varactors, wells and channels at VTUNE, gates ac-coupled
 * gate at 2/3 vdd keeps the device in accumulation to depletion, so capacitance falls with VTUNE
-* and the oxide stays under 1.9 V at 0.8 V of single-ended swing
+* the oxide reaches 1.84 V at typical and 2.04 V at ff_hot, where 2/3 of 1.98 V is too high a gate bias
 * size.py asks 27 um2 at l 0.5 for 1.6 steps with no coupling mim, the series 1.7 pF and l 0.3 need w 300
 * l 0.3 because the accumulation loss grows as l squared, q 6 at l 0.3 against 3.4 at l 0.5
 * coupling mim of 1.7 pF, twice the varactor maximum
@@ -67,7 +67,7 @@ xc_vn TANK_N gn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xm_vp VTUNE gp VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=30 ad=87 as=90 pd=354 ps=366
 xm_vn VTUNE gn VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=30 ad=87 as=90 pd=354 ps=366
 * the gate node carries the 1.7 pF coupling mim, so 5 kohm is needed for a 10 ns settling after power-down
-* it costs about 3% of tank q
+* by hand estimate it costs about 3% of tank q
 xr_gp gp n12 VSS sky130_fd_pr__res_high_po w=0.35 l=3.6
 xr_gn gn n12 VSS sky130_fd_pr__res_high_po w=0.35 l=3.6
 

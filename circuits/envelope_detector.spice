@@ -5,7 +5,7 @@
 xm_pbn pwr_b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_pbp pwr_b PWR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* rectifier gate bias, 0.9 vdd from a 10 uA divider, so DET and DREF stay above 0.75 V for the latch's input pair
+* rectifier gate bias, 0.9 vdd from a 10 uA divider, which lifts DET and DREF to 0.6 to 0.75 V at ss_cold for the latch's input pair
 * the switch is at the top so that vbd and the followers are at VSS in power-down
 xm_top top pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr_top top vbd VSS sky130_fd_pr__res_high_po w=0.35 l=18.1

@@ -2,7 +2,7 @@
 .subckt strongarm_latch DET DREF STROBE STROBE_EN TRIP VDD VSS
 
 * clocked tail and input pair
-* low-threshold inputs, since DET and DREF sit near 0.8 V at ss_cold
+* low-threshold inputs, since DET and DREF sit at 0.6 to 0.75 V at ss_cold
 xm_t ts STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_ip xp DET ts VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_in xn DREF ts VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
