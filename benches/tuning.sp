@@ -1,4 +1,5 @@
-* tuning, codes 0 to 7 at both ends of VTUNE
+* tuning, codes 0 to 7 at both ends of VTUNE, from the active operating point
+.include ../circuits/vco_core.spice
 .include vco_bench.inc
 
 .param code=0 vtune=0.2 vddd=1.8
@@ -7,15 +8,16 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tp) v(tn) v(sp) v(sn) v(vt) v(xv.xbank.gp) v(xv.xbank.gn) v(xv.xbank.s2p) v(xv.xbank.s2n) v(xv.xbank.on2)
+set numdgt=15
 let run = 0
 foreach c 0 1 2 3 4 5 6 7
   foreach t 0.2 1.6
     alterparam code=$c
     alterparam vtune=$t
     reset
+    save v(tp) v(tn) v(sp) v(sn) v(vt) v(xv.xbank.gp) v(xv.xbank.gn) v(xv.xbank.s0p) v(xv.xbank.s0n) v(xv.xbank.s1p) v(xv.xbank.s1n) v(xv.xbank.s2p) v(xv.xbank.s2n) v(xv.xbank.on0) v(xv.xbank.on1) v(xv.xbank.on2) v(xv.xtail.vbf)
     tran 5p 48n 0 5p
-    wrdata tuning_{$c}_{$t}.txt v(tp) v(tn) v(sp) v(sn) v(vt) v(xv.xbank.gp) v(xv.xbank.gn) v(xv.xbank.s2p) v(xv.xbank.s2n) v(xv.xbank.on2)
+    wrdata tuning_{$c}_{$t}.txt v(tp) v(tn) v(sp) v(sn) v(vt) v(xv.xbank.gp) v(xv.xbank.gn) v(xv.xbank.s0p) v(xv.xbank.s0n) v(xv.xbank.s1p) v(xv.xbank.s1n) v(xv.xbank.s2p) v(xv.xbank.s2n) v(xv.xbank.on0) v(xv.xbank.on1) v(xv.xbank.on2) v(xv.xtail.vbf)
     let run = run + 1
   end
 end

@@ -2,43 +2,78 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from analysis.measure import read_wrdata, frequency, envelope, overlap, peak
+from analysis.measure import read_wrdata, crossings, frequency, envelope, overlap, peak, average
 
 CODES = range(8)
 ENDS = (0.2, 1.6)
 WINDOW = (38e-9, 48e-9)
+HALVES = ((38e-9, 43e-9), (43e-9, 48e-9))
+UNITS = range(3)
 
 
-def measure(path):
-    columns = ["time", "v(tp)", "v(tn)", "v(sp)", "v(vt)", "v(xv.xbank.gp)", "v(xv.xbank.s2p)", "v(xv.xbank.on2)"]
+def off_units(code):
+    # a unit is on for a code bit of 0
+    return [unit for unit in UNITS if code >> unit & 1]
+
+
+def cycle_mean(time, tank, value, start, stop):
+    # mean over whole carrier cycles, so the swing does not leak into the level
+    edges = crossings(time, tank)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        raise ValueError(f"fewer than 2 carrier cycles between {start:g} and {stop:g} s")
+    return average(time, value, edges[0], edges[-1])
+
+
+def measure(path, code):
+    columns = ["time", "v(tp)", "v(tn)", "v(sp)", "v(sn)", "v(vt)", "v(xv.xbank.gp)", "v(xv.xbank.gn)",
+               "v(xv.xtail.vbf)"]
+    columns += [f"v(xv.xbank.s{unit}{side})" for unit in UNITS for side in "pn"]
+    columns += [f"v(xv.xbank.on{unit})" for unit in UNITS]
     wave = read_wrdata(path, columns)
     time = wave["time"]
     tank = wave["v(tp)"] - wave["v(tn)"]
     window = (time >= WINDOW[0]) & (time <= WINDOW[1])
 
     # device voltages in the steady window
-    pair_gs = peak(time, wave["v(tn)"] - wave["v(sp)"], *WINDOW)
-    pair_gd = peak(time, tank, *WINDOW)
-    varactor = peak(time, wave["v(xv.xbank.gp)"] - wave["v(vt)"], *WINDOW)
-    switch = peak(time, wave["v(xv.xbank.s2p)"] - wave["v(xv.xbank.on2)"], *WINDOW)
+    pair = max(peak(time, wave["v(tn)"] - wave["v(sp)"], *WINDOW), peak(time, wave["v(tp)"] - wave["v(sn)"], *WINDOW),
+               peak(time, tank, *WINDOW))
+    varactor = max(peak(time, wave[f"v(xv.xbank.g{side})"] - wave["v(vt)"], *WINDOW) for side in "pn")
+    switch = 0.0
+    for unit in off_units(code):
+        gate = wave[f"v(xv.xbank.on{unit})"]
+        for side in "pn":
+            switch = max(switch, peak(time, wave[f"v(xv.xbank.s{unit}{side})"] - gate, *WINDOW))
+
+    # settling residuals: the carrier between the window's halves, and the varactor gate's mean
+    first, second = (frequency(time, tank, *half) for half in HALVES)
+    gate = [cycle_mean(time, tank, wave["v(xv.xbank.gp)"], *half) for half in HALVES]
+    gate_drift = gate[1] - gate[0]
     _, amplitude = envelope(time[window], tank[window])
-    return frequency(time, tank, *WINDOW), float(amplitude.mean()), max(pair_gs, pair_gd), varactor, switch
+    return {"f": frequency(time, tank, *WINDOW), "amplitude": float(amplitude.mean()), "pair": pair,
+            "varactor": varactor, "switch": switch, "drift": (second - first) / first, "gate_drift": gate_drift}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    low, high, amplitudes, stress = [], [], [], {"pair": 0.0, "varactor": 0.0, "switch": 0.0}
+    low, high, amplitudes = [], [], []
+    stress = {"pair": 0.0, "varactor": 0.0, "switch": 0.0}
+    drift, gate_drift = 0.0, 0.0
     for code in CODES:
         found = []
         for end in ENDS:
-            f, amplitude, pair, varactor, switch = measure(folder / f"tuning_{code}_{end}.txt")
-            found.append(f)
-            amplitudes.append(amplitude)
-            stress["pair"] = max(stress["pair"], pair)
-            stress["varactor"] = max(stress["varactor"], varactor)
-            stress["switch"] = max(stress["switch"], switch)
-            print(f"code {code} vtune {end}: {f / 1e9:.4f} GHz, {amplitude * 1e3:.0f} mV")
+            point = measure(folder / f"tuning_{code}_{end}.txt", code)
+            found.append(point["f"])
+            amplitudes.append(point["amplitude"])
+            for name in stress:
+                stress[name] = max(stress[name], point[name])
+            drift = max(drift, abs(point["drift"]))
+            gate_drift = max(gate_drift, abs(point["gate_drift"]))
+            print(f"code {code} vtune {end}: {point['f'] / 1e9:.4f} GHz, {point['amplitude'] * 1e3:.0f} mV, "
+                  f"drift {point['drift'] * 1e6:.0f} ppm")
         low.append(min(found))
         high.append(max(found))
 
@@ -52,6 +87,9 @@ def main():
     print(f"v_pair_max_v = {stress['pair']:.3f}")
     print(f"v_varactor_max_v = {stress['varactor']:.3f}")
     print(f"v_switch_max_v = {stress['switch']:.3f}")
+    # residuals beside the figures: the carrier between the halves of the window, the varactor gate's mean
+    print(f"f_drift_ppm = {drift * 1e6:.0f}")
+    print(f"gate_drift_mv = {gate_drift * 1e3:.2f}")
 
 
 if __name__ == "__main__":

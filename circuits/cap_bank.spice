@@ -1,13 +1,31 @@
 * 3-bit switched mim bank and ac-coupled mos varactors
 .subckt cap_bank TANK_P TANK_N CODE0 CODE1 CODE2 VTUNE PWR VDD VSS
 
-* bias divider, off in power-down
-* 180 kohm total draws 10 uA, n12 at 2/3 vdd for the varactor gates, n09 at vdd/2 for off switches
-* no decoupling on n09 and n12, so both follow PWR within a nanosecond
-xr_top VDD n12 VSS sky130_fd_pr__res_high_po w=0.35 l=64.6
-xr_mid n12 n09 VSS sky130_fd_pr__res_high_po w=0.35 l=32.3
-xr_bot n09 foot VSS sky130_fd_pr__res_high_po w=0.35 l=97
-xm_foot foot PWR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* power control
+xm_pbn pwr_b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_pbp pwr_b PWR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* hold divider, always on, so n12 (2/3 vdd, varactor gates) and n09 (vdd/2, off switches) keep their level
+* through power-down and no slow node has to come back at wake-up, six 333 kohm units draw 0.9 uA
+xr_h1 VDD h1 VSS sky130_fd_pr__res_high_po w=0.35 l=359
+xr_h2 h1 n12 VSS sky130_fd_pr__res_high_po w=0.35 l=359
+xr_h3 n12 n09 VSS sky130_fd_pr__res_high_po w=0.35 l=359
+xr_h4 n09 h4 VSS sky130_fd_pr__res_high_po w=0.35 l=359
+xr_h5 h4 h5 VSS sky130_fd_pr__res_high_po w=0.35 l=359
+xr_h6 h5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=359
+
+* drive dividers while PWR is high, in the hold divider's ratios, so switching them on moves neither node
+* n12 is driven from 1 kohm, and the varactor gates then settle with their own 12 ns
+xm_d12t d12t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=46.4 ps=55.7
+xr_d12a d12t n12 VSS sky130_fd_pr__res_high_po w=1.41 l=6.5
+xr_d12b n12 d12m VSS sky130_fd_pr__res_high_po w=1.41 l=6.5
+xr_d12c d12m d12b VSS sky130_fd_pr__res_high_po w=1.41 l=6.5
+xm_d12b d12b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.2 ps=29
+* n09 only biases the off switches' channels through 50 kohm, so 2.5 kohm is stiff enough
+xm_d09t d09t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xr_d09a d09t n09 VSS sky130_fd_pr__res_high_po w=0.35 l=5.4
+xr_d09b n09 d09b VSS sky130_fd_pr__res_high_po w=0.35 l=5.4
+xm_d09b d09b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * code decode, a unit is on for a code bit of 0 so code 0 is the lowest band
 xm_i0n on0 CODE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

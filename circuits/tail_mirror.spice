@@ -1,11 +1,13 @@
 * cascode tail mirror with power-down and boost legs
-.subckt tail_mirror IREF PWR BOOST SRC_P SRC_N VBN VBC VDD VSS
+.subckt tail_mirror IREF PWR BOOST BYPASS SRC_P SRC_N VBN VBC VDD VSS
 
 * control inverters
 xm_pbn pwr_b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_pbp pwr_b PWR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm_bbn boost_b BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_bbp boost_b BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm_ybn bypass_b BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_ybp bypass_b BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * wake-up delay of about 5 ns, pwr_late follows PWR through 50 kohm and 100 fF
 xr_dly PWR dly VSS sky130_fd_pr__res_high_po w=0.35 l=54
@@ -40,32 +42,54 @@ xm_pdoff pd PWR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xm_pn VBN pd VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
 xm_pc VBC pd VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
 
-* vbn diode, each leg is a multiple of it
-xm_bn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=10.2 pd=34.8 ps=40.6
+* vbn diode with its own cascode, so it sees the legs' drain voltage and the ratio holds at every corner
+xm_bn dvb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=20.3 pd=69.6 ps=81.2
+xm_bnc VBN VBC dvb VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xm_bnoff VBN pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* vbc diode, w/l cut so the mirror devices keep 0.3 V across them
-xm_bc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* vbc diode, long so the mirror devices keep 0.2 to 0.35 V across them
+xm_bc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm_bcoff VBC pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* leg gate filters, opened at READY
+* 1 Mohm on the nominal legs' 3.4 pF of gate is a 47 kHz corner, and the reference diode and pre-mirror
+* noise that reaches the cascode gates through vbc is cut by 500 kohm and 1 pF
+xr_flt VBN vbf VSS sky130_fd_pr__res_high_po w=0.35 l=1077
+xr_flc VBC vcf VSS sky130_fd_pr__res_high_po w=0.35 l=538
+xm_cap VSS vcf VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* bypasses, cmos with half-size dummies on each side to cancel the channel charge
+xm_ysn VBN BYPASS vbf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_ysp VBN bypass_b vbf VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_ydn1 vbf bypass_b vbf VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_ydp1 vbf BYPASS vbf VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_ydn2 VBN bypass_b VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_ydp2 VBN BYPASS VBN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_csn VBC BYPASS vcf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_csp VBC bypass_b vcf VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_cdn1 vcf bypass_b vcf VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_cdp1 vcf BYPASS vcf VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_cdn2 VBC bypass_b VBC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_cdp2 VBC BYPASS VBC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode gate switches, nominal legs on PWR and boost legs on BOOST
 * VBC is close to VDD minus an nmos threshold at ss_cold, so the pfets carry the charge and are wide
-xm_gnn cgn PWR VBC VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-xm_gnp cgn pwr_b VBC VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.2 ps=29
+xm_gnn cgn PWR vcf VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xm_gnp cgn pwr_b vcf VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.2 ps=29
 xm_gno cgn pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_gbn cgb BOOST VBC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_gbp cgb boost_b VBC VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.9
 xm_gbo cgb boost_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nominal legs, 5 times the vbn diode for 1.5 mA a half
-xm_mnp dnp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=43.5 as=46.4 pd=167.4 ps=178.6
+* nominal legs on the filtered gate, 5 times the vbn diode for 1.5 mA a half
+xm_mnp dnp vbf VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=1 nf=30 ad=87 as=90 pd=354 ps=366
 xm_cnp SRC_P cgn dnp VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
-xm_mnn dnn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=30 ad=43.5 as=46.4 pd=167.4 ps=178.6
+xm_mnn dnn vbf VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=1 nf=30 ad=87 as=90 pd=354 ps=366
 xm_cnn SRC_N cgn dnn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
 
-* boost legs, 5/3 of the diode for 0.5 mA a half, capped so the boosted amplitude stays under 1.9 V
-xm_mbp dbp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=17.4 pd=55.8 ps=66.7
+* boost legs on the unfiltered vbn, 5/3 of the diode for 0.5 mA a half
+xm_mbp dbp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=29 as=34.8 pd=111.6 ps=133.4
 xm_cbp SRC_P cgb dbp VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.25 pd=23.2 ps=29
-xm_mbn dbn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=14.5 as=17.4 pd=55.8 ps=66.7
+xm_mbn dbn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=29 as=34.8 pd=111.6 ps=133.4
 xm_cbn SRC_N cgb dbn VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.25 pd=23.2 ps=29
 
 * estimated wire load, bias rails
