@@ -1,4 +1,5 @@
 * mismatch, code 3 at mid VTUNE, one sample a run
+.include ../circuits/vco_core.spice
 .include vco_bench.inc
 
 .param code=3 vtune=0.9 vddd=1.8
@@ -7,6 +8,7 @@
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(tp) v(tn)
 run
 wrdata mismatch.txt v(tp) v(tn)

@@ -1,15 +1,21 @@
-* startup, the analog blocks with BOOST held low, from the tank's own noise
+* startup, the analog blocks from power-down with BOOST held low, then held high, from the tank's own noise
+.include ../circuits/vco_core.spice
 .include vco_bench.inc
 
-* code 0 at the low end of VTUNE has the largest tank loss
-.param code=0 vtune=0.2 vddd=1.8
+* code 0 at the low end of VTUNE has the largest tank loss, the bypass is closed as while waking
+.param code=0 vtune=0.2 vddd=1.8 pwr_start=0 bypass=1
 
 .tran 10p 60n 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tp) v(tn) v(pwr)
-run
-wrdata startup.txt v(tp) v(tn) v(pwr)
+set numdgt=15
+foreach level 0 1
+  alterparam boost=$level
+  reset
+  save v(tp) v(tn) v(pwr) i(vpin_vdd) i(vpin_vddd) i(vpin_iref)
+  tran 10p 60n 0 10p
+  wrdata startup_{$level}.txt v(tp) v(tn) v(pwr) i(vpin_vdd) i(vpin_vddd) i(vpin_iref)
+end
 .endc
 .end

@@ -1,13 +1,14 @@
-* vco core with its real loads at the active operating point: PWR high, BOOST low, the filter bypass open
+* vco core with its real loads, by default at the active operating point: PWR high, BOOST low, the filter bypass open
+* pwr_start = 0 starts in power-down and raises PWR at 1 ns
 .include periphery.inc
-.param tank_noise=1
+.param tank_noise=1 pwr_start=1 boost=0 bypass=0
 
-* static controls through kit buffers
-vpwr_in pwr_in 0 {vddd}
+* controls through kit buffers
+vpwr_in pwr_in 0 pwl(0 {pwr_start*vddd} 1n {pwr_start*vddd} 1.5n {vddd})
 xpwr pwr_in 0 0 vddd vddd pwr sky130_fd_sc_hd__buf_2
-vboost_in boost_in 0 0
+vboost_in boost_in 0 {boost*vddd}
 xboost boost_in 0 0 vddd vddd boost sky130_fd_sc_hd__buf_2
-vbypass_in bypass_in 0 0
+vbypass_in bypass_in 0 {bypass*vddd}
 xbypass bypass_in 0 0 vddd vddd bypass sky130_fd_sc_hd__buf_2
 
 * core, tank and its loads
