@@ -56,19 +56,19 @@ Wake-up sequence
    * - Event
      - Action
    * - EN low
-     - PWR, BOOST, STROBE_EN and READY low, the latch cleared, DET and DREF held at VSS, CLK_REF stopped at the input gating cell
+     - PWR, BOOST, STROBE_EN and READY low, BYPASS high, the latch cleared, DET and DREF held at VSS, CLK_REF stopped at the input gating cell
    * - EN rises
-     - PWR and BOOST rise at once, and the gated clock starts on the next rising edge of CLK_REF
+     - PWR and BOOST rise at once, BYPASS stays high, and the gated clock starts on the next rising edge of CLK_REF
    * - first 5 ns after PWR
      - the IREF pin settles into a dummy diode before it reaches the reference
-   * - second falling edge of the gated clock
+   * - first falling edge of the gated clock
      - STROBE_EN rises, and the next rising edge strobes the latch
    * - TRIP high on a falling edge after a strobe
      - BOOST and STROBE_EN fall
    * - fifth rising edge with no TRIP
      - BOOST and STROBE_EN fall by timeout
-   * - second rising edge after release
-     - READY rises and the clock stops
+   * - first rising edge after release
+     - READY rises, BYPASS falls to open the tail filter's bypass, and the clock stops
 
 Results
 -------

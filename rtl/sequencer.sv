@@ -8,67 +8,60 @@ module sequencer (
     output logic boost,
     output logic strobe_en,
     output logic clk_run,
-    output logic ready
+    output logic ready,
+    output logic bypass
 );
 
-    logic       fall_seen;
     logic       strobe_on;
     logic       release_trip;
     logic [2:0] rise_count;
-    logic       strobe_passed;
     logic       release_timeout;
-    logic       settle_seen;
     logic       released;
+    logic       ready_state;
 
     assign released = release_trip | release_timeout;
 
     // strobe enable and release by trip, on the falling edge
+    // trip is taken only when strobe_on was set a falling edge earlier, which puts a fresh strobe in between
     always_ff @(negedge clk or negedge en) begin
         if (!en) begin
-            fall_seen    <= 1'b0;
             strobe_on    <= 1'b0;
             release_trip <= 1'b0;
         end else begin
-            fall_seen <= 1'b1;
             if (released) begin
                 strobe_on <= 1'b0;
-            end else if (strobe_on && strobe_passed && trip) begin
+            end else if (strobe_on && trip) begin
                 strobe_on    <= 1'b0;
                 release_trip <= 1'b1;
-            end else if (fall_seen) begin
+            end else begin
                 strobe_on <= 1'b1;
             end
         end
     end
 
-    // strobes, timeout and ready, on the rising edge
+    // timeout and ready, on the rising edge
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             rise_count      <= 3'd0;
-            strobe_passed   <= 1'b0;
             release_timeout <= 1'b0;
-            settle_seen     <= 1'b0;
-            ready           <= 1'b0;
+            ready_state     <= 1'b0;
         end else begin
             if (rise_count != 3'd5)
                 rise_count <= rise_count + 3'd1;
-            if (strobe_en)
-                strobe_passed <= 1'b1;
             if (rise_count == 3'd4 && !released)
                 release_timeout <= 1'b1;
-            if (released) begin
-                settle_seen <= 1'b1;
-                if (settle_seen)
-                    ready <= 1'b1;
-            end
+            if (released)
+                ready_state <= 1'b1;
         end
     end
 
-    // every output is gated by en so that it falls with en itself, before the flops leave their state
+    // every output is gated by en so that it settles with en itself, before the flops leave their state
     // strobe_on and release_timeout may both be high for half a cycle, and their reset race could glitch strobe_en
     assign pwr       = en;
     assign boost     = en & ~released;
     assign strobe_en = en & strobe_on & ~release_timeout;
-    assign clk_run   = en & ~ready;
+    assign clk_run   = en & ~ready_state;
+    assign ready     = en & ready_state;
+    assign bypass    = ~(en & ready_state);
 
 endmodule

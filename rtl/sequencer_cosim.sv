@@ -9,7 +9,8 @@ module sequencer_cosim (
     output logic boost,
     output logic strobe_en,
     output logic clk_run,
-    output logic ready
+    output logic ready,
+    output logic bypass
 );
 
     // power-on reset, an enable pulse of one picosecond whose falling edge resets the flops
@@ -26,7 +27,8 @@ module sequencer_cosim (
         .boost(boost),
         .strobe_en(strobe_en),
         .clk_run(clk_run),
-        .ready(ready)
+        .ready(ready),
+        .bypass(bypass)
     );
 
 endmodule

@@ -28,8 +28,12 @@ MEASURES = (
     "clk_run_fall",
     "ready_rise",
     "ready_fall",
+    "bypass_fall",
+    "bypass_rise",
     "idle_before",
     "idle_after",
+    "bypass_idle_before",
+    "bypass_idle_after",
 )
 
 SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
@@ -98,18 +102,18 @@ def clock_edges(params, t_stop):
 def expected_sequence(t_en, t_trip, t_off, rises, falls):
     rises_after = [t for t in rises if t > t_en]
     falls_after = [t for t in falls if t > t_en]
-    strobe_on = falls_after[1]
+    strobe_on = falls_after[0]
     timeout = rises_after[4]
 
     release, cause = timeout, "timeout"
-    for fall in falls_after[2:]:
+    for fall in falls_after[1:]:
         if fall >= timeout:
             break
         strobe_passed = any(strobe_on < rise < fall for rise in rises_after)
         if strobe_passed and t_trip < fall:
             release, cause = fall, "trip"
             break
-    ready = [t for t in rises_after if t > release][1]
+    ready = [t for t in rises_after if t > release][0]
 
     return {
         "pwr_rise": t_en,
@@ -119,8 +123,10 @@ def expected_sequence(t_en, t_trip, t_off, rises, falls):
         "strobe_en_fall": release,
         "ready_rise": ready,
         "clk_run_fall": ready,
+        "bypass_fall": ready,
         "pwr_fall": t_off,
         "ready_fall": t_off,
+        "bypass_rise": t_off,
     }, cause
 
 
@@ -138,9 +144,21 @@ def test_expected_trip_after_strobe():
     rises, falls = clock_edges(params, 300e-9)
     expected, cause = expected_sequence(20.3e-9, 60.25e-9, 220.3e-9, rises, falls)
     assert cause == "trip"
-    assert expected["strobe_en_rise"] == pytest.approx(67.75e-9)
-    assert expected["boost_fall"] == pytest.approx(92.75e-9)
-    assert expected["ready_rise"] == pytest.approx(130.25e-9)
+    assert expected["strobe_en_rise"] == pytest.approx(42.75e-9)
+    assert expected["boost_fall"] == pytest.approx(67.75e-9)
+    assert expected["ready_rise"] == pytest.approx(80.25e-9)
+    assert expected["bypass_fall"] == pytest.approx(80.25e-9)
+    assert expected["bypass_rise"] == pytest.approx(220.3e-9)
+
+
+def test_expected_trip_before_strobe_en():
+    params = {"period": 25e-9, "clk_delay": 5e-9, "edge": 0.5e-9}
+    rises, falls = clock_edges(params, 300e-9)
+    expected, cause = expected_sequence(20.3e-9, 34.25e-9, 220.3e-9, rises, falls)
+    assert cause == "trip"
+    assert expected["strobe_en_rise"] == pytest.approx(42.75e-9)
+    assert expected["boost_fall"] == pytest.approx(67.75e-9)
+    assert expected["ready_rise"] == pytest.approx(80.25e-9)
 
 
 def test_expected_timeout():
@@ -149,7 +167,7 @@ def test_expected_timeout():
     expected, cause = expected_sequence(20.3e-9, 1.0, 290e-9, rises, falls)
     assert cause == "timeout"
     assert expected["boost_fall"] == pytest.approx(130.25e-9)
-    assert expected["ready_rise"] == pytest.approx(180.25e-9)
+    assert expected["ready_rise"] == pytest.approx(155.25e-9)
 
 
 def test_expected_en_while_clock_high():
@@ -157,17 +175,17 @@ def test_expected_en_while_clock_high():
     rises, falls = clock_edges(params, 300e-9)
     expected, cause = expected_sequence(10e-9, 40e-9, 290e-9, rises, falls)
     assert cause == "trip"
-    assert expected["strobe_en_rise"] == pytest.approx(42.75e-9)
-    assert expected["boost_fall"] == pytest.approx(67.75e-9)
-    assert expected["ready_rise"] == pytest.approx(105.25e-9)
+    assert expected["strobe_en_rise"] == pytest.approx(17.75e-9)
+    assert expected["boost_fall"] == pytest.approx(42.75e-9)
+    assert expected["ready_rise"] == pytest.approx(55.25e-9)
 
 
 def test_mismatch_catches_a_swapped_edge():
-    expected = {"boost_fall": 92.75e-9, "ready_rise": 130.25e-9}
-    assert mismatches({"boost_fall": 92.95e-9, "ready_rise": 130.45e-9}, expected) == {}
-    assert set(mismatches({"boost_fall": 80.25e-9, "ready_rise": 130.45e-9}, expected)) == {"boost_fall"}
-    assert set(mismatches({"boost_fall": 92.95e-9, "ready_rise": 117.75e-9}, expected)) == {"ready_rise"}
-    assert set(mismatches({"ready_rise": 130.25e-9}, expected)) == {"boost_fall"}
+    expected = {"boost_fall": 67.75e-9, "ready_rise": 80.25e-9}
+    assert mismatches({"boost_fall": 67.95e-9, "ready_rise": 80.45e-9}, expected) == {}
+    assert set(mismatches({"boost_fall": 55.25e-9, "ready_rise": 80.45e-9}, expected)) == {"boost_fall"}
+    assert set(mismatches({"boost_fall": 67.95e-9, "ready_rise": 67.95e-9}, expected)) == {"ready_rise"}
+    assert set(mismatches({"ready_rise": 80.25e-9}, expected)) == {"boost_fall"}
 
 
 def good_log():
@@ -177,7 +195,7 @@ def good_log():
 def test_parse_reads_measures():
     values = parse_measures(good_log())
     assert values["en_rise"] == pytest.approx(1e-9)
-    assert values["idle_after"] == pytest.approx(13e-9)
+    assert values["bypass_idle_after"] == pytest.approx(17e-9)
 
 
 @pytest.mark.parametrize(
@@ -215,7 +233,7 @@ def test_bench():
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     failures, unknown, passed, failed = bench_closing(result.stdout)
     assert (failures, unknown, failed) == (0, 0, 0)
-    assert passed > 300
+    assert passed > 3000
     assert VVP.is_file()
 
 
@@ -232,8 +250,8 @@ def planted_root(name, patch):
     return root / "tests" / "sequencer" / "run.sh"
 
 
-def test_run_fails_on_strobe_at_first_falling_edge():
-    result = run_bench(planted_root("first_fall", "sequencer_strobe_first_fall.patch"))
+def test_run_fails_on_strobe_at_second_falling_edge():
+    result = run_bench(planted_root("second_fall", "sequencer_strobe_second_fall.patch"))
     assert result.returncode != 0
     failures, _, _, failed = bench_closing(result.stdout)
     assert failures == failed > 0
@@ -296,3 +314,5 @@ def test_cosim():
     assert mismatches(measured, expected) == {}
     assert measured["idle_before"] < IDLE_LIMIT
     assert measured["idle_after"] < IDLE_LIMIT
+    assert measured["bypass_idle_before"] > params["vdd"] - IDLE_LIMIT
+    assert measured["bypass_idle_after"] > params["vdd"] - IDLE_LIMIT

@@ -5,7 +5,7 @@ Sequencer co-simulation on kit cells
 
 .param vdd=1.8 vddd=1.8
 .param period=25n clk_delay=5n edge=0.5n
-.param t_en=20n t_trip=60n t_off=220n
+.param t_en=20n t_trip=34n t_off=220n
 
 * supplies
 vvddd vddd_src 0 {vdd}
@@ -22,7 +22,7 @@ rclk clk_src clk 50
 * trip rises before strobe_en, so only a strobe may let it through
 vtrip trip 0 pwl(0 0 {t_trip} 0 {t_trip+edge} {vdd})
 
-xlogic en clk trip pwr boost strobe_en clk_run ready vddd 0 sequencer_logic
+xlogic en clk trip pwr boost strobe_en clk_run ready bypass vddd 0 sequencer_logic
 
 .tran 20p 300n
 
@@ -37,7 +37,11 @@ xlogic en clk trip pwr boost strobe_en clk_run ready vddd 0 sequencer_logic
 .meas tran clk_run_fall when v(clk_run)={vdd/2} fall=1
 .meas tran ready_rise when v(ready)={vdd/2} rise=1
 .meas tran ready_fall when v(ready)={vdd/2} fall=1
+.meas tran bypass_fall when v(bypass)={vdd/2} fall=1
+.meas tran bypass_rise when v(bypass)={vdd/2} rise=1 td={t_en}
 .meas tran idle_before max par('v(pwr)+v(boost)+v(strobe_en)+v(clk_run)+v(ready)') from=1n to={t_en}
 .meas tran idle_after max par('v(pwr)+v(boost)+v(strobe_en)+v(clk_run)+v(ready)') from={t_off+2n} to=300n
+.meas tran bypass_idle_before min v(bypass) from=1n to={t_en}
+.meas tran bypass_idle_after min v(bypass) from={t_off+2n} to=300n
 
 .end

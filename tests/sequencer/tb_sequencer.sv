@@ -24,6 +24,7 @@ module tb_sequencer;
     logic strobe_en;
     logic clk_run;
     logic ready;
+    logic bypass;
 
     bit   clk_forced  = 1'b0;
     logic clk_force   = 1'b0;
@@ -49,7 +50,8 @@ module tb_sequencer;
         .boost(boost),
         .strobe_en(strobe_en),
         .clk_run(clk_run),
-        .ready(ready)
+        .ready(ready),
+        .bypass(bypass)
     );
 
     clock_gate strobe_gate (.clk(clk), .enable(strobe_en), .gated(strobe));
@@ -58,14 +60,18 @@ module tb_sequencer;
     assign trip = trip_forced ? trip_force : trip_latched;
 
     // output record
-    string   names [5] = '{"pwr", "boost", "strobe_en", "clk_run", "ready"};
-    realtime rise_at [5];
-    realtime fall_at [5];
-    int      rises [5];
-    int      falls [5];
+    string   names [6] = '{"pwr", "boost", "strobe_en", "clk_run", "ready", "bypass"};
+    realtime rise_at [6];
+    realtime fall_at [6];
+    int      rises [6];
+    int      falls [6];
+    realtime strobe_at;
+    int      strobes;
 
     task automatic clear_record();
-        for (int i = 0; i < 5; i++) begin
+        strobe_at = NONE;
+        strobes   = 0;
+        for (int i = 0; i < 6; i++) begin
             rise_at[i] = NONE;
             fall_at[i] = NONE;
             rises[i]   = 0;
@@ -90,14 +96,21 @@ module tb_sequencer;
     always @(strobe_en) note(2, strobe_en);
     always @(clk_run)   note(3, clk_run);
     always @(ready)     note(4, ready);
+    always @(bypass)    note(5, bypass);
+
+    always @(posedge strobe) begin
+        if (strobes == 0)
+            strobe_at = $realtime;
+        strobes++;
+    end
 
     // unknown outputs, on every change and every 0.5 ns
     // icarus 13 gives $isunknown of a concatenation as 1, so reduce with xor
     function automatic bit outputs_unknown();
-        return (^{pwr, boost, strobe_en, clk_run, ready}) === 1'bx;
+        return (^{pwr, boost, strobe_en, clk_run, ready, bypass}) === 1'bx;
     endfunction
 
-    always @(pwr or boost or strobe_en or clk_run or ready)
+    always @(pwr or boost or strobe_en or clk_run or ready or bypass)
         if (monitoring && outputs_unknown())
             unknown_outputs++;
 
@@ -159,9 +172,11 @@ module tb_sequencer;
         return (half_periods % 2 == 0) ? "timeout" : "trip";
     endfunction
 
-    function automatic bit outputs_low();
-        return {pwr, boost, strobe_en, clk_run, ready} === 5'b00000;
+    function automatic bit powered_down();
+        return {pwr, boost, strobe_en, clk_run, ready, bypass} === 6'b000001;
     endfunction
+
+    realtime en_at;
 
     // one power-down and wake-up
     task automatic wakeup(input string name, input real phase, input real threshold_ns, input bit never_trips,
@@ -169,7 +184,8 @@ module tb_sequencer;
         realtime t_en;
         realtime t_fall;
         realtime r1;
-        realtime strobe_at;
+        realtime strobe_en_at;
+        realtime first_strobe;
         realtime release_at;
         realtime ready_at;
         string   cause;
@@ -188,9 +204,9 @@ module tb_sequencer;
 
         #(low_ns);
         changes = 0;
-        for (int i = 0; i < 5; i++)
+        for (int i = 0; i < 6; i++)
             changes += rises[i] + falls[i];
-        check(changes == 0 && outputs_low(), $sformatf("%s: outputs moved in power-down", name));
+        check(changes == 0 && powered_down(), $sformatf("%s: outputs moved in power-down", name));
         if (trip_mode != NORMAL)
             check(trip === 1'b1, $sformatf("%s: trip not high in power-down", name));
 
@@ -199,41 +215,51 @@ module tb_sequencer;
         clear_record();
         en = 1'b1;
         t_en = $realtime;
+        en_at = t_en;
         if (trip_mode == STALE)
             check(trip === 1'b1, $sformatf("%s: trip not high at en", name));
 
         // expected times, on the gated clock
+        // a strobe at the rising edge r1 + (k - 1) period is read on the falling edge after it
         r1 = first_rise_after(t_en);
-        strobe_at = r1 + PERIOD + HALF;
+        strobe_en_at = r1 + HALF;
+        first_strobe = r1 + PERIOD;
         release_at = r1 + 4.0 * PERIOD;
         cause = "timeout";
         if (trip_mode == STUCK) begin
-            release_at = r1 + 2.0 * PERIOD + HALF;
+            release_at = r1 + PERIOD + HALF;
             cause = "trip";
         end else if (!never_trips) begin
-            for (int k = 3; k <= 4; k++)
+            for (int k = 2; k <= 4; k++)
                 if (cause == "timeout" && t_en + threshold_ns < r1 + (k - 1) * PERIOD) begin
                     release_at = r1 + (k - 1) * PERIOD + HALF;
                     cause = "trip";
                 end
         end
-        ready_at = (cause == "trip") ? release_at + PERIOD + HALF : release_at + 2.0 * PERIOD;
+        ready_at = (cause == "trip") ? release_at + HALF : release_at + PERIOD;
 
         #(high_ns);
         en = 1'b0;
         t_fall = $realtime;
+
+        // #0 resumes before the nonblocking updates, so only outputs gated by en itself have moved
+        #0;
+        check(powered_down(), $sformatf("%s: outputs waited for the flops when en fell", name));
         #5;
 
         check_edges(name, 0, t_en, t_fall);
         check_edges(name, 1, t_en, earlier(release_at, t_fall));
-        check_edges(name, 2, (strobe_at < t_fall) ? strobe_at : NONE,
-                    (strobe_at < t_fall) ? earlier(release_at, t_fall) : NONE);
+        check_edges(name, 2, (strobe_en_at < t_fall) ? strobe_en_at : NONE,
+                    (strobe_en_at < t_fall) ? earlier(release_at, t_fall) : NONE);
         check_edges(name, 3, t_en, earlier(ready_at, t_fall));
         check_edges(name, 4, (ready_at < t_fall) ? ready_at : NONE, (ready_at < t_fall) ? t_fall : NONE);
+        check_edges(name, 5, (ready_at < t_fall) ? t_fall : NONE, (ready_at < t_fall) ? ready_at : NONE);
 
-        check(rises[2] == 0 || rise_at[2] > r1 + PERIOD + HALF - 0.001,
-              $sformatf("%s: strobe_en rose at %s, before the second falling edge at %s",
-                        name, show(rise_at[2]), show(strobe_at)));
+        if (first_strobe < t_fall)
+            check(strobes > 0 && near(strobe_at, first_strobe),
+                  $sformatf("%s: first strobe at %s, expected %s", name, show(strobe_at), show(first_strobe)));
+        else
+            check(strobes == 0, $sformatf("%s: strobe at %s before strobe_en", name, show(strobe_at)));
         if (release_at < t_fall) begin
             observed = "none";
             if (falls[1] == 1)
@@ -241,9 +267,25 @@ module tb_sequencer;
             check(observed == cause, $sformatf("%s: release by %s at %s, expected %s at %s",
                                                name, observed, show(fall_at[1]), cause, show(release_at)));
         end
-        check(outputs_low(), $sformatf("%s: outputs not all low after en fell", name));
+        check(powered_down(), $sformatf("%s: outputs not in power-down after en fell", name));
         check(unknown_outputs == unknown_before, $sformatf("%s: %0d unknown output samples",
                                                            name, unknown_outputs - unknown_before));
+    endtask
+
+    // worst phase, en just after a CLK_REF rising edge and a trip on the first strobe
+    task automatic worst_phase(input string name, input real phase);
+        realtime reference;
+
+        wakeup(name, phase, 20.0, 1'b0, NORMAL, 100.0, 250.0);
+        reference = en_at - phase;
+        check(near(rise_at[2] - reference, 37.5), $sformatf("%s: strobe_en %s after the reference edge",
+                                                             name, show(rise_at[2] - reference)));
+        check(near(strobe_at - reference, 50.0), $sformatf("%s: first strobe %s after the reference edge",
+                                                            name, show(strobe_at - reference)));
+        check(near(fall_at[1] - reference, 62.5), $sformatf("%s: release %s after the reference edge",
+                                                             name, show(fall_at[1] - reference)));
+        check(near(rise_at[4] - reference, 75.0), $sformatf("%s: ready %s after the reference edge",
+                                                             name, show(rise_at[4] - reference)));
     endtask
 
     // en low, clk and trip forced unknown or toggling
@@ -251,12 +293,12 @@ module tb_sequencer;
         logic [3:0] clk_pattern;
         logic [3:0] trip_pattern;
         int         unknown_before;
-        int         high_samples;
+        int         awake_samples;
 
         clk_pattern  = 4'b10x1;
         trip_pattern = 4'bx01z;
         unknown_before = unknown_outputs;
-        high_samples = 0;
+        awake_samples = 0;
         en = 1'b0;
         #20;
         clk_forced  = 1'b1;
@@ -265,17 +307,20 @@ module tb_sequencer;
             clk_force  = clk_pattern[i % 4];
             trip_force = trip_pattern[(i / 3) % 4];
             #0.7;
-            if (!outputs_low())
-                high_samples++;
+            if (!powered_down())
+                awake_samples++;
         end
         clk_force   = 1'b0;
         clk_forced  = 1'b0;
         trip_forced = 1'b0;
         #30;
-        check(high_samples == 0, $sformatf("%s: %0d samples with an output not low", name, high_samples));
+        check(awake_samples == 0, $sformatf("%s: %0d samples with an output out of power-down", name, awake_samples));
         check(unknown_outputs == unknown_before, $sformatf("%s: %0d unknown output samples",
                                                            name, unknown_outputs - unknown_before));
     endtask
+
+    real thresholds [4] = '{2.0, 30.0, 55.0, 80.0};
+    real sleeps [4]     = '{12.0, 40.0, 150.0, 600.0};
 
     initial begin
         clear_record();
@@ -283,24 +328,45 @@ module tb_sequencer;
         en = 1'b0;
         #0.1;
         monitoring = 1'b1;
-        check(outputs_low(), "start: outputs not low after en fell");
+        check(powered_down(), "start: outputs not in power-down after en fell");
 
         for (int k = 0; k < 8; k++)
             wakeup($sformatf("phase %0d", k), (k + 0.5) * 3.125, 55.0, 1'b0, NORMAL, 100.0, 250.0);
 
         reset_test("reset after active");
 
+        // phases, carrier growth and sleep lengths
+        for (int k = 0; k < 16; k++)
+            for (int j = 0; j < 4; j++)
+                wakeup($sformatf("phase %0d threshold %0.0f sleep %0.0f", k, thresholds[j], sleeps[(k + j) % 4]),
+                       (k + 0.25) * 1.5625, thresholds[j], 1'b0, NORMAL, sleeps[(k + j) % 4], 250.0);
+
+        worst_phase("worst phase", 0.1);
+        worst_phase("worst phase, en 1 ps after the edge", 0.001);
+
         wakeup("stale trip", 7.8125, 70.0, 1'b0, STALE, 150.0, 250.0);
         wakeup("stale trip late phase", 23.4375, 70.0, 1'b0, STALE, 150.0, 250.0);
+        wakeup("stale trip early phase", 0.3, 70.0, 1'b0, STALE, 150.0, 250.0);
+        wakeup("stale trip, carrier never trips", 14.0625, 55.0, 1'b1, STALE, 150.0, 250.0);
         wakeup("trip stuck high", 14.0625, 55.0, 1'b0, STUCK, 150.0, 250.0);
+        wakeup("trip stuck high early phase", 0.3, 55.0, 1'b0, STUCK, 150.0, 250.0);
+        wakeup("trip stuck high late phase", 24.7, 55.0, 1'b0, STUCK, 40.0, 250.0);
 
         wakeup("en falls before strobe_en", 4.6875, 55.0, 1'b0, NORMAL, 100.0, 30.0);
         wakeup("rise after early fall", 17.1875, 55.0, 1'b0, NORMAL, 20.0, 250.0);
         wakeup("en falls with strobe_en high", 4.6875, 55.0, 1'b0, NORMAL, 100.0, 65.0);
-        wakeup("en falls after release", 4.6875, 55.0, 1'b0, NORMAL, 20.0, 100.0);
+        wakeup("en falls after release", 4.6875, 55.0, 1'b0, NORMAL, 20.0, 90.0);
         wakeup("rise after release fall", 10.9375, 55.0, 1'b0, NORMAL, 20.0, 250.0);
         wakeup("en falls after ready", 4.6875, 55.0, 1'b0, NORMAL, 100.0, 130.0);
         wakeup("rise after ready fall", 20.3125, 55.0, 1'b0, NORMAL, 20.0, 250.0);
+
+        // en falls at every point of a sequence, never on a clock edge
+        for (int k = 0; k < 45; k++)
+            wakeup($sformatf("en falls %0.2f ns after en", 1.37 + 4.0 * k), 7.0, 55.0, 1'b0, NORMAL, 40.0,
+                   1.37 + 4.0 * k);
+        for (int k = 0; k < 40; k++)
+            wakeup($sformatf("never trips, en falls %0.2f ns after en", 1.37 + 4.0 * k), 19.0, 55.0, 1'b1, NORMAL,
+                   40.0, 1.37 + 4.0 * k);
 
         wakeup("never trips", 10.9375, 55.0, 1'b1, NORMAL, 100.0, 250.0);
         wakeup("never trips late phase", 23.4375, 55.0, 1'b1, NORMAL, 100.0, 250.0);

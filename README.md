@@ -11,7 +11,7 @@ amecolpitts is a 2.4 GHz differential Colpitts VCO hard macro for SKY130 at 1.8 
               SRC_P                                   SRC_N -----> lo_buffer ---> LO_P, LO_N
                 +--------[ tail_mirror: nominal + boost legs ]-----+  <- IREF, PWR, BOOST
   TANK_P, TANK_N -> envelope_detector -> DET, DREF -> strongarm_latch (STROBE, STROBE_EN) -> TRIP
-  CLK_REF -> clock gate -> sequencer (SystemVerilog): EN, TRIP -> PWR, BOOST, STROBE_EN, CLK_RUN, READY
+  CLK_REF -> clock gate -> sequencer (SystemVerilog): EN, TRIP -> PWR, BOOST, STROBE_EN, CLK_RUN, READY, BYPASS
 ```
 
 ## Results
