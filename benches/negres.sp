@@ -8,6 +8,8 @@ vpwr_in pwr_in 0 {vddd}
 xpwr pwr_in 0 0 vddd vddd pwr sky130_fd_sc_hd__buf_2
 vboost_in boost_in 0 0
 xboost boost_in 0 0 vddd vddd boost sky130_fd_sc_hd__buf_2
+vbypass_in bypass_in 0 0
+xbypass bypass_in 0 0 vddd vddd bypass sky130_fd_sc_hd__buf_2
 vc0 c0 0 {vddd*(code-2*floor(code/2))}
 vc1 c1 0 {vddd*(floor(code/2)-2*floor(code/4))}
 vc2 c2 0 {vddd*floor(code/4)}
@@ -24,7 +26,7 @@ crs iref vdd 0.5p
 vcp cp vdd dc 0 ac 0.5
 vcn cn vdd dc 0 ac 0.5 180
 xcore cp cn sp sn 0 colpitts_core
-xtail iref pwr boost sp sn vbn vbc vdd 0 tail_mirror
+xtail iref pwr boost bypass sp sn vbn vbc vdd 0 tail_mirror
 xbuf sp sn lop lon pwr vbn vdd 0 lo_buffer
 clop lop 0 25f
 clon lon 0 25f

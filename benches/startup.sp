@@ -13,9 +13,9 @@ set numdgt=15
 foreach level 0 1
   alterparam boost=$level
   reset
-  save v(tp) v(tn) v(pwr) i(vpin_vdd) i(vpin_vddd) i(vpin_iref)
+  save v(tp) v(tn) v(pwr) v(vbn) v(vbc) v(xv.xtail.vbf) i(vpin_vdd) i(vpin_vddd) i(vpin_iref)
   tran 10p 60n 0 10p
-  wrdata startup_{$level}.txt v(tp) v(tn) v(pwr) i(vpin_vdd) i(vpin_vddd) i(vpin_iref)
+  wrdata startup_{$level}.txt v(tp) v(tn) v(pwr) v(vbn) v(vbc) v(xv.xtail.vbf) i(vpin_vdd) i(vpin_vddd) i(vpin_iref)
 end
 .endc
 .end

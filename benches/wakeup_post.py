@@ -8,15 +8,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from analysis.measure import read_wrdata, crossings, envelope, settle_time, average, peak
 
 COLUMNS = ["time", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(lop)", "v(lon)", "v(en)", "v(ready)", "v(xdut.trip)",
-           "v(xdut.boost)", "v(xdut.vbn)", "i(vpin_vdd)", "i(vpin_vddd)", "i(vpin_iref)", "v(vdd)", "v(vddd)"]
+           "v(xdut.boost)", "v(xdut.bypass)", "v(xdut.vbn)", "i(vpin_vdd)", "i(vpin_vddd)", "i(vpin_iref)", "v(vdd)",
+           "v(vddd)"]
 FINAL = 20e-9
+WAKEUPS = 2
 
 
-def first(times, after, what):
-    later = times[times > after]
-    if not len(later):
-        raise ValueError(f"{what} never happens after {after * 1e9:.1f} ns")
-    return float(later[0])
+def first(times, after, before, what):
+    inside = times[(times > after) & (times < before)]
+    if not len(inside):
+        raise ValueError(f"{what} never happens between {after * 1e9:.1f} and {before * 1e9:.1f} ns")
+    return float(inside[0])
 
 
 def settle_of(time, value, start, stop, band):
@@ -26,58 +28,74 @@ def settle_of(time, value, start, stop, band):
     return float(time[window][outside][-1] - start) if outside.any() else 0.0
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    wave = read_wrdata(folder / "wakeup.txt", COLUMNS)
+def wakeup(wave, t_en, t_stop, half):
     time = wave["time"]
-    end = time[-1]
-    half = float(np.median(wave["v(vddd)"])) / 2
     tank = wave["v(xdut.tank_p)"] - wave["v(xdut.tank_n)"]
     lo = wave["v(lop)"] - wave["v(lon)"]
-
-    # the measured wake-up is the second rising edge of EN
-    en_rise = crossings(time, wave["v(en)"], half, "rise")
-    if len(en_rise) < 2:
-        raise ValueError("EN rises fewer than twice")
-    t_en = float(en_rise[1])
-    t_ready = first(crossings(time, wave["v(ready)"], half, "rise"), t_en, "READY")
+    t_ready = first(crossings(time, wave["v(ready)"], half, "rise"), t_en, t_stop, "READY")
+    t_release = first(crossings(time, wave["v(xdut.boost)"], half, "fall"), t_en, t_stop, "release of BOOST")
+    t_bypass = first(crossings(time, wave["v(xdut.bypass)"], half, "fall"), t_en, t_stop, "bypass opening")
     t_trip = crossings(time, wave["v(xdut.trip)"], half, "rise")
-    t_release = first(crossings(time, wave["v(xdut.boost)"], half, "fall"), t_en, "release of BOOST")
+    if t_stop - t_ready < 2 * FINAL:
+        raise ValueError(f"only {(t_stop - t_ready) * 1e9:.1f} ns from READY to the end of the wake-up")
 
     # envelope from EN on, settling against the mean of the last 20 ns
-    after = time >= t_en
-    t_env, a_env = envelope(time[after], tank[after])
+    inside = (time >= t_en) & (time <= t_stop)
+    t_env, a_env = envelope(time[inside], tank[inside])
     settle, final = settle_time(t_env, a_env, t_en, band=0.1, final_window=FINAL)
 
     # release cause and where TRIP sits on the envelope
     trips = t_trip[(t_trip > t_en) & (t_trip <= t_release + 1e-9)]
     by_trip = 1 if len(trips) else 0
-    if by_trip:
-        envelope_at_trip = float(np.interp(trips[0], t_env, a_env)) / final
-    else:
-        envelope_at_trip = 0.0
+    at_trip = float(np.interp(trips[0], t_env, a_env)) / final if by_trip else 0.0
 
     # lo at the mixer gates and active power after READY, boost off
-    quiet = (end - FINAL, end)
-    lo_env = envelope(time[time >= quiet[0]], lo[time >= quiet[0]])[1]
-    power = (wave["i(vpin_vdd)"] * wave["v(vdd)"] + wave["i(vpin_vddd)"] * wave["v(vddd)"] + wave["i(vpin_iref)"] * wave["v(vdd)"])
-    p_active = average(time, power, *quiet)
+    quiet = (t_stop - FINAL, t_stop)
+    window = time >= quiet[0]
+    window &= time <= quiet[1]
+    lo_env = envelope(time[window], lo[window])[1]
+    power = (wave["i(vpin_vdd)"] * wave["v(vdd)"] + wave["i(vpin_vddd)"] * wave["v(vddd)"]
+             + wave["i(vpin_iref)"] * wave["v(vdd)"])
+    return {
+        "t_settle_ns": settle * 1e9,
+        "t_ready_ns": (t_ready - t_en) * 1e9,
+        "t_release_ns": (t_release - t_en) * 1e9,
+        "t_bypass_ns": (t_bypass - t_en) * 1e9,
+        "released_by_trip": by_trip,
+        "trip_envelope_pct": at_trip * 100,
+        "vdiff_final_mv": final * 1e3,
+        "v_pair_peak_v": peak(time, tank, t_en, t_stop),
+        "lo_pk_mv": float(np.mean(lo_env)) * 1e3,
+        "p_active_mw": average(time, power, *quiet) * 1e3,
+        "vbn_settle_en_ns": settle_of(time, wave["v(xdut.vbn)"], t_en, t_release, 0.01) * 1e9,
+        "vbn_settle_release_ns": settle_of(time, wave["v(xdut.vbn)"], t_release, t_stop, 0.01) * 1e9,
+    }
 
-    # bias settling, vbn to 1% after EN and after release
-    vbn_en = settle_of(time, wave["v(xdut.vbn)"], t_en, t_release, 0.01)
-    vbn_release = settle_of(time, wave["v(xdut.vbn)"], t_release, end, 0.01)
 
-    print(f"t_settle_ns = {settle * 1e9:.2f}")
-    print(f"t_ready_ns = {(t_ready - t_en) * 1e9:.2f}")
-    print(f"t_release_ns = {(t_release - t_en) * 1e9:.2f}")
-    print(f"released_by_trip = {by_trip}")
-    print(f"trip_envelope_pct = {envelope_at_trip * 100:.1f}")
-    print(f"vdiff_final_mv = {final * 1e3:.1f}")
-    print(f"v_pair_peak_v = {peak(time, tank, t_en, end):.3f}")
-    print(f"lo_pk_mv = {float(np.mean(lo_env)) * 1e3:.1f}")
-    print(f"p_active_mw = {p_active * 1e3:.3f}")
-    print(f"vbn_settle_en_ns = {vbn_en * 1e9:.2f}")
-    print(f"vbn_settle_release_ns = {vbn_release * 1e9:.2f}")
+# the worse of the wake-ups for each figure
+WORST = {"t_settle_ns": max, "t_ready_ns": max, "t_release_ns": max, "t_bypass_ns": max, "released_by_trip": min,
+         "trip_envelope_pct": min, "vdiff_final_mv": min, "v_pair_peak_v": max, "lo_pk_mv": min, "p_active_mw": max,
+         "vbn_settle_en_ns": max, "vbn_settle_release_ns": max}
+FORMAT = {"released_by_trip": "{:d}", "v_pair_peak_v": "{:.3f}", "p_active_mw": "{:.3f}"}
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    wave = read_wrdata(folder / "wakeup.txt", COLUMNS)
+    time = wave["time"]
+    half = float(np.median(wave["v(vddd)"])) / 2
+    rises = crossings(time, wave["v(en)"], half, "rise")
+    falls = crossings(time, wave["v(en)"], half, "fall")
+    if len(rises) != WAKEUPS:
+        raise ValueError(f"EN rises {len(rises)} times, the bench makes {WAKEUPS} wake-ups")
+    stops = [float(next((fall for fall in falls if fall > rise), time[-1])) for rise in rises]
+
+    results = [wakeup(wave, float(rise), stop, half) for rise, stop in zip(rises, stops)]
+    for number, result in enumerate(results, start=1):
+        print(f"wake-up {number}: " + ", ".join(f"{name} {value:.4g}" for name, value in result.items()))
+    for name, pick in WORST.items():
+        value = pick(result[name] for result in results)
+        print(f"{name} = " + FORMAT.get(name, "{:.2f}").format(value))
 
 
 if __name__ == "__main__":

@@ -15,11 +15,11 @@ xr_h5 h4 h5 VSS sky130_fd_pr__res_high_po w=0.35 l=359
 xr_h6 h5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=359
 
 * drive dividers while PWR is high, in the hold divider's ratios, so switching them on moves neither node
-* n12 is driven from 1 kohm, and the varactor gates then settle with their own 12 ns
+* n12 is driven from 0.7 kohm, so the varactor gates settle with about 10 ns in common mode
 xm_d12t d12t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=46.4 ps=55.7
-xr_d12a d12t n12 VSS sky130_fd_pr__res_high_po w=1.41 l=6.5
-xr_d12b n12 d12m VSS sky130_fd_pr__res_high_po w=1.41 l=6.5
-xr_d12c d12m d12b VSS sky130_fd_pr__res_high_po w=1.41 l=6.5
+xr_d12a d12t n12 VSS sky130_fd_pr__res_high_po w=1.41 l=3.25
+xr_d12b n12 d12m VSS sky130_fd_pr__res_high_po w=1.41 l=3.25
+xr_d12c d12m d12b VSS sky130_fd_pr__res_high_po w=1.41 l=3.25
 xm_d12b d12b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.2 ps=29
 * n09 only biases the off switches' channels through 50 kohm, so 2.5 kohm is stiff enough
 xm_d09t d09t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
@@ -84,10 +84,10 @@ xc_vp TANK_P gp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xc_vn TANK_N gn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xm_vp VTUNE gp VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=30 ad=87 as=90 pd=354 ps=366
 xm_vn VTUNE gn VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=30 ad=87 as=90 pd=354 ps=366
-* the gate node carries the 1.7 pF coupling mim, so 5 kohm is needed for a 10 ns settling after power-down
-* by hand estimate it costs about 3% of tank q
-xr_gp gp n12 VSS sky130_fd_pr__res_high_po w=0.35 l=3.6
-xr_gn gn n12 VSS sky130_fd_pr__res_high_po w=0.35 l=3.6
+* 2.7 kohm gate resistors, because the carrier's start shifts the gates' mean by about 10 mV through the
+* varactor's nonlinear capacitance, and they must return within the earliest READY; they cost about 5% of tank q
+xr_gp gp n12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
+xr_gn gn n12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 
 * fixed trim, 0.35 pF a half, sets code 7 at 2.72 GHz at typical
 xc_tp TANK_P VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1

@@ -20,8 +20,8 @@ xm_n LO_P gn tail VSS sky130_fd_pr__nfet_01v8 w=38 l=0.15 nf=8 ad=11 as=12.4 pd=
 xr_lp VDD LO_P VSS sky130_fd_pr__res_high_po w=5 l=8.5
 xr_ln VDD LO_N VSS sky130_fd_pr__res_high_po w=5 l=8.5
 
-* tail, 20/3 of the vbn diode for 2 mA
-xm_t tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=40 ad=58 as=59.5 pd=216 ps=221.8
+* tail, 20/3 of the vbn diode for 2 mA, at the diode's length so the ratio holds at every corner
+xm_t tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=116 as=119 pd=432 ps=443.6
 
 * estimated wire load, outputs to the mixer
 cw_p LO_P VSS 15f

@@ -24,9 +24,10 @@ xm_w1n dump pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xm_w2n dump pwr_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * the IREF pin rises to VDD in power-down, and its source's own capacitance would overshoot the bias at wake-up
-* so for the first 5 ns the pin settles into a dummy of the reference diode, and only then reaches ref
+* so for the first 5 ns the pin settles into a diode of twice the reference size, and only then reaches ref
+* at twice the size the pin lands just below the reference level, and the bias rises without overshoot
 xm_dsw IREF dump dummy VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_dummy dummy dummy VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.74 pd=8.58 ps=12.9
+xm_dummy dummy dummy VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * reference diode, its path opened in power-down so IREF sinks nothing
 xm_rs IREF pwr_late ref VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,18 +59,20 @@ xr_flc VBC vcf VSS sky130_fd_pr__res_high_po w=0.35 l=538
 xm_cap VSS vcf VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bypasses, cmos with half-size dummies on each side to cancel the channel charge
-xm_ysn VBN BYPASS vbf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_ysp VBN bypass_b vbf VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_ydn1 vbf bypass_b vbf VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_ydp1 vbf BYPASS vbf VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_ydn2 VBN bypass_b VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_ydp2 VBN BYPASS VBN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_csn VBC BYPASS vcf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_csp VBC bypass_b vcf VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_cdn1 vcf bypass_b vcf VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_cdp1 vcf BYPASS vcf VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_cdn2 VBC bypass_b VBC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_cdp2 VBC BYPASS VBC VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low-threshold devices, because at ss_cold and 1.62 V a standard pair is off at vbn's 0.8 V
+xm_ysn VBN BYPASS vbf VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xm_ysp VBN bypass_b vbf VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=23.2 ps=29
+xm_ydn1 vbf bypass_b vbf VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_ydp1 vbf BYPASS vbf VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xm_ydn2 VBN bypass_b VBN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_ydp2 VBN BYPASS VBN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+* vbc sits 1.1 to 1.5 V up, where only the pfet conducts, so it carries the 1 pF of vcf
+xm_csn VBC BYPASS vcf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_csp VBC bypass_b vcf VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.2 ps=29
+xm_cdn1 vcf bypass_b vcf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_cdp1 vcf BYPASS vcf VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xm_cdn2 VBC bypass_b VBC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_cdp2 VBC BYPASS VBC VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
 
 * cascode gate switches, nominal legs on PWR and boost legs on BOOST
 * VBC is close to VDD minus an nmos threshold at ss_cold, so the pfets carry the charge and are wide
@@ -86,11 +89,11 @@ xm_cnp SRC_P cgn dnp VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=20
 xm_mnn dnn vbf VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=1 nf=30 ad=87 as=90 pd=354 ps=366
 xm_cnn SRC_N cgn dnn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
 
-* boost legs on the unfiltered vbn, 5/3 of the diode for 0.5 mA a half
-xm_mbp dbp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=29 as=34.8 pd=111.6 ps=133.4
-xm_cbp SRC_P cgb dbp VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.25 pd=23.2 ps=29
-xm_mbn dbn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=29 as=34.8 pd=111.6 ps=133.4
-xm_cbn SRC_N cgb dbn VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.25 pd=23.2 ps=29
+* boost legs on the unfiltered vbn, a third of the diode for 0.1 mA a half, so the boosted amplitude stays within 10%
+xm_mbp dbp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xm_cbp SRC_P cgb dbp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_mbn dbn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xm_cbn SRC_N cgb dbn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire load, bias rails
 cw_vbn VBN VSS 15f

@@ -10,8 +10,9 @@ r_p a_p CT 3.833
 r_n a_n CT 3.833
 
 * loss noise for transient runs, where the resistors are silent
-* a seeded 10 ps gaussian of unit sigma, scaled to sqrt(2kT/(R Ts)) for the 767 ohm loss at the run's temperature
+* a seeded gaussian of unit sigma, scaled to sqrt(2kT/(R Ts)) for the 767 ohm loss at the run's temperature
 * tank_noise = 0 silences it, for small-signal and kicked runs
-vnoise unit 0 dc 0 trrandom(2 10p 0 1)
-bnoise TANK_P TANK_N i=tank_noise*v(unit)*sqrt(2*1.380649e-23*(temper+273.15)/(767*10e-12))
+* the step is 10.37 ps, not 10 ps, because a step that meets a bench or bridge breakpoint stalls the transient
+vnoise unit 0 dc 0 trrandom(2 10.37p 0 1)
+bnoise TANK_P TANK_N i=tank_noise*v(unit)*sqrt(2*1.380649e-23*(temper+273.15)/(767*10.37e-12))
 .ends tank_inductor
