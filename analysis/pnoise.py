@@ -10,11 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from analysis.measure import crossings, envelope, read_wrdata
+from analysis.measure import average, crossings, envelope, read_wrdata
 
 BOLTZMANN = 1.380649e-23
 PHASES = 16
 PLACEHOLDER = "@INJECTION@"
+MISMATCH_DB = 99.0
 LABEL = "estimate from the impulse sensitivity function (ngspice has no periodic noise analysis)"
 
 # opposite phases follow each other, so that the amplitude steps of a lossless tank cancel in pairs
@@ -110,6 +111,7 @@ class Estimate:
     times: np.ndarray
     isf: dict
     shares: dict = field(default_factory=dict)
+    waveforms: dict = field(default_factory=dict)
 
     @property
     def phases(self):
@@ -360,7 +362,8 @@ def estimate(setup, sites, sources, offset=1e6):
     with ThreadPoolExecutor(max_workers=max(1, min(setup.jobs, 2))) as pool:
         isf = dict(zip(names, pool.map(run, sites)))
 
-    result = Estimate(offset, reference.frequency, reference.amplitude, charge, qmax, reference.times, isf)
+    result = Estimate(offset, reference.frequency, reference.amplitude, charge, qmax, reference.times, isf,
+                      waveforms=reference.data)
     dw = 2 * np.pi * offset
     for source in sources:
         h = isf[source.site]
@@ -373,6 +376,57 @@ def estimate(setup, sites, sources, offset=1e6):
     if not result.shares or result.total <= 0:
         raise ValueError("the noise sources add no phase noise")
     return result
+
+
+def sensitivity(result, site):
+    # frequency shift per ampere of steady current into every node of the site
+    if site not in result.isf:
+        raise ValueError(f"the estimate has no site {site}")
+    return float(np.mean(result.isf[site])) / (2 * np.pi)
+
+
+def check_db(estimated, direct):
+    if not (math.isfinite(estimated) and math.isfinite(direct)):
+        raise ValueError(f"sensitivities {estimated:g} and {direct:g} must both be finite")
+    # a sign disagreement or a zero cannot be a ratio in dB, so it reads as the largest difference
+    if estimated == 0 or direct == 0 or (estimated > 0) != (direct > 0):
+        return MISMATCH_DB
+    return min(abs(20 * math.log10(estimated / direct)), MISMATCH_DB)
+
+
+def nyquist(conductance, celsius):
+    if not (math.isfinite(conductance) and conductance > 0):
+        raise ValueError(f"conductance {conductance:g} S is not positive, so the network is not passive")
+    return 4 * BOLTZMANN * (celsius + 273.15) * conductance
+
+
+@dataclass(frozen=True)
+class Drift:
+    first: float
+    second: float
+    middle: float
+
+    @property
+    def ppm(self):
+        return (self.second / self.first - 1) * 1e6
+
+
+def drift(t, v, start, stop):
+    # carrier in each half of the window, over whole cycles
+    edges = crossings(t, v)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 7:
+        raise RunError(f"{len(edges)} rising crossings between {start:g} and {stop:g} s, at least 7 needed")
+    middle = edges[len(edges) // 2]
+    first, second = edges[edges <= middle], edges[edges >= middle]
+    rates = [(len(part) - 1) / (part[-1] - part[0]) for part in (first, second)]
+    return Drift(rates[0], rates[1], float(middle))
+
+
+def cycle_mean(t, x, edges):
+    if len(edges) < 2:
+        raise RunError("a mean over whole cycles needs at least two crossings")
+    return average(t, x, edges[0], edges[-1])
 
 
 def offset_name(offset):

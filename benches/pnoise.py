@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -10,103 +13,96 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from analysis.measure import frequency, read_wrdata
-from analysis.pnoise import (BOLTZMANN, Flicker, RunError, Setup, Site, White, estimate, flicker_term,
-                             report, simulate, template, white_term)
+from analysis.measure import crossings, frequency, read_wrdata
+from analysis.pnoise import (BOLTZMANN, Flicker, RunError, Setup, Site, White, check_db, cycle_mean, drift,
+                             estimate, flicker_term, nyquist, report, sensitivity, simulate, template, white_term)
 
-# oscillator deck
+# decks
 TEMPLATE = ROOT / "benches" / "pnoise_osc.spt"
+NOISE_TEMPLATE = ROOT / "benches" / "pnoise_noise.spt"
+PAIR_TEMPLATE = ROOT / "benches" / "pnoise_pair.spt"
+CIRCUITS = ROOT / "circuits"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICEINIT = ("set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa")
-OBSERVE = ("tank_p", "tank_n")
+NOISE_TIMEOUT = 600
+
+# oscillator, started at the active operating point
+OBSERVE = ("tp", "tn")
+SOURCES = ("sp", "sn")
 FREQUENCY = 2.44e9
-# bias and amplitude settle within 50 ns at ss_hot, the carrier then still drifts up by 0.1% in 10 ns
-SETTLE = 50e-9
+# the varactor gates settle with a time constant of about 12 ns, so the carrier is within 100 ppm by then
+SETTLE = 27e-9
 CYCLES = 12
 CAPACITANCE = 0.85e-12
 OFFSET = 1e6
+FREQUENCY_TOLERANCE = 0.01
 
-# tuning search, transients to the settling time with the frequency from the last 8 ns
+# a stop time on the 10 ps grid of the tank's noise source ends ngspice with 'timestep too small',
+# so every stop is moved off that grid
+GRID_OFFSET = 2.5e-12
+
+# tuning search, the frequency from the last 7 ns of a short run
 CODES = (0, 7)
 VTUNE_START = 0.9
 VTUNE_RANGE = (0.2, 1.6)
-SEARCH_STOP = SETTLE
-SEARCH_WINDOW = (SETTLE - 8e-9, SETTLE)
+SEARCH_STOP = 20e-9 + GRID_OFFSET
+SEARCH_WINDOW = (13e-9, SEARCH_STOP)
 SEARCH_POINTS = 100
-FREQUENCY_TOLERANCE = 0.01
 
-# noise sources
-TANK_LOSS = 767.0
+# direct common-mode sensitivity, equal steady currents into both sources
+CHECK_CURRENT = 50e-6
+CHECK_WINDOW = (28e-9, 48e-9 + GRID_OFFSET)
 
 # the pair is short, so its channel noise factor is taken as 1 rather than the long-channel 2/3
 CHANNEL_GAMMA = 1.0
 
-# gm and current of the pair along the cycle, named by the schematic instances of the core
-GM_P = "@m.xdut.xcore.xm_p.msky130_fd_pr__nfet_01v8[gm]"
-GM_N = "@m.xdut.xcore.xm_n.msky130_fd_pr__nfet_01v8[gm]"
-ID_P = "@m.xdut.xcore.xm_p.msky130_fd_pr__nfet_01v8[id]"
-ID_N = "@m.xdut.xcore.xm_n.msky130_fd_pr__nfet_01v8[id]"
+# gm and current of the schematic pair replayed on the oscillator's waveforms
+PAIR_VECTORS = {
+    "gm_p": "@m.xcore.xm_p.msky130_fd_pr__nfet_01v8[gm]",
+    "gm_n": "@m.xcore.xm_n.msky130_fd_pr__nfet_01v8[gm]",
+    "id_p": "@m.xcore.xm_p.msky130_fd_pr__nfet_01v8[id]",
+    "id_n": "@m.xcore.xm_n.msky130_fd_pr__nfet_01v8[id]",
+}
+REPLAY_SPAN = 0.6
+REPLAY_TOLERANCE = 1e-3
 
 SITES = [
-    Site("tank", ("tank_p", "tank_n"), "differential"),
-    Site("pair_p", ("tank_p", "src_p"), "differential"),
-    Site("pair_n", ("tank_n", "src_n"), "differential"),
-    Site("tail", ("src_p", "src_n"), "common"),
+    Site("tank", ("tp", "tn"), "differential"),
+    Site("pair_p", ("tp", "sp"), "differential"),
+    Site("pair_n", ("tn", "sn"), "differential"),
+    Site("tail", ("sp", "sn"), "common"),
 ]
-
-# tail noise deck, colpitts_core replaced by 0 V sources to the mean source level
-# e sources form the common and half-difference currents, noiseless
-NOISE_DECK = """tail and pair noise at the oscillator bias
-.include {header}
-.include {netlist}
-.include {kit}
-.param vddd={vddd}
-.options sparse
-vsup vsup 0 {{vdd}} ac 1
-rsup vsup vdd 0.2
-vsupd vsupd 0 {{vddd}}
-rsupd vsupd vddd 0.2
-vpwr_in pwr_in 0 {{vddd}}
-xpwr pwr_in 0 0 vddd vddd pwr sky130_fd_sc_hd__buf_2
-vboost_in boost_in 0 0
-xboost boost_in 0 0 vddd vddd boost sky130_fd_sc_hd__buf_2
-iset iref_set 0 10u
-xmrd iref_set iref_set vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrs iref iref_set vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rrs iref vdd 1meg
-crs iref vdd 0.5p
-xtail iref pwr boost leg_p leg_n vbn vbc vdd 0 tail_mirror
-xd vdd vdd det dref pwr vbn vdd 0 envelope_detector
-xb level_p level_n lop lon pwr vbn vdd 0 lo_buffer
-vlevel_p level_p 0 {level_p}
-vlevel_n level_n 0 {level_n}
-vleg_p level_p leg_p 0
-vleg_n level_n leg_n 0
-hleg_p out_p 0 vleg_p 1
-hleg_n out_n 0 vleg_n 1
-ecommon_a out_common common_b out_p 0 0.5
-ecommon_b common_b 0 out_n 0 0.5
-edifference_a out_difference difference_b out_p 0 0.5
-edifference_b difference_b 0 out_n 0 -0.5
-
-* one pair device, gate and drain on vdd, its source fed the leg current and held by 1 F
-vpair_d vdd pair_d 0
-xpair pair_d vdd pair_s 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
-fpair pair_s 0 vleg_p 1
-cpair pair_s 0 1
-hpair out_pair 0 vpair_d 1
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-op
-print i(vleg_p) i(vleg_n) i(vpair_d) v(pair_s)
-{analyses}
-.endc
-.end
-"""
 OUTPUTS = ("common", "difference", "pair")
+
+# device groups of the tank network's noise, by instance path in the noise deck
+GROUPS = (
+    ("inductor", "xl."),
+    ("bank switches", "xbank.xm_s"),
+    ("varactors", "xbank.xm_v"),
+    ("bank resistors", "xbank.xr_"),
+    ("bank, other", "xbank."),
+    ("detector", "xd."),
+    ("buffer", "xb."),
+    ("colpitts capacitors", "xcore_"),
+)
+SUM_TOLERANCE = 0.01
+
+
+@dataclass
+class Network:
+    conductance: float
+    susceptance: float
+    nyquist: float
+    modelled: float
+    groups: dict
+
+    @property
+    def density(self):
+        return max(self.nyquist, self.modelled)
+
+    @property
+    def resistance(self):
+        return 1 / self.conductance
 
 
 def environment(name):
@@ -116,22 +112,66 @@ def environment(name):
     return value
 
 
-def oscillator(values, code, vtune):
-    return template(TEMPLATE, {**values, "CODE": code, "VTUNE": f"{vtune:.4f}"})
+def parents(netlist):
+    # the drawn core comes in the netlist, the schematic's children need their parent from circuits/
+    if re.search(r"(?im)^\s*\.subckt\s+vco_core\s", Path(netlist).read_text()):
+        return "", "vco_core from $SIGNOFF_NETLIST"
+    return (f".include {CIRCUITS / 'vco_core.spice'}",
+            "vco_core of circuits/vco_core.spice over the cells in $SIGNOFF_NETLIST")
+
+
+def schematic_lines(cell, nodes, keep, prefix):
+    path = CIRCUITS / f"{cell}.spice"
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    joined = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+
+    ports, inside, lines = None, False, []
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            ports = [word.upper() for word in words[2:] if "=" not in word]
+            missing = sorted(set(ports) - set(nodes))
+            if missing:
+                raise ValueError(f"{path}: no node given for {' '.join(missing)}")
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and keep(words[0].lower()):
+            mapped = [nodes[word.upper()] if word.upper() in ports else word for word in words[1:]]
+            lines.append(" ".join([f"{words[0][0]}{prefix}_{words[0][1:]}"] + mapped))
+    if ports is None:
+        raise ValueError(f"{path}: no subcircuit {cell}")
+    if not lines:
+        raise ValueError(f"{path}: no device of {cell} is kept")
+    return "\n".join(lines)
+
+
+def oscillator(values, code, vtune, current=0.0):
+    return template(TEMPLATE, {**values, "CODE": code, "VTUNE": f"{vtune:.4f}", "CM_CURRENT": f"{current:.6e}"})
+
+
+def tank_voltage(data):
+    return data[f"v({OBSERVE[0]})"] - data[f"v({OBSERVE[1]})"]
 
 
 def search_frequency(values, run_dir, code, vtune):
     setup = Setup(deck=oscillator(values, code, vtune), observe=OBSERVE, frequency=FREQUENCY, settle=0,
                   capacitance=CAPACITANCE, run_dir=run_dir, points=SEARCH_POINTS,
-                  save=("v(src_p)", "v(src_n)"), spiceinit=SPICEINIT)
+                  save=tuple(f"v({node})" for node in SOURCES), spiceinit=SPICEINIT)
     data = simulate(setup, f"code{code}_vtune{vtune:.4f}", SEARCH_STOP)
-    tank = data["v(tank_p)"] - data["v(tank_n)"]
     try:
-        found = frequency(data["time"], tank, *SEARCH_WINDOW)
+        found = frequency(data["time"], tank_voltage(data), *SEARCH_WINDOW)
+        edges = crossings(data["time"], tank_voltage(data))
+        edges = edges[(edges >= SEARCH_WINDOW[0]) & (edges <= SEARCH_WINDOW[1])]
+        levels = tuple(cycle_mean(data["time"], data[f"v({node})"], edges) for node in SOURCES)
     except ValueError as error:
         raise RunError(f"code {code} vtune {vtune:.3f}: {error}") from None
-    window = (data["time"] >= SEARCH_WINDOW[0]) & (data["time"] <= SEARCH_WINDOW[1])
-    levels = tuple(float(np.mean(data[f"v({node})"][window])) for node in ("src_p", "src_n"))
     print(f"search: code {code} vtune {vtune:.4f} V, {found / 1e9:.5f} GHz")
     return found, levels
 
@@ -181,76 +221,179 @@ def tune(measure):
     return code, vtune, refined, found[code, first][1]
 
 
-def noise_densities(paths, levels, run_dir):
-    folder = run_dir / "tail_noise"
+def run_control_deck(folder, text, name):
     folder.mkdir(parents=True, exist_ok=True)
-    analyses = []
-    for number, output in enumerate(OUTPUTS):
-        analyses += [f"noise v(out_{output}) vsup lin 2 {OFFSET:g} {FREQUENCY:g}",
-                     f"setplot noise{2 * number + 1}",
-                     f"wrdata noise_{output}.txt onoise_spectrum"]
-    text = NOISE_DECK.format(header=paths["SIGNOFF_HEADER"], netlist=paths["SIGNOFF_NETLIST"],
-                             kit=paths["KIT_CELLS"], vddd=paths["VDDD"], level_p=f"{levels[0]:.4f}",
-                             level_n=f"{levels[1]:.4f}", analyses="\n".join(analyses))
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text("\n".join(("set num_threads=1",) + SPICEINIT) + "\n")
-    for output in OUTPUTS:
-        (folder / f"noise_{output}.txt").unlink(missing_ok=True)
+    for old in folder.glob("*.txt"):
+        old.unlink()
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=600)
+                              timeout=NOISE_TIMEOUT)
     except FileNotFoundError:
-        raise RunError("tail noise: ngspice is not installed") from None
+        raise RunError(f"{name}: ngspice is not installed") from None
     except subprocess.TimeoutExpired:
-        raise RunError("tail noise: ngspice took more than 600 s") from None
+        raise RunError(f"{name}: ngspice took more than {NOISE_TIMEOUT} s") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     for line in log.splitlines():
-        if line.lower().lstrip().startswith("error") or any(
-                word in line.lower() for word in ("aborted", "no convergence", "singular", "nan")):
-            raise RunError(f"tail noise: ngspice reported '{line.strip()}'")
+        if re.search(r"^\s*error|aborted|no convergence|singular|\bnan\b|timestep too small|is not a valid",
+                     line, re.IGNORECASE):
+            raise RunError(f"{name}: ngspice reported '{line.strip()}'")
     if done.returncode != 0:
-        raise RunError(f"tail noise: ngspice exited with {done.returncode}, see {folder / 'run.log'}")
+        raise RunError(f"{name}: ngspice exited with {done.returncode}, see {folder / 'run.log'}")
+    return log
 
+
+def _two_points(folder, stem, columns, carrier):
+    try:
+        data = read_wrdata(folder / f"{stem}.txt", columns)
+    except ValueError as error:
+        raise RunError(f"noise: {error}") from None
+    if len(data["frequency"]) != 2 or not np.allclose(data["frequency"], (OFFSET, carrier), rtol=1e-6):
+        raise RunError(f"noise: {stem} holds frequencies {data['frequency']}, not {OFFSET:g} and {carrier:g}")
+    return data
+
+
+def bias_noise(folder, carrier):
     densities = {}
     for output in OUTPUTS:
-        try:
-            data = read_wrdata(folder / f"noise_{output}.txt", ["frequency", "onoise_spectrum"])
-        except ValueError as error:
-            raise RunError(f"tail noise: {error}") from None
-        if len(data["frequency"]) != 2 or not np.allclose(data["frequency"], (OFFSET, FREQUENCY), rtol=1e-6):
-            raise RunError(f"tail noise: {output} holds frequencies {data['frequency']}, not {OFFSET:g} and {FREQUENCY:g}")
+        data = _two_points(folder, f"noise_{output}", ["frequency", "onoise_spectrum"], carrier)
         low, high = data["onoise_spectrum"] ** 2
         if not (math.isfinite(low) and math.isfinite(high) and low > 0 and high > 0):
-            raise RunError(f"tail noise: {output} density {low:g}, {high:g} A^2/Hz is not positive")
+            raise RunError(f"noise: {output} density {low:g}, {high:g} A^2/Hz is not positive")
         # the excess at the offset over the carrier is flicker, and low-frequency white that the carrier lacks
         densities[output] = (high, max(low - high, 0.0), low)
         print(f"noise_{output}: {low:.4e} A^2/Hz at {OFFSET / 1e6:g} MHz, {high:.4e} A^2/Hz at "
-              f"{FREQUENCY / 1e9:g} GHz")
-    for line in log.splitlines():
-        if line.strip().lower().startswith(("i(vleg_p)", "i(vleg_n)", "i(vpair_d)")):
-            print(f"bias: {line.strip()}")
+              f"{carrier / 1e9:g} GHz")
     return densities
 
 
-def noise_sources(temperature, densities):
-    four_kt = 4 * BOLTZMANN * (temperature + 273.15)
+def tank_network(folder, celsius, carrier):
+    try:
+        admittance = read_wrdata(folder / "tank_admittance.txt", ["frequency", "conductance", "susceptance"])
+    except ValueError as error:
+        raise RunError(f"tank network: {error}") from None
+    if len(admittance["frequency"]) != 1 or not math.isclose(admittance["frequency"][0], carrier, rel_tol=1e-6):
+        raise RunError(f"tank network: the admittance is at {admittance['frequency']} Hz, not {carrier:g}")
+    conductance = float(admittance["conductance"][0])
+    try:
+        thermal = nyquist(conductance, celsius)
+    except ValueError as error:
+        raise RunError(f"tank network: {error}") from None
 
-    def channel(vector):
-        return lambda reference: four_kt * CHANNEL_GAMMA * reference.at_phases(vector)
+    path = folder / "noise_tank.txt"
+    if not path.is_file():
+        raise RunError(f"tank network: {path}: no such file")
+    names = path.read_text().split("\n", 1)[0].split()
+    devices = [name for name in names if name.startswith(("onoise_", "onoise.")) and name != "onoise_spectrum"]
+    # a device's own entry, not its parts (thermal, flicker, gate) that ngspice lists beside it
+    totals = [name for name in devices
+              if not any(name.startswith((other + "_", other + ".")) for other in devices if other != name)]
+    data = _two_points(folder, "noise_tank", ["frequency", "onoise_spectrum"] + totals, carrier)
+    modelled = float(data["onoise_spectrum"][1] ** 2)
+    parts = {name[len("onoise_"):]: float(data[name][1] ** 2) for name in totals}
+
+    groups = {name: 0.0 for name, _ in GROUPS}
+    groups["other"] = 0.0
+    for name, value in parts.items():
+        path_name = name.split(".", 1)[-1]
+        group = next((label for label, prefix in GROUPS if path_name.startswith(prefix)), "other")
+        groups[group] += value
+    if groups["bank resistors"] <= 0:
+        raise RunError("tank network: the bank's poly resistors make no noise in .noise")
+    if not math.isclose(sum(parts.values()), modelled, rel_tol=SUM_TOLERANCE):
+        raise RunError(f"tank network: the devices add up to {sum(parts.values()):.4e} A^2/Hz, "
+                       f"the total is {modelled:.4e}")
+    return Network(conductance, float(admittance["susceptance"][0]), thermal, modelled, groups)
+
+
+def noise_run(values, code, vtune, levels, carrier, celsius, run_dir):
+    capacitors = schematic_lines("colpitts_core", {"TANK_P": "tp", "TANK_N": "tn", "SRC_P": "sp", "SRC_N": "sn",
+                                                   "VSS": "0"}, lambda name: not name.startswith("xm"), "core")
+    pair = schematic_lines("colpitts_core", {"TANK_P": "pair_d", "TANK_N": "vdd", "SRC_P": "pair_s",
+                                             "SRC_N": "unused_s", "VSS": "0"}, lambda name: name == "xm_p", "pair")
+    fill = {**values, "CODE": code, "VTUNE": f"{vtune:.4f}", "LEVEL_P": f"{levels[0]:.4f}",
+            "LEVEL_N": f"{levels[1]:.4f}", "CARRIER": f"{carrier:.6e}", "OFFSET": f"{OFFSET:g}",
+            "COLPITTS_CAPACITORS": capacitors, "PAIR_DEVICE": pair}
+    if not NOISE_TEMPLATE.is_file():
+        raise ValueError(f"{NOISE_TEMPLATE}: no such deck template")
+    text = NOISE_TEMPLATE.read_text()
+    for key, value in fill.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(re.findall(r"@[A-Z_]+@", text)))
+    if left:
+        raise ValueError(f"{NOISE_TEMPLATE}: no value for {' '.join(left)}")
+
+    folder = Path(run_dir) / "noise"
+    log = run_control_deck(folder, text, "noise")
+    for line in log.splitlines():
+        if line.strip().lower().startswith(("i(vleg_p)", "i(vleg_n)", "i(vpair_d)")):
+            print(f"bias: {line.strip()}")
+    return bias_noise(folder, carrier), tank_network(folder, celsius, carrier)
+
+
+def replay_pair(values, run_dir, reference):
+    data = reference.data
+    times = data["time"]
+    near = np.zeros(len(times), dtype=bool)
+    for moment in reference.times:
+        near |= np.abs(times - moment) <= REPLAY_SPAN / reference.frequency
+
+    waves = {}
+    for node in OBSERVE + SOURCES:
+        column = f"v({node})"
+        if column not in data:
+            raise RunError(f"pair replay: the reference run saved no {column}")
+        points = [f"{moment:.12e} {value:.9e}" for moment, value in zip(times[near], data[column][near])]
+        waves[f"WAVE_{node.upper()}"] = "\n".join("+ " + " ".join(points[i:i + 4]) for i in range(0, len(points), 4))
+
+    setup = Setup(deck=template(PAIR_TEMPLATE, {**values, **waves}), observe=OBSERVE + SOURCES,
+                  frequency=reference.frequency, settle=0, capacitance=CAPACITANCE, run_dir=run_dir,
+                  save=tuple(PAIR_VECTORS.values()), spiceinit=SPICEINIT)
+    replay = simulate(setup, "pair_replay", float(times[near][-1]))
+
+    # the replayed terminals must be the oscillator's at every sampled phase
+    for node in OBSERVE + SOURCES:
+        column = f"v({node})"
+        error = np.max(np.abs(np.interp(reference.times, replay["time"], replay[column])
+                              - reference.at_phases(column)))
+        if error > REPLAY_TOLERANCE:
+            raise RunError(f"pair replay: {column} is {error * 1e3:.2f} mV off the oscillator's waveform")
+    return {key: np.interp(reference.times, replay["time"], replay[vector.lower()])
+            for key, vector in PAIR_VECTORS.items()}
+
+
+class PairReplay:
+    def __init__(self, values, run_dir):
+        self.values = values
+        self.run_dir = run_dir
+        self.found = None
+
+    def __call__(self, reference):
+        if self.found is None:
+            self.found = replay_pair(self.values, self.run_dir, reference)
+        return self.found
+
+
+def noise_sources(celsius, densities, network, replay):
+    four_kt = 4 * BOLTZMANN * (celsius + 273.15)
+
+    def channel(key):
+        return lambda reference: four_kt * CHANNEL_GAMMA * replay(reference)[key]
 
     # flicker power taken proportional to drain current, so its amplitude follows the root of the current
-    def current(vector):
-        return lambda reference: np.sqrt(np.clip(reference.at_phases(vector), 0.0, None))
+    def current(key):
+        return lambda reference: np.sqrt(np.clip(replay(reference)[key], 0.0, None))
 
     tail_white, tail_flicker, _ = densities["common"]
     _, pair_flicker, _ = densities["pair"]
     return [
-        White("tank", "tank", four_kt / TANK_LOSS),
-        White("pair_p", "pair_p", channel(GM_P)),
-        White("pair_n", "pair_n", channel(GM_N)),
-        Flicker("pair_p_flicker", "pair_p", pair_flicker, current(ID_P)),
-        Flicker("pair_n_flicker", "pair_n", pair_flicker, current(ID_N)),
+        White("tank", "tank", network.density),
+        White("pair_p", "pair_p", channel("gm_p")),
+        White("pair_n", "pair_n", channel("gm_n")),
+        Flicker("pair_p_flicker", "pair_p", pair_flicker, current("id_p")),
+        Flicker("pair_n_flicker", "pair_n", pair_flicker, current("id_n")),
         White("tail", "tail", tail_white),
         Flicker("tail_flicker", "tail", tail_flicker),
     ]
@@ -266,20 +409,49 @@ def add_tail_difference(result, densities):
     result.shares["tail_difference_flicker"] = flicker_term(h, excess, 1.0, dw) if excess > 0 else 0.0
 
 
+def common_mode_frequency(values, code, vtune, current, run_dir):
+    name = f"common_{'plus' if current > 0 else 'minus'}"
+    setup = Setup(deck=oscillator(values, code, vtune, current), observe=OBSERVE, frequency=FREQUENCY, settle=0,
+                  capacitance=CAPACITANCE, run_dir=run_dir, spiceinit=SPICEINIT)
+    data = simulate(setup, name, CHECK_WINDOW[1])
+    try:
+        return frequency(data["time"], tank_voltage(data), *CHECK_WINDOW)
+    except ValueError as error:
+        raise RunError(f"{name}: {error}") from None
+
+
+def direct_sensitivity(measure, current=CHECK_CURRENT):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        plus, minus = pool.map(measure, (current, -current))
+    return (plus - minus) / (2 * current), plus, minus
+
+
+def settling(result):
+    data = result.waveforms
+    t = data["time"]
+    carrier = drift(t, tank_voltage(data), SETTLE, t[-1])
+    edges = crossings(t, tank_voltage(data))
+    edges = edges[(edges >= SETTLE) & (edges <= t[-1])]
+    common = (data[f"v({SOURCES[0]})"] + data[f"v({SOURCES[1]})"]) / 2
+    halves = (edges[edges <= carrier.middle], edges[edges >= carrier.middle])
+    source = cycle_mean(t, common, halves[1]) - cycle_mean(t, common, halves[0])
+    return carrier, source
+
+
 def main():
     try:
         run_dir = Path(environment("SIGNOFF_DIR")) / "pnoise"
         header = Path(environment("SIGNOFF_HEADER")).resolve()
         netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        temperature = float(environment("SIGNOFF_TEMP"))
-        vddd = float(environment("SIGNOFF_VDDD"))
+        celsius = float(environment("SIGNOFF_TEMP"))
         kit = Path(environment("PDK_ROOT")) / KIT_CELLS
         for path in (header, netlist, kit):
             if not path.is_file():
                 raise ValueError(f"{path}: no such file")
+        include, origin = parents(netlist)
 
-        values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "KIT_CELLS": kit, "ROOT": ROOT,
-                  "VDDD": vddd}
+        values = {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "PARENTS": include, "KIT_CELLS": kit,
+                  "ROOT": ROOT}
         oscillator(values, 0, VTUNE_START)
         code, vtune, refined, levels = tune(lambda code, vtune: search_frequency(values, run_dir / "search",
                                                                                   code, vtune))
@@ -288,22 +460,59 @@ def main():
         print(f"search_frequency_ghz = {refined / 1e9:.5f}")
         print(f"source levels {levels[0]:.4f} V and {levels[1]:.4f} V")
 
-        densities = noise_densities({**values, "VDDD": vddd}, levels, run_dir)
+        densities, network = noise_run(values, code, vtune, levels, refined, celsius, run_dir)
+        replay = PairReplay(values, run_dir)
         setup = Setup(deck=oscillator(values, code, vtune), observe=OBSERVE, frequency=FREQUENCY, settle=SETTLE,
                       capacitance=CAPACITANCE, run_dir=run_dir, cycles=CYCLES,
-                      save=(GM_P, GM_N, ID_P, ID_N), spiceinit=SPICEINIT, jobs=2)
-        result = estimate(setup, SITES, noise_sources(temperature, densities), OFFSET)
+                      save=tuple(f"v({node})" for node in SOURCES), spiceinit=SPICEINIT, jobs=2)
+        result = estimate(setup, SITES, noise_sources(celsius, densities, network, replay), OFFSET)
         if abs(result.frequency / FREQUENCY - 1) > FREQUENCY_TOLERANCE:
             raise RunError(f"the carrier settled at {result.frequency / 1e9:.5f} GHz, more than "
                            f"{FREQUENCY_TOLERANCE:.0%} from {FREQUENCY / 1e9:g} GHz")
         add_tail_difference(result, densities)
+        carrier, source = settling(result)
+
+        estimated = sensitivity(result, "tail")
+        direct, plus, minus = direct_sensitivity(
+            lambda current: common_mode_frequency(values, code, vtune, current, run_dir))
+        difference = check_db(estimated, direct)
+        dw = 2 * np.pi * result.offset
+        direct_flicker = flicker_term(np.full(len(result.times), 2 * np.pi * direct), densities["common"][1], 1.0, dw)
+        direct_total = result.total - result.shares["tail_flicker"] + direct_flicker
     except ValueError as error:
         print(f"pnoise: {error}", file=sys.stderr)
         return 1
+
     report(result)
     print("tail_difference is derived from the tank and pair sites by superposition, not injected")
-    print("not included: varactor, switch and bias-network loss noise, channel noise in triode beyond gm, "
-          "noise folded from harmonics above the carrier with its own density")
+    print(f"carrier over the estimate's window from {SETTLE * 1e9:g} ns: {carrier.first / 1e9:.6f} GHz in the "
+          f"first half, {carrier.second / 1e9:.6f} GHz in the second")
+    print(f"carrier_drift_ppm = {carrier.ppm:.1f}")
+    print(f"source_drift_mv = {source * 1e3:.3f}")
+
+    print(f"common-mode sensitivity per mA into each source, the tail site's mean ISF against "
+          f"+-{CHECK_CURRENT * 1e6:g} uA steady ({plus / 1e9:.6f} and {minus / 1e9:.6f} GHz "
+          f"over {CHECK_WINDOW[0] * 1e9:g} to {CHECK_WINDOW[1] * 1e9:.0f} ns)")
+    print(f"cm_estimate_mhz_per_ma = {estimated * 1e-9:+.3f}")
+    print(f"cm_direct_mhz_per_ma = {direct * 1e-9:+.3f}")
+    print(f"cm_check_db = {difference:.2f}")
+    print(f"pn_1m_direct_cm_dbc = {10 * math.log10(direct_total):.2f}")
+    print("pn_1m_direct_cm_dbc takes the tail flicker through the direct sensitivity instead")
+
+    print(f"tank network at {refined / 1e9:.5f} GHz: Nyquist {network.nyquist:.4e} A^2/Hz, .noise "
+          f"{network.modelled:.4e} A^2/Hz, the larger is the tank term")
+    print(f"tank_parallel_ohm = {network.resistance:.1f}")
+    print(f"tank_susceptance_ms = {network.susceptance * 1e3:.4f}")
+    print("tank network noise by group: " + ", ".join(
+        f"{name} {value / network.modelled:.1%}" for name, value in network.groups.items()))
+
+    print(f"from $SIGNOFF_NETLIST: the oscillator runs (search, ISF, common-mode check), {origin}")
+    print("from the schematic: tail and pair flicker densities (circuits/tail_mirror.spice, the pair device of "
+          "circuits/colpitts_core.spice), the pair's gm and current along the cycle (its schematic devices "
+          "replayed on the oscillator's port waveforms), and the tank network (circuits/tank_inductor.spice, "
+          "cap_bank.spice, envelope_detector.spice, lo_buffer.spice and the Colpitts capacitors)")
+    print("not included: channel noise in triode beyond gm, noise folded from harmonics above the carrier "
+          "with its own density, common-mode noise of the tank network")
     return 0
 
 

@@ -1,6 +1,7 @@
 import importlib.util
 import io
 import math
+import os
 import shutil
 import sys
 from contextlib import redirect_stdout
@@ -12,15 +13,21 @@ import pytest
 from analysis.measure import crossings, read_wrdata
 from analysis.pnoise import (
     BOLTZMANN,
+    MISMATCH_DB,
     PHASES,
     Flicker,
+    Reference,
     RunError,
     Setup,
     Site,
     White,
+    check_db,
+    drift,
     estimate,
     flicker_term,
     main,
+    nyquist,
+    sensitivity,
     simulate,
     template,
     white_term,
@@ -385,11 +392,18 @@ def bench_environment(monkeypatch):
 
 
 def stand_in(bench, monkeypatch):
-    # the stand-in has no tuning and no tail, so the search and the tail noise run are replaced
+    # the stand-in has no tuning, tail or pair, so the search, the noise deck and the replay are replaced
     monkeypatch.setattr(bench, "TEMPLATE", CASES / "pnoise_bench_tank.spt")
     monkeypatch.setattr(bench, "tune", lambda measure: (5, 0.9, 2.44e9, (1.1, 1.1)))
     silent = (1e-30, 0.0, 1e-30)
-    monkeypatch.setattr(bench, "noise_densities", lambda *arguments: {name: silent for name in bench.OUTPUTS})
+    network = bench.Network(1 / 767, 0.0, nyquist(1 / 767, 85), nyquist(1 / 767, 85), {"inductor": 1.0})
+    monkeypatch.setattr(bench, "noise_run",
+                        lambda *arguments: ({name: silent for name in bench.OUTPUTS}, network))
+
+
+def constant_pair(values, run_dir, reference):
+    return {"gm_p": np.full(PHASES, 12e-3), "gm_n": np.full(PHASES, 12e-3),
+            "id_p": np.full(PHASES, 1.5e-3), "id_n": np.full(PHASES, 1.5e-3)}
 
 
 def test_bench_fails_without_template(bench_environment, monkeypatch, capsys):
@@ -399,12 +413,12 @@ def test_bench_fails_without_template(bench_environment, monkeypatch, capsys):
     assert "no such deck template" in capsys.readouterr().err
 
 
-def test_bench_fails_on_a_failed_run(bench_environment, monkeypatch, capsys):
-    # the stand-in has no transistors, so the gm vectors are missing
+def test_bench_fails_on_a_failed_replay(bench_environment, monkeypatch, capsys):
+    # the stand-in header holds no kit models, so the replayed pair cannot be built
     bench = load_bench()
     stand_in(bench, monkeypatch)
     assert bench.main() != 0
-    assert "no such vector" in capsys.readouterr().err
+    assert "pair_replay: ngspice reported" in capsys.readouterr().err
 
 
 def test_bench_fails_without_environment(bench_environment, monkeypatch, capsys):
@@ -414,18 +428,222 @@ def test_bench_fails_without_environment(bench_environment, monkeypatch, capsys)
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
 
+def figures(lines):
+    found = {}
+    for line in lines:
+        name, equals, value = line.partition(" = ")
+        if equals and " " not in name:
+            found[name] = float(value)
+    return found
+
+
 def test_bench_prints_estimate(bench_environment, monkeypatch, capsys):
     bench = load_bench()
     stand_in(bench, monkeypatch)
-    for name, vector in (("GM_P", "v(gm_p)"), ("GM_N", "v(gm_n)"), ("ID_P", "v(gm_p)"), ("ID_N", "v(gm_n)")):
-        monkeypatch.setattr(bench, name, vector)
+    monkeypatch.setattr(bench, "replay_pair", constant_pair)
     assert bench.main() == 0
     lines = capsys.readouterr().out.splitlines()
-    figure = [line for line in lines if line.startswith("pn_1m_dbc = ")]
-    assert len(figure) == 1
+    found = figures(lines)
     assert any("pn_1m_dbc is an estimate" in line for line in lines)
 
     # a pair source moves one half only, so its Gamma is half the tank's
     four_kt = 4 * BOLTZMANN * (85 + 273.15)
     closed = (four_kt / 767 + 0.5 * four_kt * 12e-3) / (4 * QMAX ** 2 * DW ** 2)
-    assert float(figure[0].split("=")[1]) == pytest.approx(10 * math.log10(closed), abs=1.0)
+    assert found["pn_1m_dbc"] == pytest.approx(10 * math.log10(closed), abs=1.0)
+    assert found["tank_parallel_ohm"] == pytest.approx(767, rel=1e-3)
+
+    # stiff sources leave both sensitivities at zero, which cannot pass the check
+    assert found["cm_direct_mhz_per_ma"] == pytest.approx(0, abs=1e-3)
+    assert found["cm_check_db"] == MISMATCH_DB
+    assert abs(found["carrier_drift_ppm"]) < 100
+
+
+def test_bench_names_vco_core_parent(bench_environment):
+    bench = load_bench()
+    include, origin = bench.parents(bench_environment / "netlist.spice")
+    assert include.endswith("circuits/vco_core.spice")
+    drawn = bench_environment / "drawn.spice"
+    drawn.write_text(".subckt vco_core TANK_P TANK_N\n.ends vco_core\n")
+    assert bench.parents(drawn) == ("", "vco_core from $SIGNOFF_NETLIST")
+
+
+# schematic devices for the noise and replay decks
+
+def test_schematic_lines_map_the_ports():
+    bench = load_bench()
+    nodes = {"TANK_P": "d", "TANK_N": "g", "SRC_P": "s", "SRC_N": "x", "VSS": "0"}
+    pair = bench.schematic_lines("colpitts_core", nodes, lambda name: name == "xm_p", "pair")
+    assert pair.split()[:6] == ["xpair_m_p", "d", "g", "s", "0", "sky130_fd_pr__nfet_01v8"]
+    capacitors = bench.schematic_lines("colpitts_core", nodes, lambda name: not name.startswith("xm"), "core")
+    assert "xm" not in capacitors and "xcore_c1_p d s sky130_fd_pr__cap_mim_m3_1" in capacitors
+
+
+@pytest.mark.parametrize("cell, nodes, message", [
+    ("colpitts_core", {"TANK_P": "d"}, "no node given"),
+    ("nosuchcell", {}, "no such file"),
+])
+def test_schematic_lines_reject(cell, nodes, message):
+    bench = load_bench()
+    with pytest.raises(ValueError, match=message):
+        bench.schematic_lines(cell, nodes, lambda name: True, "core")
+
+
+# tank network noise
+
+def network_run(name, noisy=""):
+    bench = load_bench()
+    folder = folder_for(name)
+    text = (CASES / "pnoise_rc_network.sp").read_text().replace("@NOISY@", noisy)
+    bench.run_control_deck(folder, text, name)
+    return bench, folder
+
+
+def folder_for(name):
+    path = RUN / name
+    shutil.rmtree(path, ignore_errors=True)
+    return path
+
+
+def test_network_of_known_resistance():
+    # 383.5 ohm from each port node to the centre is 767 ohm across the port, not half or twice that
+    bench, folder = network_run("test_network")
+    network = bench.tank_network(folder, 85, 2.44e9)
+    assert network.resistance == pytest.approx(767, rel=1e-4)
+    thermal = 4 * BOLTZMANN * (85 + 273.15) / 767
+    assert network.nyquist == pytest.approx(thermal, rel=1e-6)
+    assert network.modelled == pytest.approx(thermal, rel=0.01)
+    assert network.groups["bank resistors"] == pytest.approx(thermal, rel=0.01)
+    assert network.density == pytest.approx(thermal, rel=0.01)
+
+
+def test_network_with_silent_resistors_fails():
+    bench, folder = network_run("test_network_silent", "noisy=0")
+    with pytest.raises(RunError, match="poly resistors make no noise"):
+        bench.tank_network(folder, 85, 2.44e9)
+
+
+def test_network_missing_or_garbled_output_fails():
+    bench, folder = network_run("test_network_garbled")
+    with pytest.raises(RunError, match="not 2.5"):
+        bench.tank_network(folder, 85, 2.5e9)
+    text = (folder / "noise_tank.txt").read_text().splitlines()
+    (folder / "noise_tank.txt").write_text("\n".join(text[:2]) + "\n")
+    with pytest.raises(RunError, match="noise_tank holds frequencies"):
+        bench.tank_network(folder, 85, 2.44e9)
+    (folder / "noise_tank.txt").unlink()
+    with pytest.raises(RunError, match="no such file"):
+        bench.tank_network(folder, 85, 2.44e9)
+    (folder / "tank_admittance.txt").write_text("frequency conductance susceptance\n2.44e9 -1e-3 0\n")
+    with pytest.raises(RunError, match="not passive"):
+        bench.tank_network(folder, 85, 2.44e9)
+
+
+def test_nyquist_rejects_an_active_network():
+    assert nyquist(1 / 767, 27) == pytest.approx(4 * BOLTZMANN * 300.15 / 767, rel=1e-12)
+    for conductance in (0.0, -1e-3, float("nan")):
+        with pytest.raises(ValueError, match="not positive"):
+            nyquist(conductance, 27)
+
+
+# common-mode cross-check
+
+@pytest.mark.parametrize("estimated, direct, expected", [
+    (10.0, 20.0, 20 * math.log10(2)),
+    (20.0, 10.0, 20 * math.log10(2)),
+    (-8.0, -10.0, 20 * math.log10(1.25)),
+    (-10.0, -8.0, 20 * math.log10(1.25)),
+    (7.0, 7.0, 0.0),
+])
+def test_check_db_is_the_size_of_the_ratio(estimated, direct, expected):
+    assert check_db(estimated, direct) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("estimated, direct", [(-12.2, 21.0), (21.0, -12.2), (0.0, 5.0), (5.0, 0.0)])
+def test_check_db_fails_a_sign_disagreement(estimated, direct):
+    assert check_db(estimated, direct) == MISMATCH_DB
+
+
+def test_check_db_rejects_a_missing_value():
+    with pytest.raises(ValueError, match="finite"):
+        check_db(float("nan"), 1.0)
+
+
+@pytest.mark.parametrize("slope", [8e9, -12e9])
+def test_direct_sensitivity_keeps_sign_and_cancels_curvature(slope):
+    bench = load_bench()
+
+    def measure(current):
+        return 2.44e9 + slope * current + 4e15 * current ** 2
+
+    direct, plus, minus = bench.direct_sensitivity(measure, 50e-6)
+    assert direct == pytest.approx(slope, rel=1e-9)
+    assert plus == pytest.approx(measure(50e-6)) and minus == pytest.approx(measure(-50e-6))
+
+
+def test_tail_site_sensitivity_is_mean_isf_over_two_pi():
+    h = np.full(PHASES, 2 * np.pi * 8e9) + np.sin(PHASE)
+    result = type("Result", (), {"isf": {"tail": h}})()
+    assert sensitivity(result, "tail") == pytest.approx(8e9, rel=1e-9)
+    with pytest.raises(ValueError, match="no site"):
+        sensitivity(result, "pair")
+
+
+# settling residual
+
+def test_drift_of_a_stepped_carrier():
+    t = np.linspace(0, 40e-9, 200001)
+    rate = np.where(t < 20e-9, 2.44e9, 2.44e9 * (1 + 500e-6))
+    phase = 2 * np.pi * np.concatenate(([0], np.cumsum(rate[1:] * np.diff(t))))
+    found = drift(t, np.sin(phase), 0, 40e-9)
+    assert found.first == pytest.approx(2.44e9, rel=2e-5)
+    assert found.ppm == pytest.approx(500, abs=30)
+
+
+def test_drift_without_a_carrier_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(RunError, match="rising crossings"):
+        drift(t, np.sin(2 * np.pi * 2e8 * t), 0, 10e-9)
+
+
+# pair replay
+
+@pytest.fixture(scope="module")
+def kit_header():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the pair replay cannot load the kit")
+    path = RUN / "replay_header.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n")
+    return path
+
+
+def swinging_reference():
+    # tank nodes 0.6 V about 1.8 V in antiphase, sources at 1.1 V with a small second harmonic
+    frequency = 2.44e9
+    t = np.linspace(0, 20 / frequency, 4001)
+    swing = 0.6 * np.cos(2 * np.pi * frequency * t)
+    source = 1.1 + 0.05 * np.cos(4 * np.pi * frequency * t)
+    data = {"time": t, "v(tp)": 1.8 + swing, "v(tn)": 1.8 - swing, "v(sp)": source, "v(sn)": source}
+    times = (2 + np.arange(PHASES) + np.arange(PHASES) / PHASES) / frequency
+    return Reference(data, times, frequency, 1.2)
+
+
+def test_pair_replay_follows_the_gate(kit_header):
+    bench = load_bench()
+    values = {"SIGNOFF_HEADER": kit_header, "ROOT": ROOT}
+    found = bench.replay_pair(values, folder_for("test_replay"), swinging_reference())
+
+    # m_p has its gate on tp's opposite, so it conducts most at phase 180 and least at 0, and m_n the other way
+    assert found["gm_p"][8] > 5 * found["gm_p"][0] > 0
+    assert found["id_p"][8] > 5 * found["id_p"][0] > 0
+    assert found["gm_n"][0] > 5 * found["gm_n"][8] > 0
+    assert found["gm_n"] == pytest.approx(np.roll(found["gm_p"], 8), rel=1e-2)
+
+
+def test_pair_replay_without_source_waveform_fails(kit_header):
+    bench = load_bench()
+    reference = swinging_reference()
+    del reference.data["v(sp)"]
+    with pytest.raises(RunError, match="saved no v\\(sp\\)"):
+        bench.replay_pair({"SIGNOFF_HEADER": kit_header, "ROOT": ROOT}, folder_for("test_replay_missing"), reference)
