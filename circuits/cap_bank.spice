@@ -92,8 +92,4 @@ xr_gn gn n12 VSS sky130_fd_pr__res_high_po w=0.35 l=3.6
 * fixed trim, 0.35 pF a half, sets code 7 at 2.72 GHz at typical
 xc_tp TANK_P VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xc_tn TANK_N VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-
-* estimated wire load, bank and varactor routes
-cw_p TANK_P VSS 20f
-cw_n TANK_N VSS 20f
 .ends cap_bank

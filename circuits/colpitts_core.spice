@@ -15,10 +15,4 @@ xc2_pa SRC_P VSS sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 xc2_pb SRC_P VSS sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 xc2_na SRC_N VSS sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
 xc2_nb SRC_N VSS sky130_fd_pr__cap_mim_m3_1 w=24.8 l=24.8
-
-* estimated wire load, cross-coupled gate routes
-cw_p TANK_P VSS 12f
-cw_n TANK_N VSS 12f
-cw_sp SRC_P VSS 8f
-cw_sn SRC_N VSS 8f
 .ends colpitts_core

@@ -91,8 +91,4 @@ xm_mbp dbp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=29 as=34.8 pd=
 xm_cbp SRC_P cgb dbp VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.25 pd=23.2 ps=29
 xm_mbn dbn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=1 nf=10 ad=29 as=34.8 pd=111.6 ps=133.4
 xm_cbn SRC_N cgb dbn VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=7.25 pd=23.2 ps=29
-
-* estimated wire load, bias rails
-cw_vbn VBN VSS 15f
-cw_vbc VBC VSS 10f
 .ends tail_mirror

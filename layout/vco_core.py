@@ -1,0 +1,927 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+# devices: name, kind, w (total, um), l (um), fingers or units, then the nets as in the schematic
+# lower-case nets are local to the block, upper-case ones are ports of vco_core
+CORE = """
+m_p     nfet  60    0.15  12  TANK_P TANK_N SRC_P VSS
+m_n     nfet  60    0.15  12  TANK_N TANK_P SRC_N VSS
+c1_p    mim   17.5  17.5  1   TANK_P SRC_P
+c1_n    mim   17.5  17.5  1   TANK_N SRC_N
+c2_p    mim   24.8  24.8  2   SRC_P VSS
+c2_n    mim   24.8  24.8  2   SRC_N VSS
+"""
+
+TAIL = """
+pbn     nfet  0.42  0.15  1   pwr_b PWR VSS VSS
+pbp     pfet  0.84  0.15  1   pwr_b PWR VDD VDD
+bbn     nfet  0.42  0.15  1   boost_b BOOST VSS VSS
+bbp     pfet  0.84  0.15  1   boost_b BOOST VDD VDD
+ybn     nfet  0.42  0.15  1   bypass_b BYPASS VSS VSS
+ybp     pfet  0.84  0.15  1   bypass_b BYPASS VDD VDD
+r_dly   res   0.35  54    3   PWR dly VSS
+c_dly   mim   7     7     1   dly VSS
+d1n     nfet  0.42  0.15  1   dly_b dly VSS VSS
+d1p     pfet  0.84  0.15  1   dly_b dly VDD VDD
+d2n     nfet  0.42  0.15  1   pwr_late dly_b VSS VSS
+d2p     pfet  0.84  0.15  1   pwr_late dly_b VDD VDD
+w1p     pfet  1.68  0.15  1   dump_a pwr_b VDD VDD
+w2p     pfet  1.68  0.15  1   dump pwr_late dump_a VDD
+w1n     nfet  0.42  0.15  1   dump pwr_b VSS VSS
+w2n     nfet  0.42  0.15  1   dump pwr_late VSS VSS
+dsw     nfet  4     0.15  1   IREF dump dummy VSS
+dummy   nfet  8     0.5   2   dummy dummy VSS VSS
+rs      nfet  2     0.15  1   IREF pwr_late ref VSS
+ref     nfet  8     0.5   2   ref ref VSS VSS
+refoff  nfet  0.42  0.15  1   ref pwr_b VSS VSS
+pre     nfet  40    0.5   8   pd ref VSS VSS
+pd      pfet  10    0.25  2   pd pd VDD VDD
+pdoff   pfet  0.84  0.15  1   pd PWR VDD VDD
+pn      pfet  60    0.25  12  VBN pd VDD VDD
+pc      pfet  60    0.25  12  VBC pd VDD VDD
+bn      nfet  60    1     6   dvb VBN VSS VSS
+bnc     nfet  12    0.15  2   VBN VBC dvb VSS
+bnoff   nfet  0.42  0.15  1   VBN pwr_b VSS VSS
+bc      nfet  8     1.5   2   VBC VBC VSS VSS
+bcoff   nfet  0.42  0.15  1   VBC pwr_b VSS VSS
+r_flt   res   0.35  1077  48  VBN vbf VSS
+r_flc   res   0.35  538   24  VBC vcf VSS
+cap     nfet  10    12    1   VSS vcf VSS VSS
+ysn     nfet  2     0.15  1   VBN BYPASS vbf VSS
+ysp     pfet  2     0.15  1   VBN bypass_b vbf VDD
+ydn1    nfet  1     0.15  1   vbf bypass_b vbf VSS
+ydp1    pfet  1     0.15  1   vbf BYPASS vbf VDD
+ydn2    nfet  1     0.15  1   VBN bypass_b VBN VSS
+ydp2    pfet  1     0.15  1   VBN BYPASS VBN VDD
+csn     nfet  2     0.15  1   VBC BYPASS vcf VSS
+csp     pfet  2     0.15  1   VBC bypass_b vcf VDD
+cdn1    nfet  1     0.15  1   vcf bypass_b vcf VSS
+cdp1    pfet  1     0.15  1   vcf BYPASS vcf VDD
+cdn2    nfet  1     0.15  1   VBC bypass_b VBC VSS
+cdp2    pfet  1     0.15  1   VBC BYPASS VBC VDD
+gnn     nfet  10    0.15  2   cgn PWR vcf VSS
+gnp     pfet  20    0.15  4   cgn pwr_b vcf VDD
+gno     nfet  1     0.15  1   cgn pwr_b VSS VSS
+gbn     nfet  4     0.15  1   cgb BOOST VBC VSS
+gbp     pfet  8     0.15  2   cgb boost_b VBC VDD
+gbo     nfet  1     0.15  1   cgb boost_b VSS VSS
+mnp     nfet  300   1     30  dnp vbf VSS VSS
+cnp     nfet  60    0.15  12  SRC_P cgn dnp VSS
+mnn     nfet  300   1     30  dnn vbf VSS VSS
+cnn     nfet  60    0.15  12  SRC_N cgn dnn VSS
+mbp     nfet  100   1     10  dbp VBN VSS VSS
+cbp     nfet  20    0.15  4   SRC_P cgb dbp VSS
+mbn     nfet  100   1     10  dbn VBN VSS VSS
+cbn     nfet  20    0.15  4   SRC_N cgb dbn VSS
+"""
+
+BANK = """
+pbn     nfet  0.42  0.15  1   pwr_b PWR VSS VSS
+pbp     pfet  0.84  0.15  1   pwr_b PWR VDD VDD
+r_h1    res   0.35  359   16  VDD h1 VSS
+r_h2    res   0.35  359   16  h1 n12 VSS
+r_h3    res   0.35  359   16  n12 n09 VSS
+r_h4    res   0.35  359   16  n09 h4 VSS
+r_h5    res   0.35  359   16  h4 h5 VSS
+r_h6    res   0.35  359   16  h5 VSS VSS
+d12t    pfet  40    0.15  8   d12t pwr_b VDD VDD
+r_d12a  res   1.41  6.5   1   d12t n12 VSS
+r_d12b  res   1.41  6.5   1   n12 d12m VSS
+r_d12c  res   1.41  6.5   1   d12m d12b VSS
+d12b    nfet  20    0.15  4   d12b PWR VSS VSS
+d09t    pfet  10    0.15  2   d09t pwr_b VDD VDD
+r_d09a  res   0.35  5.4   1   d09t n09 VSS
+r_d09b  res   0.35  5.4   1   n09 d09b VSS
+d09b    nfet  5     0.15  1   d09b PWR VSS VSS
+i0n     nfet  0.42  0.15  1   on0 CODE0 VSS VSS
+i0p     pfet  0.84  0.15  1   on0 CODE0 VDD VDD
+i1n     nfet  0.42  0.15  1   on1 CODE1 VSS VSS
+i1p     pfet  0.84  0.15  1   on1 CODE1 VDD VDD
+i2n     nfet  0.42  0.15  1   on2 CODE2 VSS VSS
+i2p     pfet  0.84  0.15  1   on2 CODE2 VDD VDD
+b0n     nfet  0.42  0.15  1   bias0 on0 VSS VSS
+b0p     pfet  0.84  0.15  1   bias0 on0 n09 VDD
+b1n     nfet  0.42  0.15  1   bias1 on1 VSS VSS
+b1p     pfet  0.84  0.15  1   bias1 on1 n09 VDD
+b2n     nfet  0.42  0.15  1   bias2 on2 VSS VSS
+b2p     pfet  0.84  0.15  1   bias2 on2 n09 VDD
+c_u0p   mim   6.52  6.52  1   TANK_P s0p
+c_u0n   mim   6.52  6.52  1   TANK_N s0n
+s0      nfet  18.7  0.15  4   s0p on0 s0n VSS
+r_u0p   res   0.35  54    4   s0p bias0 VSS
+r_u0n   res   0.35  54    4   s0n bias0 VSS
+c_u1p   mim   6.52  6.52  2   TANK_P s1p
+c_u1n   mim   6.52  6.52  2   TANK_N s1n
+s1      nfet  37.5  0.15  8   s1p on1 s1n VSS
+r_u1p   res   0.35  54    4   s1p bias1 VSS
+r_u1n   res   0.35  54    4   s1n bias1 VSS
+c_u2p   mim   6.52  6.52  4   TANK_P s2p
+c_u2n   mim   6.52  6.52  4   TANK_N s2n
+s2      nfet  75    0.15  16  s2p on2 s2n VSS
+r_u2p   res   0.35  54    4   s2p bias2 VSS
+r_u2n   res   0.35  54    4   s2n bias2 VSS
+c_vp    mim   29    29    1   TANK_P gp
+c_vn    mim   29    29    1   TANK_N gn
+vp      pfet  300   0.3   30  VTUNE gp VTUNE VTUNE
+vn      pfet  300   0.3   30  VTUNE gn VTUNE VTUNE
+r_gp    res   0.35  3.6   1   gp n12 VSS
+r_gn    res   0.35  3.6   1   gn n12 VSS
+c_tp    mim   13.1  13.1  1   TANK_P VSS
+c_tn    mim   13.1  13.1  1   TANK_N VSS
+"""
+
+# the pair is drawn as units of equal fingers in a checkerboard
+PAIR_UNITS = 4
+PAIR_FINGERS = 4
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+GRID = 0.005
+
+
+def parse(block, text):
+    devices = {}
+    for line in text.strip().splitlines():
+        name, kind, w, l, count, *nets = line.split()
+        nets = [net if net.isupper() else f"{block}.{net}" for net in nets]
+        devices[name] = dict(name=f"{block}_{name}", kind=kind, w=float(w), l=float(l), count=int(count), nets=nets)
+    return devices
+
+
+core, tail, bank = parse("core", CORE), parse("tail", TAIL), parse("bank", BANK)
+
+
+# device cells from Magic's generators
+
+KIT = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
+       "mim": "sky130_fd_pr__cap_mim_m3_1", "res": "sky130_fd_pr__res_high_po_{:.2f}"}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def generator(device, **options):
+    """(kit generator, parameters) of one drawn cell."""
+    kind = device["kind"]
+    if kind in ("nfet", "pfet"):
+        fingers = options.pop("fingers", device["count"])
+        params = dict(w=snap(device["w"] / device["count"]), l=device["l"], nf=fingers)
+        return KIT[kind], params | options
+    if kind == "mim":
+        return KIT[kind], dict(w=device["w"], l=device["l"]) | options
+    legs = device["count"]
+    return KIT[kind].format(device["w"]).replace(".", "p"), dict(l=snap(device["l"] / legs), nx=legs) | options
+
+
+def generate(cells):
+    """Write every cell with Magic in one batch run and read them back."""
+    folder = BUILD / "cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["load warmup", "box 0 0 0 0"]
+    for name, (kit, params) in cells.items():
+        values = " ".join(f"{key} {value}" for key, value in params.items())
+        lines += [f"load {name}", "box 0 0 0 0", f"set p [sky130::{kit}_defaults]",
+                  f"foreach {{key value}} {{{values}}} {{dict set p $key $value}}",
+                  f"magic::gencell sky130::{kit} device {{*}}$p", f"gds write {folder / name}.gds"]
+    script = BUILD / "cells.tcl"
+    script.write_text("\n".join(lines + ["quit -noprompt", ""]))
+    rc = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(script)], cwd=BUILD,
+                         capture_output=True, text=True, timeout=600)
+    library = {}
+    for name in cells:
+        path = folder / f"{name}.gds"
+        if run.returncode or not path.exists():
+            sys.exit(f"magic did not write {path}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+        for cell in gdstk.read_gds(path).cells:
+            library.setdefault(cell.name, cell)
+    return library
+
+
+# shapes tagged with nets; a via goes wherever two shapes of one net cross on adjacent metals
+
+LAYER = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "m1": (68, 20),
+         "m2": (69, 20), "m3": (70, 20), "m4": (71, 20), "m5": (72, 20), "capm": (89, 44), "nwell": (64, 20),
+         "boundary": (235, 4)}
+METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
+# cut layer, cut size, cut space, enclosure (short, long) below and above
+CUTS = {"li": ((67, 44), 0.17, 0.19, (0.0, 0.0), (0.03, 0.06)),
+        "m1": ((68, 44), 0.15, 0.17, (0.055, 0.085), (0.055, 0.085)),
+        "m2": ((69, 44), 0.2, 0.2, (0.04, 0.085), (0.065, 0.065)),
+        "m3": ((70, 44), 0.2, 0.2, (0.06, 0.09), (0.065, 0.065)),
+        "m4": ((71, 44), 0.8, 0.8, (0.19, 0.19), (0.31, 0.31))}
+
+
+class Box:
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.y0, self.x1, self.y1 = min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)
+
+    def __and__(self, other):
+        x0, y0, x1, y1 = max(self.x0, other.x0), max(self.y0, other.y0), min(self.x1, other.x1), min(self.y1, other.y1)
+        return Box(x0, y0, x1, y1) if x0 < x1 - 1e-6 and y0 < y1 - 1e-6 else None
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def moved(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+
+class Layout:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.wires = []      # (layer, net, Box) drawn here
+        self.terminals = []  # (layer, net, Box) inside device cells
+        self.labels = []
+
+    def box(self, layer, net, x0, y0, x1, y1):
+        shape = Box(snap(x0), snap(y0), snap(x1), snap(y1))
+        self.wires.append((layer, net, shape))
+        return shape
+
+    def hline(self, layer, net, y, x0, x1, width=0.4):
+        return self.box(layer, net, x0, y - width / 2, x1, y + width / 2)
+
+    def vline(self, layer, net, x, y0, y1, width=0.4):
+        return self.box(layer, net, x - width / 2, y0, x + width / 2, y1)
+
+    def label(self, layer, net, x, y):
+        self.labels.append((layer, net, snap(x), snap(y)))
+
+    def place(self, cell, x, y, mirror=False):
+        self.cell.add(gdstk.Reference(cell, (x, y), rotation=3.141592653589793 if mirror else 0, x_reflection=mirror))
+
+    def vias(self):
+        """A via array wherever a drawn shape crosses a shape of the same net one metal below or above."""
+        by_layer = {}
+        for layer, net, shape in self.wires + self.terminals:
+            by_layer.setdefault(layer, []).append((net, shape, (layer, net, shape) in self.terminals))
+        made, cuts = set(), {}
+        for lower, upper in zip(METALS, METALS[1:]):
+            for net, top, top_fixed in by_layer.get(upper, []):
+                for other, bottom, bottom_fixed in by_layer.get(lower, []):
+                    if other != net or (top_fixed and bottom_fixed):
+                        continue
+                    overlap = top & bottom
+                    key = (lower, overlap and (overlap.x0, overlap.y0, overlap.x1, overlap.y1))
+                    if overlap and key not in made and not any(overlap & other for other in cuts.get(lower, [])):
+                        made.add(key)
+                        cuts.setdefault(lower, []).append(overlap.grown(0.2))
+                        self.via(lower, overlap)
+
+    def via(self, lower, area):
+        layer, size, space, below, above = CUTS[lower]
+        upper = METALS[METALS.index(lower) + 1]
+        wide = area.width >= area.height
+        margin = below[0] if min(area.width, area.height) >= size + 2 * below[0] else 0
+        columns = max(1, int((area.width - 2 * margin + space) // (size + space) + 1e-6))
+        rows = max(1, int((area.height - 2 * margin + space) // (size + space) + 1e-6))
+        x0 = snap(area.cx - (columns * size + (columns - 1) * space) / 2)
+        y0 = snap(area.cy - (rows * size + (rows - 1) * space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = x0 + column * (size + space), y0 + row * (size + space)
+                self.cell.add(gdstk.rectangle((x, y), (x + size, y + size), *layer))
+        cuts = Box(x0, y0, x0 + columns * size + (columns - 1) * space, y0 + rows * size + (rows - 1) * space)
+        for metal, (short, long) in ((lower, below), (upper, above)):
+            pad = cuts.grown(long, short) if wide else cuts.grown(short, long)
+            self.cell.add(gdstk.rectangle((snap(pad.x0), snap(pad.y0)), (snap(pad.x1), snap(pad.y1)), *LAYER[metal]))
+
+    def write(self, path, cells):
+        self.vias()
+        for layer, net, shape in self.wires:
+            self.cell.add(gdstk.rectangle((shape.x0, shape.y0), (shape.x1, shape.y1), *LAYER[layer]))
+        for layer, net, x, y in self.labels:
+            number = LAYER[layer][0]
+            self.cell.add(gdstk.Label(net, (x, y), layer=number, texttype=5))
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.cell, *self.cell.dependencies(True))
+        path.parent.mkdir(parents=True, exist_ok=True)
+        library.write_gds(path)
+
+
+# placed device cells and their terminals
+
+class Device:
+    """A generated cell, mirrored about its own y axis if asked, with its shapes; put() moves it into place."""
+
+    def __init__(self, layout, cell, mirror=False):
+        self.layout, self.cell, self.mirror, self.dx, self.dy = layout, cell, mirror, 0.0, 0.0
+        self.shapes = {}
+        for polygon in cell.copy(cell.name + "_flat").flatten().polygons:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            box = Box(-x1, y0, -x0, y1) if mirror else Box(x0, y0, x1, y1)
+            self.shapes.setdefault((polygon.layer, polygon.datatype), []).append(box)
+        everything = [box for boxes in self.shapes.values() for box in boxes]
+        self.box = Box(min(b.x0 for b in everything), min(b.y0 for b in everything),
+                       max(b.x1 for b in everything), max(b.y1 for b in everything))
+
+    def layer(self, name):
+        return self.shapes.get(LAYER[name], [])
+
+    def boxes(self):
+        yield self.box
+        for boxes in self.shapes.values():
+            yield from boxes
+
+    def put(self, x, y):
+        dx, dy = snap(x - self.box.x0), snap(y - self.box.y0)
+        moved = {id(box): box for box in self.boxes()}
+        for box in moved.values():
+            box.x0, box.x1, box.y0, box.y1 = box.x0 + dx, box.x1 + dx, box.y0 + dy, box.y1 + dy
+        self.dx, self.dy = self.dx + dx, self.dy + dy
+        return self
+
+    def draw(self):
+        self.layout.cell.add(gdstk.Reference(self.cell, (self.dx, self.dy), rotation=3.141592653589793 if self.mirror else 0,
+                                             x_reflection=self.mirror))
+
+    def terminal(self, layer, net, box):
+        self.layout.terminals.append((layer, net, box))
+
+
+class Mos(Device):
+    """Columns of source and drain (m1), gate contacts (m1) and the guard ring's metal, found in the generated cell."""
+
+    def __init__(self, layout, cell, mirror=False):
+        super().__init__(layout, cell, mirror)
+        taps = self.layer("tap")
+        self.ring = Box(min(b.x0 for b in taps), min(b.y0 for b in taps), max(b.x1 for b in taps), max(b.y1 for b in taps))
+        self.shapes["ring"] = [self.ring]
+        inner = self.ring.grown(-0.2)
+        self.rows = sorted((b for b in self.layer("diff") if b & inner), key=lambda b: b.y0)
+        self.columns, self.pads, self.ring_metal = [[] for _ in self.rows], [], []
+        for metal in self.layer("m1"):
+            if not metal & inner or any(metal & tap for tap in taps):
+                self.ring_metal.append(metal)
+                continue
+            row = min(range(len(self.rows)), key=lambda n: abs(self.rows[n].cy - metal.cy))
+            if self.rows[row].y0 - 0.05 <= metal.cy <= self.rows[row].y1 + 0.05:
+                if not any(abs(metal.cx - other.cx) < 0.01 for other in self.columns[row]):
+                    self.columns[row].append(metal)
+            elif not any(abs(metal.cx - other.cx) < 0.01 and abs(metal.cy - other.cy) < 0.01 for other in self.pads):
+                self.pads.append(metal)
+        for row in self.columns:
+            row.sort(key=lambda b: b.cx)
+
+
+class Mim(Device):
+    def __init__(self, layout, cell, mirror=False):
+        super().__init__(layout, cell, mirror)
+        self.plate = self.layer("capm")[0]
+        self.top = [b for b in self.layer("m4") if b & self.plate][0]
+        self.strip = [b for b in self.layer("m4") if not b & self.plate][0]
+        self.bottom = self.layer("m3")[0]
+
+    def connect(self, top, bottom):
+        self.terminal("m4", top, self.top)
+        self.terminal("m4", bottom, self.strip)
+
+
+class Resistor(Device):
+    """Legs of one generated resistor, to be joined in series by m1 at alternate ends."""
+
+    def __init__(self, layout, cell, mirror=False):
+        super().__init__(layout, cell, mirror)
+        pads = sorted(self.layer("m1"), key=lambda b: (round(b.cx, 2), b.cy))
+        self.legs = [pads[n:n + 2] for n in range(0, len(pads), 2)]
+        self.ends = [self.legs[0][0], self.legs[-1][1 if len(self.legs) % 2 else 0]]
+
+    def connect(self, first, last):
+        self.terminal("m1", first, self.ends[0])
+        self.terminal("m1", last, self.ends[1])
+
+    def jumpers(self, name):
+        for index, (low, high) in enumerate(self.legs[:-1]):
+            near = high if index % 2 == 0 else low
+            far = self.legs[index + 1][1 if index % 2 == 0 else 0]
+            yield f"{name}.{index}", Box(min(near.x0, far.x0), near.y0, max(near.x1, far.x1), near.y1)
+
+
+# a device with its m2 straps, and m3 stubs up to the m4 tracks of the channel above its row
+
+STRAP = 0.34
+STEP = 0.74
+PITCH = 0.7
+
+class Macro:
+    """A device, the m2 straps of its nets and the m1 that reaches them; put() places it by its footprint."""
+
+    def __init__(self, layout, device):
+        self.layout, self.device = layout, device
+
+    def plan(self):
+        return [], []
+
+    def footprint(self, straps):
+        nets = list(dict.fromkeys(net for net, _ in straps))
+        box = self.device.box
+        below = min([y - STRAP / 2 for _, y in straps] + [box.y0])
+        width = max(box.width, len(nets) * PITCH + 0.2)
+        return Box(box.cx - width / 2, below - 0.1, box.cx + width / 2, box.y1)
+
+    def width(self):
+        self.device.put(0, 0)
+        return self.footprint(self.plan()[0]).width
+
+    def put(self, x, y):
+        self.device.put(0, 0)
+        area = self.footprint(self.plan()[0])
+        self.device.put(x - area.x0, y - area.y0)
+        self.device.draw()
+        straps, extensions = self.plan()
+        self.area = area = self.footprint(straps)
+        for net, level in straps:
+            self.layout.box("m2", net, area.x0 + 0.1, level - STRAP / 2, area.x1 - 0.1, level + STRAP / 2)
+        for net, box in extensions:
+            self.layout.box("m1", net, box.x0, box.y0, box.x1, box.y1)
+        nets = list(dict.fromkeys(net for net, _ in sorted(straps, key=lambda strap: strap[1])))
+        return [(net, snap(area.cx + (index - (len(nets) - 1) / 2) * PITCH), min(y for n, y in straps if n == net) - STRAP / 2)
+                for index, net in enumerate(nets)]
+
+
+class MosMacro(Macro):
+    """Bands of m2 over the diffusion, or straps below the ring where the device is too narrow for them."""
+
+    def __init__(self, layout, cell, columns, gate, body=None, mirror=False):
+        super().__init__(layout, Mos(layout, cell, mirror))
+        device = self.device
+        self.gate, self.body, self.nets = gate, body, []
+        for number, row in enumerate(device.columns):
+            nets = [columns(number, index) if callable(columns) else columns[index % len(columns)] for index in range(len(row))]
+            self.nets.append(nets)
+            for column, net in zip(row, nets):
+                device.terminal("m1", net, column)
+        for pad in device.pads:
+            device.terminal("m1", gate, pad)
+        self.side = min((metal for metal in device.ring_metal if metal.height > metal.width), key=lambda b: b.x0, default=None)
+        if body:
+            device.terminal("m1", body, self.side)
+        self.well = device.layer("nwell") and device.layer("nwell")[0]
+
+    def plan(self):
+        device, straps, extensions = self.device, [], []
+        below = device.ring.y0 - 0.45
+        for row, columns, nets in zip(device.rows, device.columns, self.nets):
+            distinct = list(dict.fromkeys(nets))
+            if row.height >= 0.9:
+                wanted = 2 if row.height < 3 else 3 if row.height < 7 else 4
+                bands = distinct * max(1, round(wanted / len(distinct)))
+                step = row.height / len(bands)
+                straps += [(net, row.y0 + (index + 0.5) * step) for index, net in enumerate(bands)]
+                continue
+            for net in distinct:
+                straps.append((net, below))
+                for column in (c for c, n in zip(columns, nets) if n == net):
+                    extensions.append((net, Box(column.x0, below - STRAP / 2, column.x1, column.y1)))
+                below -= STEP
+        straps += [(self.gate, level) for level in sorted({round(pad.cy, 3) for pad in device.pads})]
+        if self.body:
+            straps.append((self.body, below))
+            extensions.append((self.body, Box(self.side.x0, below - STRAP / 2, self.side.x1, self.side.y1)))
+        return straps, extensions
+
+
+class ResistorMacro(Macro):
+    def __init__(self, layout, cell, first, last, name, mirror=False):
+        super().__init__(layout, Resistor(layout, cell, mirror))
+        self.device.connect(first, last)
+        self.first, self.last, self.name = first, last, name
+
+    def plan(self):
+        low, high = self.device.ends
+        return [(self.first, low.cy - 0.5), (self.last, high.cy + 0.5)], list(self.device.jumpers(self.name))
+
+
+class MimMacro(Macro):
+    """A capacitor in a row: its top plate rises on m4 to the lowest track above, its bottom plate on an m3 stub."""
+
+    def __init__(self, layout, cell, top, bottom, mirror=False):
+        super().__init__(layout, Mim(layout, cell, mirror))
+        self.device.terminal("m4", top, self.device.top)
+        self.top, self.bottom = top, bottom
+
+    def put(self, x, y):
+        self.device.put(x, y)
+        self.device.draw()
+        self.area = self.device.box
+        strip = self.device.strip
+        return [(self.bottom, strip.cx, strip.y0 + 1, "m3"), (self.top, self.device.top.cx, self.device.top.cy, "m4")]
+
+
+class Stack:
+    """Rows of macros from the bottom up. Each row's stubs end on m4 tracks in the channel above it, and m3 spines
+    in the margins join the tracks of a net that has several, or that leaves the stack."""
+
+    def __init__(self, layout, x, y, width):
+        self.layout, self.x, self.y, self.width = layout, x, y, width
+        self.channels = []
+
+    def row(self, macros, gap=0.8, first=(), center=False, risers=()):
+        """macros may hold numbers, empty widths. risers: (net, x, y) stubs that come up from below the row."""
+        x, stubs, placed = self.x, list(risers), []
+        if center:
+            widths = [macro if isinstance(macro, float) else macro.width() for macro in macros]
+            x = self.x + (self.width - sum(widths) - gap * (len(macros) - 1)) / 2
+        for macro in macros:
+            if isinstance(macro, float):
+                x += macro + gap
+                continue
+            stubs += macro.put(x, self.y)
+            placed.append(macro)
+            x = macro.area.x1 + gap
+        if x - gap > self.x + self.width + 0.01:
+            sys.exit(f"a row is {x - gap - self.x:.1f} um wide, more than {self.width}")
+        wells = [macro for macro in placed if getattr(macro, "well", None)]
+        for one, other in zip(wells, wells[1:]):
+            if placed.index(other) == placed.index(one) + 1 and one.body == other.body:
+                self.layout.box("nwell", one.body, one.well.x1 - 0.5, max(one.well.y0, other.well.y0),
+                                other.well.x0 + 0.5, min(one.well.y1, other.well.y1))
+        stubs = [stub if len(stub) == 4 else (*stub, "m3") for stub in stubs]
+        top = max(macro.area.y1 for macro in placed)
+        nets = list(dict.fromkeys([n for n in first if any(s[0] == n for s in stubs)] + [s[0] for s in stubs]))
+        level = {net: snap(top + 0.6 + index * PITCH) for index, net in enumerate(nets)}
+        for net, x, y, layer in stubs:
+            if layer == "m4" and nets[0] != net:
+                sys.exit(f"{net} rises on m4 and must be the first track of its channel")
+            self.layout.vline(layer, net, x, y, level[net] + 0.2)
+        self.channels.append((level, stubs))
+        self.y = snap(top + 0.6 + len(nets) * PITCH + 0.6)
+
+    def close(self, fixed, ports=(), exits=(), reach=None):
+        """Tracks and spines. fixed: {net: [x]} spines shared with other blocks; other nets with tracks in several
+        channels, or named in ports, get spines outside them. exits: (net, x, level) leaves the top channel at x,
+        where the top row has no stub, up to level; reach: {net: level} extends a net's spines beyond the stack."""
+        reach = reach or {}
+        count = {}
+        for level, _ in self.channels:
+            for net in level:
+                count[net] = count.get(net, 0) + 1
+        self.spines = {net: list(xs) for net, xs in fixed.items() if net in count}
+        used = [x for xs in fixed.values() for x in xs]
+        outer = {True: min(used + [self.x]) - 1.0, False: max(used + [self.x + self.width]) + 1.0}
+        for net in sorted(net for net in count if (count[net] > 1 or net in ports) and net not in fixed):
+            xs = [x for _, stubs in self.channels for n, x, _, _ in stubs if n == net]
+            left = sum(xs) / len(xs) < self.x + self.width / 2
+            self.spines[net] = [snap(outer[left])]
+            outer[left] += -PITCH if left else PITCH
+        top_level = self.channels[-1][0]
+        for number, (level, stubs) in enumerate(self.channels):
+            for net, y in level.items():
+                xs = [x for n, x, _, _ in stubs if n == net] + self.spines.get(net, [])
+                xs += [x for n, x, _ in exits if n == net and number == len(self.channels) - 1]
+                self.layout.hline("m4", net, y, min(xs) - 0.3, max(xs) + 0.3)
+        for net, x, target in exits:
+            self.layout.vline("m3", net, x, top_level[net] - 0.2, self.y)
+            self.layout.vline("m3", net, x, self.y - 0.5, target, 1.0)
+        self.exits = {net: x for net, x, _ in exits}
+        for net, xs in self.spines.items():
+            levels = [level[net] for level, _ in self.channels if net in level] + list(reach.get(net, []))
+            for x in xs:
+                self.layout.vline("m3", net, x, min(levels) - 0.5, max(levels) + 0.5)
+        return self.spines
+
+
+def opposite(net):
+    return net[:-1] + {"P": "N", "N": "P"}[net[-1]] if net[-2:] in ("_P", "_N") else net
+
+
+def colpitts(layout, cells, y):
+    """The pair in a checkerboard of units with a dummy column at each end, between the Colpitts capacitors."""
+    pitch_x, pitch_y = 3.06, 5.32
+    left = -3 * pitch_x
+    kinds = {(1, 1): "A", (2, 1): "B", (3, 1): "A", (4, 1): "B", (1, 0): "B", (2, 0): "A", (3, 0): "B", (4, 0): "A"}
+    nets = {"A": ("TANK_P", "TANK_N", "SRC_P"), "B": ("TANK_N", "TANK_P", "SRC_N"), "D": ("VSS", "VSS", "VSS")}
+    straps = {}
+    for column in range(6):
+        for row in range(2):
+            kind = kinds.get((column, row), "D")
+            drain, gate, source = nets[kind]
+            unit = Mos(layout, cells["pair_unit"]).put(left + column * pitch_x - 0.21, y + row * pitch_y - 0.21)
+            unit.draw()
+            for index, metal in enumerate(unit.columns[0]):
+                unit.terminal("m1", source if index % 2 == 0 else drain, metal)
+            for pad in unit.pads:
+                unit.terminal("m1", gate, pad)
+            for metal in unit.ring_metal:
+                unit.terminal("m1", "VSS", metal)
+            x0, x1 = left + column * pitch_x + 0.25, left + (column + 1) * pitch_x - 0.25
+            if kind == "D":
+                x0, x1 = (x0 - 0.5, x1) if column == 0 else (x0, x1 + 0.5)
+                layout.vline("m3", "VSS", (x0 + x1) / 2, y - 4.4, y + 2 * pitch_y - 0.3, 0.6)
+            band = unit.rows[0]
+            levels = [(gate, pad.cy) for pad in unit.pads[:1] + unit.pads[-1:]]
+            levels += [(net, band.y0 + (index + 0.5) * band.height / 3) for index, net in enumerate((source, drain, source))]
+            for net, level in levels:
+                straps.setdefault((column, net), []).append(layout.hline("m2", net, level, x0, x1, STRAP))
+    for column in range(7):
+        layout.vline("m1", "VSS", left + column * pitch_x, y + 0.025, y + 2 * pitch_y - 0.025, 0.23)
+
+    # drains up to the tank tracks, sources down to the source tracks, on four m3 buses a column
+    bottom, top = y, y + 2 * pitch_y
+    source_level = {"SRC_P": snap(bottom - 1.2), "SRC_N": snap(bottom - 2.8)}
+    tank_level = {"TANK_P": snap(top + 1.2), "TANK_N": snap(top + 2.8)}
+    order = ["TANK_P", "TANK_N", "SRC_P", "SRC_N"]
+    reach = {}
+    for column in range(1, 5):
+        names = order if column < 3 else [opposite(net) for net in reversed(order)]
+        for index, net in enumerate(names):
+            x = left + column * pitch_x + 0.25 + 0.05 + 0.18 + index * 0.7
+            ys = [strap.cy for strap in straps[(column, net)]]
+            if net in tank_level:
+                layout.vline("m3", net, x, min(ys) - 0.2, tank_level[net] + 0.5, 0.36)
+            else:
+                layout.vline("m3", net, x, source_level[net] - 0.5, max(ys) + 0.2, 0.36)
+            reach.setdefault(net, []).append(x)
+
+    # colpitts capacitors, strips on the outer side
+    edge = left - 3.5
+    found = {}
+    for side in (1, -1):
+        suffix = "P" if side == 1 else "N"
+        tank, source = f"TANK_{suffix}", f"SRC_{suffix}"
+        c1 = Mim(layout, cells["c1"], mirror=side == 1)
+        c2 = [Mim(layout, cells["c2"], mirror=side == 1) for _ in range(2)]
+        c2_top = source_level["SRC_P"] + 2.2
+        x = edge - c2[0].box.width if side == 1 else -edge
+        c2[0].put(x, c2_top - c2[0].box.height)
+        c2[1].put(x, c2[0].box.y0 - 1.6 - c2[1].box.height)
+        c1.put(c2[0].box.x0 + 4 if side == 1 else c2[0].box.x1 - 4 - c1.box.width, c2_top + 1.6)
+        for device in [c1] + c2:
+            device.draw()
+        c1.connect(tank, source)
+        for device in c2:
+            device.connect(source, "VSS")
+        layout.box("m4", source, c1.strip.x0, c2[0].top.y1 - 0.5, c1.strip.x1, c1.strip.y0 + 0.5)
+        layout.box("m4", source, c2[0].top.cx - 2, c2[1].top.y1 - 0.5, c2[0].top.cx + 2, c2[0].top.y0 + 0.5)
+        far = reach[tank]
+        layout.hline("m4", tank, tank_level[tank], *sorted([c1.top.cx, max(far) + 0.3 if side == 1 else min(far) - 0.3]), 1.0)
+        far = reach[source]
+        layout.hline("m4", source, source_level[source], *sorted([c2[0].top.cx, max(far) + 0.3 if side == 1 else min(far) - 0.3]), 1.0)
+        for device in c2:
+            layout.hline("m4", "VSS", device.strip.cy, *sorted([device.strip.cx, -side * (SPINES["VSS"] + 0.4)]), 1.0)
+        found[suffix] = c1
+    layout.hline("m4", "VSS", y - 4.4, left + 0.6, -left - 0.6, 0.6)
+    found["levels"] = dict(source_level, VSS=snap(y - 4.4))
+    found["bottom"] = c2[1].box.y0
+    return found
+
+
+# cells to generate, and macros from the tables
+
+def body_of(device):
+    return device["nets"][3] if device["kind"] == "pfet" or device["count"] >= 2 else None
+
+
+def options(device):
+    found = {"viagl": 100} if body_of(device) else {}
+    if device["w"] / device["count"] < 0.9:
+        found["botc"] = 0
+    return found
+
+
+def wanted_cells():
+    unit = dict(core["m_p"], w=core["m_p"]["w"] / PAIR_UNITS, count=PAIR_FINGERS)
+    cells = {"pair_unit": generator(unit, viagl=100, viagr=100),
+             "c1": generator(core["c1_p"]), "c2": generator(core["c2_p"]),
+             "tail_mn": generator(tail["mnp"], m=2, viagl=100),
+             "tail_mb": generator(tail["mbp"], fingers=2 * tail["mbp"]["count"], viagl=100)}
+    for block in (tail, bank):
+        for name, device in block.items():
+            if name not in ("mnp", "mnn", "mbp", "mbn"):
+                cells[device["name"]] = generator(device, **(options(device) if device["kind"] in ("nfet", "pfet") else {}))
+    return cells
+
+
+def macro(layout, cells, device, mirror=False):
+    nets, cell = device["nets"], cells[device["name"]]
+    if device["kind"] == "res":
+        return ResistorMacro(layout, cell, nets[0], nets[1], device["name"], mirror)
+    if device["kind"] == "mim":
+        return MimMacro(layout, cell, nets[0], nets[1], mirror)
+    drain, gate, source, _ = nets
+    return MosMacro(layout, cell, [source, drain], gate, body_of(device), mirror)
+
+
+def interleaved(first, second):
+    """Drain columns of two devices that share source and gate, in the order ABBA, swapped on the second row."""
+    def nets(row, index):
+        if index % 2 == 0:
+            return "VSS"
+        return first if ((index // 2) % 4 in (0, 3)) != (row == 1) else second
+    return nets
+
+
+TAIL_ROWS = [
+    "pbn pbp bbn bbp ybn ybp d1n d1p d2n d2p w1n w1p w2p w2n refoff bnoff bcoff pdoff dsw rs ysn ysp "
+    "ydn1 ydp1 ydn2 ydp2 csn csp cdn1 cdp1 cdn2 cdp2",
+    "gnn gnp gno gbn gbp gbo r_dly c_dly dummy ref pre pd pn pc bn bnc bc cap",
+]
+
+
+def tail_stack(layout, cells, x, y, width):
+    """The bias rows, the two interleaved mirrors and the cascodes, P half left and N half right."""
+    stack = Stack(layout, x, y, width)
+    for names in TAIL_ROWS:
+        stack.row([macro(layout, cells, tail[name]) for name in names.split()], gap=0.6, first=["tail.dly"])
+    mirrors = {}
+    for name, first, second in (("tail_mb", "mbp", "mbn"), ("tail_mn", "mnp", "mnn")):
+        one, other = tail[first], tail[second]
+        mirrors[name] = MosMacro(layout, cells[name], interleaved(one["nets"][0], other["nets"][0]), one["nets"][1], "VSS")
+    stack.row([mirrors["tail_mb"], macro(layout, cells, tail["r_flt"]), macro(layout, cells, tail["r_flc"])])
+    stack.row([macro(layout, cells, tail["cbp"]), macro(layout, cells, tail["cnp"]), mirrors["tail_mn"],
+               macro(layout, cells, tail["cnn"], mirror=True), macro(layout, cells, tail["cbn"], mirror=True)], center=True)
+    return stack
+
+
+# bank: unit capacitors in rows beside the switches, tank plates joined on m5
+
+SPINES = {"VSS": 59.0, "VDD": 59.7, "PWR": 60.4}
+CORRIDOR = 6.5
+SLOT = 10.2
+LEVEL = 9.0
+RISERS = ["gp", "s2p", "s1p", "s0p", "on2", "on1", "VSS", "on0", "s0n", "s1n", "s2n", "gn"]
+
+
+def riser_x(net):
+    return snap((RISERS.index(net) - (len(RISERS) - 1) / 2) * PITCH)
+
+
+def tab(layout, net, mim, x=None):
+    """An m4 tab below the top plate, where a via to m5 clears the plate's own cuts."""
+    x = mim.top.cx if x is None else x
+    return layout.box("m4", net, x - 0.6, mim.top.y0 - 1.6, x + 0.6, mim.top.y0)
+
+
+def bank_array(layout, cells, y):
+    """Returns the risers for the stack above, the tab of each slot column and the top of the array."""
+    risers, slots = [], {}
+    for level, (switch, unit, count) in enumerate((("s2", "c_u2", 4), ("s1", "c_u1", 2), ("s0", "c_u0", 1))):
+        center = y + LEVEL * level + LEVEL / 2
+        device = bank[switch]
+        drain, gate, source, body = device["nets"]
+        part = MosMacro(layout, cells[device["name"]], [source, drain], gate, body)
+        part.device.put(0, 0)
+        part.device.put(-part.device.box.width / 2, center - part.device.box.height / 2)
+        part.device.draw()
+        straps, extensions = part.plan()
+        for net, level_y in straps:
+            layout.hline("m2", net, level_y, -CORRIDOR + 0.1, CORRIDOR - 0.1, STRAP)
+        for net, box in extensions:
+            layout.box("m1", net, box.x0, box.y0, box.x1, box.y1)
+        for net in dict.fromkeys(net for net, _ in straps):
+            lowest = min(level_y for n, level_y in straps if n == net)
+            if net != "VSS" or level == 0:
+                risers.append((net, riser_x(net.split(".")[-1]), lowest - STRAP / 2))
+        for side, suffix in ((-1, "p"), (1, "n")):
+            node = f"bank.{switch}{suffix}"
+            band = min((level_y for net, level_y in straps if net == node), key=lambda level_y: abs(level_y - center))
+            mims = []
+            for index in range(count):
+                mim = Mim(layout, cells[bank[f"{unit}{suffix}"]["name"]], mirror=side == 1)
+                edge = side * (CORRIDOR + index * SLOT)
+                mim.put(edge - mim.box.width if side < 0 else edge, center - mim.box.height / 2)
+                mim.draw()
+                mims.append(mim)
+                slots.setdefault((side, index), []).append(tab(layout, f"TANK_{suffix.upper()}", mim))
+            inner = mims[0].bottom
+            near = inner.x1 - 0.8 if side < 0 else inner.x0 + 0.8
+            layout.box("m3", node, near, band - 1, side * (abs(riser_x(RISERS[0])) + 0.55), band + 1)
+            for outer, nearer in zip(mims[1:], mims):
+                a, b = sorted([outer.bottom.x1 - 0.5, nearer.bottom.x0 + 0.5]) if side < 0 else sorted([nearer.bottom.x1 - 0.5, outer.bottom.x0 + 0.5])
+                layout.box("m3", node, a, band - 1, b, band + 1)
+    top = y + 3 * LEVEL
+
+    for side, suffix in ((-1, "p"), (1, "n")):
+        tank = f"TANK_{suffix.upper()}"
+        trim = Mim(layout, cells[bank[f"c_t{suffix}"]["name"]], mirror=side < 0)
+        middle = side * (CORRIDOR + 2 * SLOT + (SLOT + 8.38) / 2)
+        trim.put(middle - trim.box.width / 2, y + LEVEL + 1.0)
+        trim.draw()
+        slots[(side, "trim")] = [tab(layout, tank, trim)]
+        layout.hline("m4", "VSS", trim.strip.cy, *sorted([trim.strip.cx, side * (SPINES["VSS"] + 0.4)]), 1.0)
+        coupling = Mim(layout, cells[bank[f"c_v{suffix}"]["name"]], mirror=side > 0)
+        coupling.put(-CORRIDOR - coupling.box.width if side < 0 else CORRIDOR, top + 1.5)
+        coupling.draw()
+        slots[(side, 1)].append(tab(layout, tank, coupling, slots[(side, 1)][0].cx))
+        gate = f"bank.g{suffix}"
+        level_y = coupling.bottom.cy
+        near = coupling.bottom.x1 - 0.8 if side < 0 else coupling.bottom.x0 + 0.8
+        layout.box("m3", gate, near, level_y - 1, riser_x(f"g{suffix}") - side * 0.2, level_y + 1)
+        risers.append((gate, riser_x(f"g{suffix}"), level_y - 1))
+    return risers, slots, coupling.box.y1
+
+
+def tank_bus(layout, slots, level):
+    """m5 from each column of tabs down to one bus a side, at level."""
+    for (side, _), tabs in slots.items():
+        net = "TANK_P" if side < 0 else "TANK_N"
+        layout.vline("m5", net, tabs[0].cx, level - 0.8, max(tab.y1 for tab in tabs), 1.6)
+    for net, sign in (("TANK_P", -1), ("TANK_N", 1)):
+        xs = [tabs[0].cx for (side, _), tabs in slots.items() if side == sign]
+        layout.hline("m5", net, level, min(xs) - 0.8, max(xs) + 0.8, 1.6)
+
+
+BANK_ROWS = [
+    "r_h1 r_h2 r_h3 r_h4 r_h5 r_h6",
+    "pbn pbp d12t r_d12a r_d12b r_d12c d12b d09t r_d09a r_d09b d09b i0n i0p i1n i1p i2n i2p b0n b0p b1n b1p b2n b2p",
+]
+
+
+def bank_stack(layout, cells, x, y, width, risers):
+    """Varactors and the switch bias resistors beside the risers, then the hold divider and the logic."""
+    stack = Stack(layout, x, y, width)
+    half = ["vp", "r_gp", "r_u2p", "r_u1p", "r_u0p"]
+    left = [macro(layout, cells, bank[name]) for name in half]
+    right = [macro(layout, cells, bank[name.replace("p", "n")], mirror=True) for name in reversed(half)]
+    stack.row(left + [2 * abs(riser_x(RISERS[0])) + 1.2] + right, center=True, risers=risers)
+    for names in BANK_ROWS:
+        stack.row([macro(layout, cells, bank[name]) for name in names.split()], gap=0.6)
+    return stack
+
+
+# the whole core
+
+FIXED = {"VSS": [-SPINES["VSS"], SPINES["VSS"]], "VDD": [-SPINES["VDD"], SPINES["VDD"]], "PWR": [-SPINES["PWR"]]}
+WIDTH = 116.0
+
+
+def lowest(stack, net):
+    return min(level[net] for level, _ in stack.channels if net in level)
+
+
+def highest(stack, net):
+    return max(level[net] for level, _ in stack.channels if net in level)
+
+
+def draw(cells):
+    layout = Layout("vco_core")
+    middle = colpitts(layout, cells, 0.0)
+
+    # bank above the colpitts capacitors, its tank bus level with their tabs
+    c1 = [middle["P"], middle["N"]]
+    tabs = [layout.box("m4", net, mim.top.cx - 0.6, mim.top.y1, mim.top.cx + 0.6, mim.top.y1 + 1.6)
+            for net, mim in zip(("TANK_P", "TANK_N"), c1)]
+    bus = snap(c1[0].top.y1 + 0.8)
+    risers, slots, top = bank_array(layout, cells, max(mim.box.y1 for mim in c1) + 2.5)
+    for side, one in zip((-1, 1), tabs):
+        slots[(side, "c1")] = [one]
+    tank_bus(layout, slots, bus)
+    bank_part = bank_stack(layout, cells, -WIDTH / 2, top + 2, WIDTH, risers)
+
+    # tail below, built once to find its height
+    trial = tail_stack(Layout("trial"), cells, -WIDTH / 2, 0, WIDTH)
+    tail_part = tail_stack(layout, cells, -WIDTH / 2, middle["bottom"] - 3 - trial.y, WIDTH)
+
+    levels = middle["levels"]
+    strips = [shape.cy for layer, net, shape in layout.wires if layer == "m4" and net == "VSS"]
+    reach = {net: [lowest(bank_part, net)] for net in FIXED}
+    reach["VSS"] += strips
+    tail_ports = ["IREF", "PWR", "BOOST", "BYPASS", "VBN", "VBC", "VDD", "VSS"]
+    bank_ports = ["CODE0", "CODE1", "CODE2", "VTUNE", "PWR", "VDD", "VSS"]
+    exits = [("SRC_P", -10.5, levels["SRC_P"] + 0.5), ("SRC_N", 10.5, levels["SRC_N"] + 0.5), ("VSS", 6, levels["VSS"] + 0.3)]
+    spines = tail_part.close(FIXED, tail_ports, exits, reach)
+    bank_spines = bank_part.close(FIXED, bank_ports)
+
+    # ports
+    for net in tail_ports:
+        layout.label("m3", net, spines[net][0], lowest(tail_part, net))
+    for net in bank_ports[:4]:
+        layout.label("m3", net, bank_spines[net][0], highest(bank_part, net))
+    for net, x in (("SRC_P", tail_part.exits["SRC_P"]), ("SRC_N", tail_part.exits["SRC_N"])):
+        layout.label("m3", net, x, levels[net])
+    layout.label("m5", "TANK_P", tabs[0].cx, bus)
+    layout.label("m5", "TANK_N", tabs[1].cx, bus)
+    return layout
+
+
+def main():
+    cells = generate(wanted_cells())
+    layout = draw(cells)
+    layout.write(ROOT / "build" / "gds" / "vco_core.gds", cells)
+
+
+if __name__ == "__main__":
+    main()
