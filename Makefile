@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid rtl build wakeup test pytest signoff phase-sweep clean
+.PHONY: all gmid rtl build layout layout-plot wakeup test pytest signoff phase-sweep clean
 
 all: build
 
@@ -15,6 +15,13 @@ rtl:
 
 build: gmid rtl
 
+# vco_core from Magic's device generators, placed and wired by gdstk
+layout:
+	$(PYTHON) layout/vco_core.py
+
+layout-plot: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/vco_core.gds -rd png=doc/vco_core_layout.png
+
 # whole macro wake-up at typical, figures and envelope plot
 wakeup: rtl
 	$(SIGNOFF) sim signoff/amecolpitts.toml wakeup --corner tt
@@ -23,7 +30,7 @@ wakeup: rtl
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@for config in $(RUNS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff
