@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -229,9 +230,6 @@ class Box:
         dy = dx if dy is None else dy
         return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
 
-    def moved(self, dx, dy):
-        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
-
     @property
     def width(self):
         return self.x1 - self.x0
@@ -270,9 +268,6 @@ class Layout:
     def label(self, layer, net, x, y):
         self.labels.append((layer, net, snap(x), snap(y)))
 
-    def place(self, cell, x, y, mirror=False):
-        self.cell.add(gdstk.Reference(cell, (x, y), rotation=3.141592653589793 if mirror else 0, x_reflection=mirror))
-
     def vias(self):
         """A via array wherever a drawn shape crosses a shape of the same net one metal below or above."""
         by_layer = {}
@@ -286,7 +281,7 @@ class Layout:
                         continue
                     overlap = top & bottom
                     key = (lower, overlap and (overlap.x0, overlap.y0, overlap.x1, overlap.y1))
-                    if overlap and key not in made and not any(overlap & other for other in cuts.get(lower, [])):
+                    if overlap and key not in made and not any(overlap & done for done in cuts.get(lower, [])):
                         made.add(key)
                         cuts.setdefault(lower, []).append(overlap.grown(0.2))
                         self.via(lower, overlap)
@@ -309,7 +304,7 @@ class Layout:
             pad = cuts.grown(long, short) if wide else cuts.grown(short, long)
             self.cell.add(gdstk.rectangle((snap(pad.x0), snap(pad.y0)), (snap(pad.x1), snap(pad.y1)), *LAYER[metal]))
 
-    def write(self, path, cells):
+    def write(self, path):
         self.vias()
         for layer, net, shape in self.wires:
             self.cell.add(gdstk.rectangle((shape.x0, shape.y0), (shape.x1, shape.y1), *LAYER[layer]))
@@ -355,7 +350,7 @@ class Device:
         return self
 
     def draw(self):
-        self.layout.cell.add(gdstk.Reference(self.cell, (self.dx, self.dy), rotation=3.141592653589793 if self.mirror else 0,
+        self.layout.cell.add(gdstk.Reference(self.cell, (self.dx, self.dy), rotation=math.pi if self.mirror else 0,
                                              x_reflection=self.mirror))
 
     def terminal(self, layer, net, box):
@@ -425,6 +420,7 @@ class Resistor(Device):
 STRAP = 0.34
 STEP = 0.74
 PITCH = 0.7
+
 
 class Macro:
     """A device, the m2 straps of its nets and the m1 that reaches them; put() places it by its footprint."""
@@ -610,7 +606,8 @@ def opposite(net):
 
 def colpitts(layout, cells, y):
     """The pair in a checkerboard of units with a dummy column at each end, between the Colpitts capacitors."""
-    pitch_x, pitch_y = 3.06, 5.32
+    boundary = Mos(layout, cells["pair_unit"]).layer("boundary")[0]
+    pitch_x, pitch_y = boundary.width, boundary.height
     left = -3 * pitch_x
     kinds = {(1, 1): "A", (2, 1): "B", (3, 1): "A", (4, 1): "B", (1, 0): "B", (2, 0): "A", (3, 0): "B", (4, 0): "A"}
     nets = {"A": ("TANK_P", "TANK_N", "SRC_P"), "B": ("TANK_N", "TANK_P", "SRC_N"), "D": ("VSS", "VSS", "VSS")}
@@ -619,7 +616,8 @@ def colpitts(layout, cells, y):
         for row in range(2):
             kind = kinds.get((column, row), "D")
             drain, gate, source = nets[kind]
-            unit = Mos(layout, cells["pair_unit"]).put(left + column * pitch_x - 0.21, y + row * pitch_y - 0.21)
+            unit = Mos(layout, cells["pair_unit"])
+            unit.put(left + column * pitch_x + unit.box.x0 - boundary.x0, y + row * pitch_y + unit.box.y0 - boundary.y0)
             unit.draw()
             for index, metal in enumerate(unit.columns[0]):
                 unit.terminal("m1", source if index % 2 == 0 else drain, metal)
@@ -648,7 +646,7 @@ def colpitts(layout, cells, y):
     for column in range(1, 5):
         names = order if column < 3 else [opposite(net) for net in reversed(order)]
         for index, net in enumerate(names):
-            x = left + column * pitch_x + 0.25 + 0.05 + 0.18 + index * 0.7
+            x = left + column * pitch_x + pitch_x / 2 + (index - 1.5) * 0.7
             ys = [strap.cy for strap in straps[(column, net)]]
             if net in tank_level:
                 layout.vline("m3", net, x, min(ys) - 0.2, tank_level[net] + 0.5, 0.36)
@@ -760,8 +758,6 @@ def tail_stack(layout, cells, x, y, width):
 
 SPINES = {"VSS": 59.0, "VDD": 59.7, "PWR": 60.4}
 CORRIDOR = 6.5
-SLOT = 10.2
-LEVEL = 9.0
 RISERS = ["gp", "s2p", "s1p", "s0p", "on2", "on1", "VSS", "on0", "s0n", "s1n", "s2n", "gn"]
 
 
@@ -775,11 +771,23 @@ def tab(layout, net, mim, x=None):
     return layout.box("m4", net, x - 0.6, mim.top.y0 - 1.6, x + 0.6, mim.top.y0)
 
 
+def jumper(layout, net, lower, upper):
+    """m4 between the top plates of two capacitors, one above the other."""
+    x0, x1 = max(lower.top.x0, upper.top.x0), min(lower.top.x1, upper.top.x1)
+    if x1 - x0 < 1.6:
+        sys.exit(f"the plates of {lower.cell.name} and {upper.cell.name} overlap by {x1 - x0:.2f} um only")
+    middle = (x0 + x1) / 2
+    layout.box("m4", net, middle - 0.6, lower.top.y1 - 0.3, middle + 0.6, upper.top.y0 + 0.3)
+
+
 def bank_array(layout, cells, y):
-    """Returns the risers for the stack above, the tab of each slot column and the top of the array."""
-    risers, slots = [], {}
+    """Returns the risers for the stack above, the tabs of the lowest capacitors and the top of the array.
+    Capacitors above the lowest row reach it through m4 jumpers."""
+    risers, slots, below = [], {}, {}
+    unit_box = Mim(layout, cells[bank["c_u0p"]["name"]]).box
+    slot, rise = unit_box.width + 1.82, unit_box.height + 2.08
     for level, (switch, unit, count) in enumerate((("s2", "c_u2", 4), ("s1", "c_u1", 2), ("s0", "c_u0", 1))):
-        center = y + LEVEL * level + LEVEL / 2
+        center = y + rise * level + rise / 2
         device = bank[switch]
         drain, gate, source, body = device["nets"]
         part = MosMacro(layout, cells[device["name"]], [source, drain], gate, body)
@@ -801,31 +809,35 @@ def bank_array(layout, cells, y):
             mims = []
             for index in range(count):
                 mim = Mim(layout, cells[bank[f"{unit}{suffix}"]["name"]], mirror=side == 1)
-                edge = side * (CORRIDOR + index * SLOT)
+                edge = side * (CORRIDOR + index * slot)
                 mim.put(edge - mim.box.width if side < 0 else edge, center - mim.box.height / 2)
                 mim.draw()
                 mims.append(mim)
-                slots.setdefault((side, index), []).append(tab(layout, f"TANK_{suffix.upper()}", mim))
+                if level == 0:
+                    slots[(side, index)] = [tab(layout, f"TANK_{suffix.upper()}", mim)]
+                else:
+                    jumper(layout, f"TANK_{suffix.upper()}", below[(side, index)], mim)
+                below[(side, index)] = mim
             inner = mims[0].bottom
             near = inner.x1 - 0.8 if side < 0 else inner.x0 + 0.8
             layout.box("m3", node, near, band - 1, side * (abs(riser_x(RISERS[0])) + 0.55), band + 1)
             for outer, nearer in zip(mims[1:], mims):
                 a, b = sorted([outer.bottom.x1 - 0.5, nearer.bottom.x0 + 0.5]) if side < 0 else sorted([nearer.bottom.x1 - 0.5, outer.bottom.x0 + 0.5])
                 layout.box("m3", node, a, band - 1, b, band + 1)
-    top = y + 3 * LEVEL
+    top = y + 3 * rise
 
     for side, suffix in ((-1, "p"), (1, "n")):
         tank = f"TANK_{suffix.upper()}"
         trim = Mim(layout, cells[bank[f"c_t{suffix}"]["name"]], mirror=side < 0)
-        middle = side * (CORRIDOR + 2 * SLOT + (SLOT + 8.38) / 2)
-        trim.put(middle - trim.box.width / 2, y + LEVEL + 1.0)
+        middle = side * (CORRIDOR + 2 * slot + (slot + unit_box.width) / 2)
+        trim.put(middle - trim.box.width / 2, y + rise + 1.0)
         trim.draw()
-        slots[(side, "trim")] = [tab(layout, tank, trim)]
+        jumper(layout, tank, below[(side, 3)], trim)
         layout.hline("m4", "VSS", trim.strip.cy, *sorted([trim.strip.cx, side * (SPINES["VSS"] + 0.4)]), 1.0)
         coupling = Mim(layout, cells[bank[f"c_v{suffix}"]["name"]], mirror=side > 0)
         coupling.put(-CORRIDOR - coupling.box.width if side < 0 else CORRIDOR, top + 1.5)
         coupling.draw()
-        slots[(side, 1)].append(tab(layout, tank, coupling, slots[(side, 1)][0].cx))
+        jumper(layout, tank, below[(side, 0)], coupling)
         gate = f"bank.g{suffix}"
         level_y = coupling.bottom.cy
         near = coupling.bottom.x1 - 0.8 if side < 0 else coupling.bottom.x0 + 0.8
@@ -920,7 +932,7 @@ def draw(cells):
 def main():
     cells = generate(wanted_cells())
     layout = draw(cells)
-    layout.write(ROOT / "build" / "gds" / "vco_core.gds", cells)
+    layout.write(ROOT / "build" / "gds" / "vco_core.gds")
 
 
 if __name__ == "__main__":

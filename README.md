@@ -16,7 +16,7 @@ amecolpitts is a 2.4 GHz differential Colpitts VCO hard macro for SKY130 at 1.8 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, since vco_core is not drawn yet. The run that made each figure is named in the last column. It is `signoff run signoff/amecolpitts.toml` at this commit, as `.ci/run` runs it on a clean clone. Rows that are not met yet, and parts that are not built, are listed in `signoff/pending`, which CI prints.
+Every figure below comes from the schematic with the estimated wire loads that it had before vco_core was drawn, and has not been rerun since. The drawn vco_core and its checks are described in Layout of vco_core, in doc/. The run that made each figure is named in the last column. It is `signoff run signoff/amecolpitts.toml` at this commit, as `.ci/run` runs it on a clean clone. Rows that are not met yet, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst figure | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -49,13 +49,15 @@ The project's own rows hold the wake-up to what the radio needs. READY comes 115
 | Command | What it does |
 |---|---|
 | `make wakeup` | the whole macro's wake-up at typical with the sequencer in the loop, printing its figures and writing `build/wakeup_envelope.png` |
+| `make layout` | vco_core's layout from Magic's device generators, in `build/gds/vco_core.gds` |
+| `make layout-plot` | a picture of that layout in `doc/vco_core_layout.png` |
 | `make test` | the tests and `signoff run` on every configuration in `signoff/`, as CI runs them |
 
 `make phase-sweep` moves EN over 8 phases of CLK_REF at typical and writes `doc/wakeup_phase_sweep.txt`. Each phase also runs the six mismatch samples of the wakeup rows, so the sweep takes about 30 CPU-minutes, and its results are not recorded yet. `make wakeup` and `make test` run on a fresh machine with no other set-up step, and `.ci/run` calls `make test`.
 
 ## Tools
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Python 3 with numpy, pytest and matplotlib, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with numpy, pytest, matplotlib and gdstk, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Contents
 
@@ -66,6 +68,7 @@ The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Python 3 with
 | benches/ | ngspice decks and the scripts that turn their waveforms into figures |
 | design/ | the gm/ID table builder and the sizing script |
 | analysis/ | waveform measurements and the phase-noise estimator |
+| layout/ | the gdstk script of vco_core and its plot script |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review table and design notes |
 | tests/ | pytest and Icarus tests, with their own inputs in tests/cases/ |
