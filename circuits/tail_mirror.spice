@@ -95,7 +95,4 @@ xm_cbp SRC_P cgb dbp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xm_mbn dbn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 xm_cbn SRC_N cgb dbn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire load, bias rails
-cw_vbn VBN VSS 15f
-cw_vbc VBC VSS 10f
 .ends tail_mirror
