@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid rtl build layout layout-plot wakeup test pytest signoff phase-sweep clean
+.PHONY: all gmid rtl build layout layout-plot wakeup test pytest signoff phase-sweep crossings clean
 
 all: build
 
@@ -24,7 +24,7 @@ layout-plot: layout
 
 # whole macro wake-up at typical, figures and envelope plot
 wakeup: rtl
-	$(SIGNOFF) sim signoff/amecolpitts.toml wakeup --corner tt
+	$(SIGNOFF) sim signoff/amecolpitts.toml wakeup --corner tt --samples 0
 	$(PYTHON) benches/plot_wakeup.py build/signoff/amecolpitts.sim.wakeup/spec/wakeup/tt/wakeup.txt build/wakeup_envelope.png
 
 pytest: build
@@ -36,8 +36,12 @@ signoff: build layout
 test: pytest signoff
 
 # EN at 8 phases of CLK_REF at typical, results into doc/wakeup_phase_sweep.txt
-phase-sweep: rtl
+phase-sweep: rtl layout
 	$(PYTHON) benches/phase_sweep.py > doc/wakeup_phase_sweep.txt
+
+# shortest benches at the crossings of the ranges, results into doc/crossings.txt
+crossings: rtl layout
+	$(PYTHON) benches/crossings.py > doc/crossings.txt
 
 clean:
 	rm -rf build

@@ -1,44 +1,34 @@
-* negres, small-signal negative conductance of the core against the tank loss, boost off
-.param code=0 vddd=1.8 vtune=0.2
-.param tank_noise=0
+* negres on the whole core: the core's small-signal negative conductance against the tank loss, boost off
+* the core with its tails on, less the same core with IREF at zero and the bank still biased, is the pair's
+* active part, and the tank loss is the core with its tails off plus the inductor and detector
+.include ../circuits/vco_core.spice
+.include ../circuits/tank_inductor.spice
+.include ../circuits/envelope_detector.spice
+.include ../circuits/lo_buffer.spice
+.include periphery.inc
+.param code=0 vtune=0.2 vddd=1.8 tank_noise=0
 
-vsup vdd 0 {vdd}
-vsupd vddd 0 {vddd}
+* static controls through kit buffers, PWR high, BOOST low, bypass open
 vpwr_in pwr_in 0 {vddd}
 xpwr pwr_in 0 0 vddd vddd pwr sky130_fd_sc_hd__buf_2
 vboost_in boost_in 0 0
 xboost boost_in 0 0 vddd vddd boost sky130_fd_sc_hd__buf_2
 vbypass_in bypass_in 0 0
 xbypass bypass_in 0 0 vddd vddd bypass sky130_fd_sc_hd__buf_2
-vc0 c0 0 {vddd*(code-2*floor(code/2))}
-vc1 c1 0 {vddd*(floor(code/2)-2*floor(code/4))}
-vc2 c2 0 {vddd*floor(code/4)}
-vvt vt 0 {vtune}
 
-* reference current, a pmos source on vdd with 1 Mohm and 0.5 pF
-iset iref_set 0 10u
-xmrd iref_set iref_set vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrs iref iref_set vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-rrs iref vdd 1meg
-crs iref vdd 0.5p
-
-* core side, the pair with its tail and the buffer on its sources, drains held at vdd
+* core side, driven at its tank ports, with the buffer on its sources
 vcp cp vdd dc 0 ac 0.5
 vcn cn vdd dc 0 ac 0.5 180
-xcore cp cn sp sn 0 colpitts_core
-xtail iref pwr boost bypass sp sn vbn vbc vdd 0 tail_mirror
-xbuf sp sn lop lon pwr vbn vdd 0 lo_buffer
-clop lop 0 25f
-clon lon 0 25f
+xv cp cn sp sn c0 c1 c2 vt iref pwr boost bypass vbn vbc vdd 0 vco_core
+xb sp sn lop lon pwr vbn vdd 0 lo_buffer
 
-* tank side, inductor, bank and detector
+* tank side, inductor and detector
 vtp tp tpx dc 0 ac 0.5
 vtn tn tnx dc 0 ac 0.5 180
 vtpx tpx 0 {vdd}
 vtnx tnx 0 {vdd}
 xl tp tn vdd tank_inductor
-xbank tp tn c0 c1 c2 vt pwr vdd 0 cap_bank
-xdet tp tn det dref pwr vbn vdd 0 envelope_detector
+xd tp tn det dref pwr vbn vdd 0 envelope_detector
 
 .ac lin 241 1.6g 3.4g
 .control
@@ -49,17 +39,30 @@ foreach c 0 7
     alterparam vtune=$t
     reset
     ac lin 241 1.6g 3.4g
-    let ycore = -i(vcp)/0.5
+    let yon = -i(vcp)/0.5
     let ytank = -i(vtp)/0.5
-    let ysum_im = imag(ycore + ytank)
-    let gcore = real(ycore)
+    let ysum_im = imag(yon + ytank)
+    let gon = real(yon)
     let gtank = real(ytank)
     meas ac fres when ysum_im=0 cross=1
-    meas ac g_core find gcore at=fres
+    meas ac g_on find gon at=fres
     meas ac g_tank find gtank at=fres
-    let ratio = 0 - g_core/g_tank
-    echo "code $c vtune $t"
-    print fres g_core g_tank ratio
+    set f0 = "$&fres"
+    set g_on_value = "$&g_on"
+    set g_tank_value = "$&g_tank"
+    * the reference source and its 1 Mohm taken off, so the tails carry nothing and the bank stays biased
+    alter iset dc = 0
+    alter rrs = 1e15
+    ac lin 241 1.6g 3.4g
+    let goff = real(-i(vcp)/0.5)
+    meas ac g_off find goff at=$f0
+    alter iset dc = 10u
+    alter rrs = 1meg
+    let g_active = $g_on_value - g_off
+    let g_loss = g_off + $g_tank_value
+    let ratio = 0 - g_active/g_loss
+    echo "code $c vtune $t: fres $f0"
+    print g_active g_loss ratio
     if ratio < worst
       let worst = ratio
     end

@@ -1,4 +1,7 @@
 * powerdown, whole macro after a wake-up, EN low with CLK_REF running
+.include ../circuits/vco_core.spice
+.include ../circuits/amecolpitts.spice
+.include ../rtl/sequencer_cosim.spice
 .include macro_bench.inc
 
 .param code=0 vtune=0.2 vddd=1.8 vdd=1.8
@@ -9,6 +12,7 @@ ven en_in 0 pwl(0 0 5n 0 5.3n {vddd} 180n {vddd} 180.3n 0)
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 save v(en) v(xdut.trip) v(ready) v(xdut.pwr) v(xdut.clk_g) i(vpin_vdd) i(vpin_vddd) i(vpin_iref) v(vdd) v(vddd)
 run
 wrdata powerdown.txt v(en) v(xdut.trip) v(ready) v(xdut.pwr) v(xdut.clk_g) i(vpin_vdd) i(vpin_vddd) i(vpin_iref) v(vdd) v(vddd)
