@@ -9,130 +9,130 @@ import gdstk
 # devices: name, kind, w (total, um), l (um), fingers or units, then the nets as in the schematic
 # lower-case nets are local to the block, upper-case ones are ports of vco_core
 CORE = """
-m_p     nfet  60    0.15  12  TANK_P TANK_N SRC_P VSS
-m_n     nfet  60    0.15  12  TANK_N TANK_P SRC_N VSS
-c1_p    mim   17.5  17.5  1   TANK_P SRC_P
-c1_n    mim   17.5  17.5  1   TANK_N SRC_N
-c2_p    mim   24.8  24.8  2   SRC_P VSS
-c2_n    mim   24.8  24.8  2   SRC_N VSS
+m_p     nfet      60    0.15  12  TANK_P TANK_N SRC_P VSS
+m_n     nfet      60    0.15  12  TANK_N TANK_P SRC_N VSS
+c1_p    mim       17.5  17.5  1   TANK_P SRC_P
+c1_n    mim       17.5  17.5  1   TANK_N SRC_N
+c2_p    mim       24.8  24.8  2   SRC_P VSS
+c2_n    mim       24.8  24.8  2   SRC_N VSS
 """
 
 TAIL = """
-pbn     nfet  0.42  0.15  1   pwr_b PWR VSS VSS
-pbp     pfet  0.84  0.15  1   pwr_b PWR VDD VDD
-bbn     nfet  0.42  0.15  1   boost_b BOOST VSS VSS
-bbp     pfet  0.84  0.15  1   boost_b BOOST VDD VDD
-ybn     nfet  0.42  0.15  1   bypass_b BYPASS VSS VSS
-ybp     pfet  0.84  0.15  1   bypass_b BYPASS VDD VDD
-r_dly   res   0.35  54    3   PWR dly VSS
-c_dly   mim   7     7     1   dly VSS
-d1n     nfet  0.42  0.15  1   dly_b dly VSS VSS
-d1p     pfet  0.84  0.15  1   dly_b dly VDD VDD
-d2n     nfet  0.42  0.15  1   pwr_late dly_b VSS VSS
-d2p     pfet  0.84  0.15  1   pwr_late dly_b VDD VDD
-w1p     pfet  1.68  0.15  1   dump_a pwr_b VDD VDD
-w2p     pfet  1.68  0.15  1   dump pwr_late dump_a VDD
-w1n     nfet  0.42  0.15  1   dump pwr_b VSS VSS
-w2n     nfet  0.42  0.15  1   dump pwr_late VSS VSS
-dsw     nfet  4     0.15  1   IREF dump dummy VSS
-dummy   nfet  8     0.5   2   dummy dummy VSS VSS
-rs      nfet  2     0.15  1   IREF pwr_late ref VSS
-ref     nfet  8     0.5   2   ref ref VSS VSS
-refoff  nfet  0.42  0.15  1   ref pwr_b VSS VSS
-pre     nfet  40    0.5   8   pd ref VSS VSS
-pd      pfet  10    0.25  2   pd pd VDD VDD
-pdoff   pfet  0.84  0.15  1   pd PWR VDD VDD
-pn      pfet  60    0.25  12  VBN pd VDD VDD
-pc      pfet  60    0.25  12  VBC pd VDD VDD
-bn      nfet  60    1     6   dvb VBN VSS VSS
-bnc     nfet  12    0.15  2   VBN VBC dvb VSS
-bnoff   nfet  0.42  0.15  1   VBN pwr_b VSS VSS
-bc      nfet  8     1.5   2   VBC VBC VSS VSS
-bcoff   nfet  0.42  0.15  1   VBC pwr_b VSS VSS
-r_flt   res   0.35  1077  48  VBN vbf VSS
-r_flc   res   0.35  538   24  VBC vcf VSS
-cap     nfet  10    12    1   VSS vcf VSS VSS
-ysn     nfet  2     0.15  1   VBN BYPASS vbf VSS
-ysp     pfet  2     0.15  1   VBN bypass_b vbf VDD
-ydn1    nfet  1     0.15  1   vbf bypass_b vbf VSS
-ydp1    pfet  1     0.15  1   vbf BYPASS vbf VDD
-ydn2    nfet  1     0.15  1   VBN bypass_b VBN VSS
-ydp2    pfet  1     0.15  1   VBN BYPASS VBN VDD
-csn     nfet  2     0.15  1   VBC BYPASS vcf VSS
-csp     pfet  2     0.15  1   VBC bypass_b vcf VDD
-cdn1    nfet  1     0.15  1   vcf bypass_b vcf VSS
-cdp1    pfet  1     0.15  1   vcf BYPASS vcf VDD
-cdn2    nfet  1     0.15  1   VBC bypass_b VBC VSS
-cdp2    pfet  1     0.15  1   VBC BYPASS VBC VDD
-gnn     nfet  10    0.15  2   cgn PWR vcf VSS
-gnp     pfet  20    0.15  4   cgn pwr_b vcf VDD
-gno     nfet  1     0.15  1   cgn pwr_b VSS VSS
-gbn     nfet  4     0.15  1   cgb BOOST VBC VSS
-gbp     pfet  8     0.15  2   cgb boost_b VBC VDD
-gbo     nfet  1     0.15  1   cgb boost_b VSS VSS
-mnp     nfet  300   1     30  dnp vbf VSS VSS
-cnp     nfet  60    0.15  12  SRC_P cgn dnp VSS
-mnn     nfet  300   1     30  dnn vbf VSS VSS
-cnn     nfet  60    0.15  12  SRC_N cgn dnn VSS
-mbp     nfet  100   1     10  dbp VBN VSS VSS
-cbp     nfet  20    0.15  4   SRC_P cgb dbp VSS
-mbn     nfet  100   1     10  dbn VBN VSS VSS
-cbn     nfet  20    0.15  4   SRC_N cgb dbn VSS
+pbn     nfet      0.42  0.15  1   pwr_b PWR VSS VSS
+pbp     pfet      0.84  0.15  1   pwr_b PWR VDD VDD
+bbn     nfet      0.42  0.15  1   boost_b BOOST VSS VSS
+bbp     pfet      0.84  0.15  1   boost_b BOOST VDD VDD
+ybn     nfet      0.42  0.15  1   bypass_b BYPASS VSS VSS
+ybp     pfet      0.84  0.15  1   bypass_b BYPASS VDD VDD
+r_dly   res       0.35  54    3   PWR dly VSS
+c_dly   mim       7     7     1   dly VSS
+d1n     nfet      0.42  0.15  1   dly_b dly VSS VSS
+d1p     pfet      0.84  0.15  1   dly_b dly VDD VDD
+d2n     nfet      0.42  0.15  1   pwr_late dly_b VSS VSS
+d2p     pfet      0.84  0.15  1   pwr_late dly_b VDD VDD
+w1p     pfet      1.68  0.15  1   dump_a pwr_b VDD VDD
+w2p     pfet      1.68  0.15  1   dump pwr_late dump_a VDD
+w1n     nfet      0.42  0.15  1   dump pwr_b VSS VSS
+w2n     nfet      0.42  0.15  1   dump pwr_late VSS VSS
+dsw     nfet      4     0.15  1   IREF dump dummy VSS
+dummy   nfet      16    0.5   4   dummy dummy VSS VSS
+rs      nfet      2     0.15  1   IREF pwr_late ref VSS
+ref     nfet      8     0.5   2   ref ref VSS VSS
+refoff  nfet      0.42  0.15  1   ref pwr_b VSS VSS
+pre     nfet      40    0.5   8   pd ref VSS VSS
+pd      pfet      10    0.25  2   pd pd VDD VDD
+pdoff   pfet      0.84  0.15  1   pd PWR VDD VDD
+pn      pfet      60    0.25  12  VBN pd VDD VDD
+pc      pfet      60    0.25  12  VBC pd VDD VDD
+bn      nfet      60    1     6   dvb VBN VSS VSS
+bnc     nfet      12    0.15  2   VBN VBC dvb VSS
+bnoff   nfet      0.42  0.15  1   VBN pwr_b VSS VSS
+bc      nfet      8     1.5   2   VBC VBC VSS VSS
+bcoff   nfet      0.42  0.15  1   VBC pwr_b VSS VSS
+r_flt   res       0.35  1077  48  VBN vbf VSS
+r_flc   res       0.35  538   24  VBC vcf VSS
+cap     nfet      10    12    1   VSS vcf VSS VSS
+ysn     nfet_lvt  10    0.15  2   VBN BYPASS vbf VSS
+ysp     pfet_lvt  20    0.35  4   VBN bypass_b vbf VDD
+ydn1    nfet_lvt  5     0.15  1   vbf bypass_b vbf VSS
+ydp1    pfet_lvt  10    0.35  2   vbf BYPASS vbf VDD
+ydn2    nfet_lvt  5     0.15  1   VBN bypass_b VBN VSS
+ydp2    pfet_lvt  10    0.35  2   VBN BYPASS VBN VDD
+csn     nfet      4     0.15  1   VBC BYPASS vcf VSS
+csp     pfet      20    0.15  4   VBC bypass_b vcf VDD
+cdn1    nfet      2     0.15  1   vcf bypass_b vcf VSS
+cdp1    pfet      10    0.15  2   vcf BYPASS vcf VDD
+cdn2    nfet      2     0.15  1   VBC bypass_b VBC VSS
+cdp2    pfet      10    0.15  2   VBC BYPASS VBC VDD
+gnn     nfet      10    0.15  2   cgn PWR vcf VSS
+gnp     pfet      20    0.15  4   cgn pwr_b vcf VDD
+gno     nfet      1     0.15  1   cgn pwr_b VSS VSS
+gbn     nfet      4     0.15  1   cgb BOOST VBC VSS
+gbp     pfet      8     0.15  2   cgb boost_b VBC VDD
+gbo     nfet      1     0.15  1   cgb boost_b VSS VSS
+mnp     nfet      300   1     30  dnp vbf VSS VSS
+cnp     nfet      60    0.15  12  SRC_P cgn dnp VSS
+mnn     nfet      300   1     30  dnn vbf VSS VSS
+cnn     nfet      60    0.15  12  SRC_N cgn dnn VSS
+mbp     nfet      20    1     2   dbp VBN VSS VSS
+cbp     nfet      4     0.15  1   SRC_P cgb dbp VSS
+mbn     nfet      20    1     2   dbn VBN VSS VSS
+cbn     nfet      4     0.15  1   SRC_N cgb dbn VSS
 """
 
 BANK = """
-pbn     nfet  0.42  0.15  1   pwr_b PWR VSS VSS
-pbp     pfet  0.84  0.15  1   pwr_b PWR VDD VDD
-r_h1    res   0.35  359   16  VDD h1 VSS
-r_h2    res   0.35  359   16  h1 n12 VSS
-r_h3    res   0.35  359   16  n12 n09 VSS
-r_h4    res   0.35  359   16  n09 h4 VSS
-r_h5    res   0.35  359   16  h4 h5 VSS
-r_h6    res   0.35  359   16  h5 VSS VSS
-d12t    pfet  40    0.15  8   d12t pwr_b VDD VDD
-r_d12a  res   1.41  6.5   1   d12t n12 VSS
-r_d12b  res   1.41  6.5   1   n12 d12m VSS
-r_d12c  res   1.41  6.5   1   d12m d12b VSS
-d12b    nfet  20    0.15  4   d12b PWR VSS VSS
-d09t    pfet  10    0.15  2   d09t pwr_b VDD VDD
-r_d09a  res   0.35  5.4   1   d09t n09 VSS
-r_d09b  res   0.35  5.4   1   n09 d09b VSS
-d09b    nfet  5     0.15  1   d09b PWR VSS VSS
-i0n     nfet  0.42  0.15  1   on0 CODE0 VSS VSS
-i0p     pfet  0.84  0.15  1   on0 CODE0 VDD VDD
-i1n     nfet  0.42  0.15  1   on1 CODE1 VSS VSS
-i1p     pfet  0.84  0.15  1   on1 CODE1 VDD VDD
-i2n     nfet  0.42  0.15  1   on2 CODE2 VSS VSS
-i2p     pfet  0.84  0.15  1   on2 CODE2 VDD VDD
-b0n     nfet  0.42  0.15  1   bias0 on0 VSS VSS
-b0p     pfet  0.84  0.15  1   bias0 on0 n09 VDD
-b1n     nfet  0.42  0.15  1   bias1 on1 VSS VSS
-b1p     pfet  0.84  0.15  1   bias1 on1 n09 VDD
-b2n     nfet  0.42  0.15  1   bias2 on2 VSS VSS
-b2p     pfet  0.84  0.15  1   bias2 on2 n09 VDD
-c_u0p   mim   6.52  6.52  1   TANK_P s0p
-c_u0n   mim   6.52  6.52  1   TANK_N s0n
-s0      nfet  18.7  0.15  4   s0p on0 s0n VSS
-r_u0p   res   0.35  54    4   s0p bias0 VSS
-r_u0n   res   0.35  54    4   s0n bias0 VSS
-c_u1p   mim   6.52  6.52  2   TANK_P s1p
-c_u1n   mim   6.52  6.52  2   TANK_N s1n
-s1      nfet  37.5  0.15  8   s1p on1 s1n VSS
-r_u1p   res   0.35  54    4   s1p bias1 VSS
-r_u1n   res   0.35  54    4   s1n bias1 VSS
-c_u2p   mim   6.52  6.52  4   TANK_P s2p
-c_u2n   mim   6.52  6.52  4   TANK_N s2n
-s2      nfet  75    0.15  16  s2p on2 s2n VSS
-r_u2p   res   0.35  54    4   s2p bias2 VSS
-r_u2n   res   0.35  54    4   s2n bias2 VSS
-c_vp    mim   29    29    1   TANK_P gp
-c_vn    mim   29    29    1   TANK_N gn
-vp      pfet  300   0.3   30  VTUNE gp VTUNE VTUNE
-vn      pfet  300   0.3   30  VTUNE gn VTUNE VTUNE
-r_gp    res   0.35  3.6   1   gp n12 VSS
-r_gn    res   0.35  3.6   1   gn n12 VSS
-c_tp    mim   13.1  13.1  1   TANK_P VSS
-c_tn    mim   13.1  13.1  1   TANK_N VSS
+pbn     nfet      0.42  0.15  1   pwr_b PWR VSS VSS
+pbp     pfet      0.84  0.15  1   pwr_b PWR VDD VDD
+r_h1    res       0.35  359   16  VDD h1 VSS
+r_h2    res       0.35  359   16  h1 n12 VSS
+r_h3    res       0.35  359   16  n12 n09 VSS
+r_h4    res       0.35  359   16  n09 h4 VSS
+r_h5    res       0.35  359   16  h4 h5 VSS
+r_h6    res       0.35  359   16  h5 VSS VSS
+d12t    pfet      40    0.15  8   d12t pwr_b VDD VDD
+r_d12a  res       1.41  3.25  1   d12t n12 VSS
+r_d12b  res       1.41  3.25  1   n12 d12m VSS
+r_d12c  res       1.41  3.25  1   d12m d12b VSS
+d12b    nfet      20    0.15  4   d12b PWR VSS VSS
+d09t    pfet      10    0.15  2   d09t pwr_b VDD VDD
+r_d09a  res       0.35  5.4   1   d09t n09 VSS
+r_d09b  res       0.35  5.4   1   n09 d09b VSS
+d09b    nfet      5     0.15  1   d09b PWR VSS VSS
+i0n     nfet      0.42  0.15  1   on0 CODE0 VSS VSS
+i0p     pfet      0.84  0.15  1   on0 CODE0 VDD VDD
+i1n     nfet      0.42  0.15  1   on1 CODE1 VSS VSS
+i1p     pfet      0.84  0.15  1   on1 CODE1 VDD VDD
+i2n     nfet      0.42  0.15  1   on2 CODE2 VSS VSS
+i2p     pfet      0.84  0.15  1   on2 CODE2 VDD VDD
+b0n     nfet      0.42  0.15  1   bias0 on0 VSS VSS
+b0p     pfet      0.84  0.15  1   bias0 on0 n09 VDD
+b1n     nfet      0.42  0.15  1   bias1 on1 VSS VSS
+b1p     pfet      0.84  0.15  1   bias1 on1 n09 VDD
+b2n     nfet      0.42  0.15  1   bias2 on2 VSS VSS
+b2p     pfet      0.84  0.15  1   bias2 on2 n09 VDD
+c_u0p   mim       6.52  6.52  1   TANK_P s0p
+c_u0n   mim       6.52  6.52  1   TANK_N s0n
+s0      nfet      18.7  0.15  4   s0p on0 s0n VSS
+r_u0p   res       0.35  54    4   s0p bias0 VSS
+r_u0n   res       0.35  54    4   s0n bias0 VSS
+c_u1p   mim       6.52  6.52  2   TANK_P s1p
+c_u1n   mim       6.52  6.52  2   TANK_N s1n
+s1      nfet      37.5  0.15  8   s1p on1 s1n VSS
+r_u1p   res       0.35  54    4   s1p bias1 VSS
+r_u1n   res       0.35  54    4   s1n bias1 VSS
+c_u2p   mim       6.52  6.52  4   TANK_P s2p
+c_u2n   mim       6.52  6.52  4   TANK_N s2n
+s2      nfet      75    0.15  16  s2p on2 s2n VSS
+r_u2p   res       0.35  54    4   s2p bias2 VSS
+r_u2n   res       0.35  54    4   s2n bias2 VSS
+c_vp    mim       29    29    1   TANK_P gp
+c_vn    mim       29    29    1   TANK_N gn
+vp      pfet      300   0.3   30  VTUNE gp VTUNE VTUNE
+vn      pfet      300   0.3   30  VTUNE gn VTUNE VTUNE
+r_gp    res       0.35  1.8   1   gp n12 VSS
+r_gn    res       0.35  1.8   1   gn n12 VSS
+c_tp    mim       13.1  13.1  1   TANK_P VSS
+c_tn    mim       13.1  13.1  1   TANK_N VSS
 """
 
 # the pair is drawn as units of equal fingers in a checkerboard
@@ -159,7 +159,9 @@ core, tail, bank = parse("core", CORE), parse("tail", TAIL), parse("bank", BANK)
 # device cells from Magic's generators
 
 KIT = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
+       "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt", "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
        "mim": "sky130_fd_pr__cap_mim_m3_1", "res": "sky130_fd_pr__res_high_po_{:.2f}"}
+MOS = ("nfet", "pfet", "nfet_lvt", "pfet_lvt")
 
 
 def snap(value):
@@ -169,7 +171,7 @@ def snap(value):
 def generator(device, **options):
     """(kit generator, parameters) of one drawn cell."""
     kind = device["kind"]
-    if kind in ("nfet", "pfet"):
+    if kind in MOS:
         fingers = options.pop("fingers", device["count"])
         params = dict(w=snap(device["w"] / device["count"]), l=device["l"], nf=fingers)
         return KIT[kind], params | options
@@ -690,7 +692,7 @@ def colpitts(layout, cells, y):
 # cells to generate, and macros from the tables
 
 def body_of(device):
-    return device["nets"][3] if device["kind"] == "pfet" or device["count"] >= 2 else None
+    return device["nets"][3] if device["kind"].startswith("pfet") or device["count"] >= 2 else None
 
 
 def options(device):
@@ -705,11 +707,11 @@ def wanted_cells():
     cells = {"pair_unit": generator(unit, viagl=100, viagr=100),
              "c1": generator(core["c1_p"]), "c2": generator(core["c2_p"]),
              "tail_mn": generator(tail["mnp"], m=2, viagl=100),
-             "tail_mb": generator(tail["mbp"], fingers=2 * tail["mbp"]["count"], viagl=100)}
+             "tail_mb": generator(tail["mbp"], m=2, viagl=100)}
     for block in (tail, bank):
         for name, device in block.items():
             if name not in ("mnp", "mnn", "mbp", "mbn"):
-                cells[device["name"]] = generator(device, **(options(device) if device["kind"] in ("nfet", "pfet") else {}))
+                cells[device["name"]] = generator(device, **(options(device) if device["kind"] in MOS else {}))
     return cells
 
 
@@ -748,7 +750,11 @@ def tail_stack(layout, cells, x, y, width):
     for name, first, second in (("tail_mb", "mbp", "mbn"), ("tail_mn", "mnp", "mnn")):
         one, other = tail[first], tail[second]
         mirrors[name] = MosMacro(layout, cells[name], interleaved(one["nets"][0], other["nets"][0]), one["nets"][1], "VSS")
-    stack.row([mirrors["tail_mb"], macro(layout, cells, tail["r_flt"]), macro(layout, cells, tail["r_flc"])])
+
+    # boost mirror on the centre line, so dbp and dbn take spines on their own sides
+    boost, filters = mirrors["tail_mb"], [macro(layout, cells, tail[name]) for name in ("r_flt", "r_flc")]
+    empty = max(0.0, width / 2 - filters[0].width() - 2 * 0.8 - boost.width() / 2)
+    stack.row([filters[0], empty, boost, filters[1]])
     stack.row([macro(layout, cells, tail["cbp"]), macro(layout, cells, tail["cnp"]), mirrors["tail_mn"],
                macro(layout, cells, tail["cnn"], mirror=True), macro(layout, cells, tail["cbn"], mirror=True)], center=True)
     return stack
@@ -828,14 +834,19 @@ def bank_array(layout, cells, y):
 
     for side, suffix in ((-1, "p"), (1, "n")):
         tank = f"TANK_{suffix.upper()}"
+
+        # trim flush with the outer column, so that a smaller trim keeps its jumper from that column
         trim = Mim(layout, cells[bank[f"c_t{suffix}"]["name"]], mirror=side < 0)
-        middle = side * (CORRIDOR + 2 * slot + (slot + unit_box.width) / 2)
-        trim.put(middle - trim.box.width / 2, y + rise + 1.0)
+        edge = max(abs(below[(side, 3)].box.x0), abs(below[(side, 3)].box.x1))
+        room = edge - max(abs(below[(side, 1)].box.x0), abs(below[(side, 1)].box.x1)) - 1.82
+        if trim.box.width > room:
+            sys.exit(f"the trim capacitor is {trim.box.width:.2f} um wide, and the bank has {room:.2f} um for it")
+        trim.put(-edge if side < 0 else edge - trim.box.width, y + rise + 1.0)
         trim.draw()
         jumper(layout, tank, below[(side, 3)], trim)
         layout.hline("m4", "VSS", trim.strip.cy, *sorted([trim.strip.cx, side * (SPINES["VSS"] + 0.4)]), 1.0)
         coupling = Mim(layout, cells[bank[f"c_v{suffix}"]["name"]], mirror=side > 0)
-        coupling.put(-CORRIDOR - coupling.box.width if side < 0 else CORRIDOR, top + 1.5)
+        coupling.put(-CORRIDOR - coupling.box.width if side < 0 else CORRIDOR, max(top, trim.box.y1) + 1.5)
         coupling.draw()
         jumper(layout, tank, below[(side, 0)], coupling)
         gate = f"bank.g{suffix}"
