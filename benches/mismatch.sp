@@ -4,7 +4,7 @@
 
 .param code=3 vtune=0.9 vddd=1.8
 
-.tran 5p 40n 0 5p
+.tran 5p 60n 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
