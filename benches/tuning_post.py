@@ -28,12 +28,21 @@ def cycle_mean(time, tank, value, start, stop):
     return average(time, value, edges[0], edges[-1])
 
 
+def inner_names(path):
+    # inner nodes of the core, as the schematic names them (xv.xbank.gp) or the extraction (xv.xbank_gp)
+    header = Path(path).read_text().split("\n", 1)[0].split() if Path(path).is_file() else []
+    separator = "_" if "v(xv.xbank_gp)" in header else "."
+    return {f"v(xv.{block}.{node})": f"v(xv.{block}{separator}{node})"
+            for block, nodes in (("xbank", ["gp", "gn"] + [f"s{unit}{side}" for unit in UNITS for side in "pn"]
+                                          + [f"on{unit}" for unit in UNITS]), ("xtail", ["vbf"]))
+            for node in nodes}
+
+
 def measure(path, code):
-    columns = ["time", "v(tp)", "v(tn)", "v(sp)", "v(sn)", "v(vt)", "v(xv.xbank.gp)", "v(xv.xbank.gn)",
-               "v(xv.xtail.vbf)"]
-    columns += [f"v(xv.xbank.s{unit}{side})" for unit in UNITS for side in "pn"]
-    columns += [f"v(xv.xbank.on{unit})" for unit in UNITS]
-    wave = read_wrdata(path, columns)
+    names = inner_names(path)
+    columns = ["time", "v(tp)", "v(tn)", "v(sp)", "v(sn)", "v(vt)"] + list(names.values())
+    read = read_wrdata(path, columns)
+    wave = {name: read[names.get(name, name)] for name in ["time", "v(tp)", "v(tn)", "v(sp)", "v(sn)", "v(vt)"] + list(names)}
     time = wave["time"]
     tank = wave["v(tp)"] - wave["v(tn)"]
     window = (time >= WINDOW[0]) & (time <= WINDOW[1])

@@ -44,33 +44,33 @@ xm_b1p bias1 on1 n09 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 xm_b2n bias2 on2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_b2p bias2 on2 n09 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* unit 1, two 89 fF mims (6.52 um square) around the switch
-* w 18.7 gives 37 ohm on, unit q 40 at 2.44 GHz
-xc_u0p TANK_P s0p sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xc_u0n TANK_N s0n sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xm_s0 s0p on0 s0n VSS sky130_fd_pr__nfet_01v8 w=18.7 l=0.15 nf=4 ad=2.71 as=4.07 pd=19.8 ps=29.7
+* unit 1, two 105 fF mims (7.08 um square) around the switch
+* w 22 gives 31 ohm on, unit q 40 at 2.44 GHz
+xc_u0p TANK_P s0p sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xc_u0n TANK_N s0n sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xm_s0 s0p on0 s0n VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.79 pd=23.2 ps=34.8
 xr_u0p s0p bias0 VSS sky130_fd_pr__res_high_po w=0.35 l=54
 xr_u0n s0n bias0 VSS sky130_fd_pr__res_high_po w=0.35 l=54
 
 * unit 2, two mims a side
-xc_u1pa TANK_P s1p sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xc_u1pb TANK_P s1p sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xc_u1na TANK_N s1n sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xc_u1nb TANK_N s1n sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xm_s1 s1p on1 s1n VSS sky130_fd_pr__nfet_01v8 w=37.5 l=0.15 nf=8 ad=5.44 as=6.8 pd=39.6 ps=49.5
+xc_u1pa TANK_P s1p sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xc_u1pb TANK_P s1p sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xc_u1na TANK_N s1n sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xc_u1nb TANK_N s1n sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xm_s1 s1p on1 s1n VSS sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=8 ad=6.38 as=7.98 pd=46.3 ps=57.9
 xr_u1p s1p bias1 VSS sky130_fd_pr__res_high_po w=0.35 l=54
 xr_u1n s1n bias1 VSS sky130_fd_pr__res_high_po w=0.35 l=54
 
 * unit 4, four mims a side
-xc_u2pa TANK_P s2p sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xc_u2pb TANK_P s2p sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xc_u2pc TANK_P s2p sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xc_u2pd TANK_P s2p sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xc_u2na TANK_N s2n sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xc_u2nb TANK_N s2n sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xc_u2nc TANK_N s2n sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xc_u2nd TANK_N s2n sky130_fd_pr__cap_mim_m3_1 w=6.52 l=6.52
-xm_s2 s2p on2 s2n VSS sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=16 ad=10.9 as=12.2 pd=79 ps=88.9
+xc_u2pa TANK_P s2p sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xc_u2pb TANK_P s2p sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xc_u2pc TANK_P s2p sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xc_u2pd TANK_P s2p sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xc_u2na TANK_N s2n sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xc_u2nb TANK_N s2n sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xc_u2nc TANK_N s2n sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xc_u2nd TANK_N s2n sky130_fd_pr__cap_mim_m3_1 w=7.08 l=7.08
+xm_s2 s2p on2 s2n VSS sky130_fd_pr__nfet_01v8 w=88.5 l=0.15 nf=16 ad=12.8 as=14.4 pd=93.1 ps=104.8
 xr_u2p s2p bias2 VSS sky130_fd_pr__res_high_po w=0.35 l=54
 xr_u2n s2n bias2 VSS sky130_fd_pr__res_high_po w=0.35 l=54
 
@@ -80,16 +80,16 @@ xr_u2n s2n bias2 VSS sky130_fd_pr__res_high_po w=0.35 l=54
 * size.py asks 27 um2 at l 0.5 for 1.6 steps with no coupling mim, the series 1.7 pF and l 0.3 need w 300
 * l 0.3 because the accumulation loss grows as l squared, q 6 at l 0.3 against 3.4 at l 0.5
 * coupling mim of 1.7 pF, twice the varactor maximum
-xc_vp TANK_P gp sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xc_vn TANK_N gn sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-xm_vp VTUNE gp VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=30 ad=87 as=90 pd=354 ps=366
-xm_vn VTUNE gn VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=300 l=0.3 nf=30 ad=87 as=90 pd=354 ps=366
+xc_vp TANK_P gp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xc_vn TANK_N gn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xm_vp VTUNE gp VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=354 l=0.3 nf=30 ad=102.7 as=106.2 pd=417.8 ps=432
+xm_vn VTUNE gn VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=354 l=0.3 nf=30 ad=102.7 as=106.2 pd=417.8 ps=432
 * 2.7 kohm gate resistors, because the carrier's start shifts the gates' mean by about 10 mV through the
 * varactor's nonlinear capacitance, and they must return within the earliest READY; they cost about 5% of tank q
 xr_gp gp n12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 xr_gn gn n12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 
-* fixed trim, 0.35 pF a half, sets code 7 at 2.72 GHz at typical
-xc_tp TANK_P VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xc_tn TANK_N VSS sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
+* fixed trim, 0.1 pF a half, centres the extracted band
+xc_tp TANK_P VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc_tn TANK_N VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends cap_bank

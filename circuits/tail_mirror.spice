@@ -44,7 +44,7 @@ xm_pn VBN pd VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=12 ad=17.4 as=20.3 p
 xm_pc VBC pd VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
 
 * vbn diode with its own cascode, so it sees the legs' drain voltage and the ratio holds at every corner
-xm_bn dvb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=20.3 pd=69.6 ps=81.2
+xm_bn dvb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2
 xm_bnc VBN VBC dvb VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xm_bnoff VBN pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * vbc diode, long so the mirror devices keep 0.2 to 0.35 V across them
@@ -84,9 +84,9 @@ xm_gbp cgb boost_b VBC VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.
 xm_gbo cgb boost_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * nominal legs on the filtered gate, 5 times the vbn diode for 1.5 mA a half
-xm_mnp dnp vbf VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=1 nf=30 ad=87 as=90 pd=354 ps=366
+xm_mnp dnp vbf VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=1 nf=10 ad=45 as=54 pd=309 ps=372
 xm_cnp SRC_P cgn dnp VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
-xm_mnn dnn vbf VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=1 nf=30 ad=87 as=90 pd=354 ps=366
+xm_mnn dnn vbf VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=1 nf=10 ad=45 as=54 pd=309 ps=372
 xm_cnn SRC_N cgn dnn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=20.3 pd=69.6 ps=81.2
 
 * boost legs on the unfiltered vbn, a third of the diode for 0.1 mA a half, so the boosted amplitude stays within 10%
