@@ -1,6 +1,5 @@
 * bench around the whole macro: the shared periphery, the reference clock and the enable
 .include periphery.inc
-.param tank_noise=1
 
 * 40 MHz reference, 0.5 ns edges through 50 ohm
 vclk clk_src 0 pulse(0 {vddd} {clk_delay} 0.5n 0.5n 12n 25n)

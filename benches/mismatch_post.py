@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from analysis.measure import read_wrdata, frequency, envelope
 
-WINDOW = (40e-9, 60e-9)
+WINDOW = (28e-9, 40e-9)
 
 
 def main():

@@ -4,7 +4,7 @@
 .include ../rtl/sequencer_cosim.spice
 .include macro_bench.inc
 
-.param code=0 vtune=0.2 vddd=1.8 vdd=1.8
+.param code=0 vtune=0.2 vddd=1.8 vdd=1.8 tank_noise=1
 .param clk_delay=5n
 ven en_in 0 pwl(0 0 5n 0 5.3n {vddd} 180n {vddd} 180.3n 0)
 

@@ -9,8 +9,8 @@ from analysis.measure import read_wrdata, crossings, frequency, envelope, overla
 
 CODES = range(8)
 ENDS = (0.2, 1.6)
-WINDOW = (38e-9, 48e-9)
-HALVES = ((38e-9, 43e-9), (43e-9, 48e-9))
+WINDOW = (28e-9, 40e-9)
+HALVES = ((28e-9, 34e-9), (34e-9, 40e-9))
 UNITS = range(3)
 
 

@@ -1,7 +1,6 @@
-* vco core with its real loads, by default at the active operating point: PWR high, BOOST low, the filter bypass open
-* pwr_start = 0 starts in power-down and raises PWR at 1 ns
+* vco core with its real loads, at the active operating point for pwr_start = 1, boost = 0 and bypass = 0
+* pwr_start = 0 starts in power-down and raises PWR at 1 ns, and each deck sets tank_noise
 .include periphery.inc
-.param tank_noise=1 pwr_start=1 boost=0 bypass=0
 
 * controls through kit buffers
 vpwr_in pwr_in 0 pwl(0 {pwr_start*vddd} 1n {pwr_start*vddd} 1.5n {vddd})

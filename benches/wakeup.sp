@@ -4,7 +4,7 @@
 .include ../rtl/sequencer_cosim.spice
 .include macro_bench.inc
 
-.param code=0 vtune=0.2 vddd=1.8 vdd=1.8
+.param code=0 vtune=0.2 vddd=1.8 vdd=1.8 tank_noise=1
 * CLK_REF rises at 5 ns + k 25 ns, and EN comes en_phase after a rising edge, where the input gate has just closed
 .param clk_delay=5n en_phase=0.3n
 .param t_en1={5n+en_phase} t_off=125n t_en2={180n+en_phase}
