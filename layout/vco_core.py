@@ -44,7 +44,7 @@ pd      pfet      10    0.25  2   pd pd VDD VDD
 pdoff   pfet      0.84  0.15  1   pd PWR VDD VDD
 pn      pfet      60    0.25  12  VBN pd VDD VDD
 pc      pfet      60    0.25  12  VBC pd VDD VDD
-bn      nfet      60    1     6   dvb VBN VSS VSS
+bn      nfet      60    1     2   dvb VBN VSS VSS
 bnc     nfet      12    0.15  2   VBN VBC dvb VSS
 bnoff   nfet      0.42  0.15  1   VBN pwr_b VSS VSS
 bc      nfet      8     1.5   2   VBC VBC VSS VSS
@@ -70,9 +70,9 @@ gno     nfet      1     0.15  1   cgn pwr_b VSS VSS
 gbn     nfet      4     0.15  1   cgb BOOST VBC VSS
 gbp     pfet      8     0.15  2   cgb boost_b VBC VDD
 gbo     nfet      1     0.15  1   cgb boost_b VSS VSS
-mnp     nfet      300   1     30  dnp vbf VSS VSS
+mnp     nfet      300   1     10  dnp vbf VSS VSS
 cnp     nfet      60    0.15  12  SRC_P cgn dnp VSS
-mnn     nfet      300   1     30  dnn vbf VSS VSS
+mnn     nfet      300   1     10  dnn vbf VSS VSS
 cnn     nfet      60    0.15  12  SRC_N cgn dnn VSS
 mbp     nfet      20    1     2   dbp VBN VSS VSS
 cbp     nfet      4     0.15  1   SRC_P cgb dbp VSS
@@ -110,29 +110,29 @@ b1n     nfet      0.42  0.15  1   bias1 on1 VSS VSS
 b1p     pfet      0.84  0.15  1   bias1 on1 n09 VDD
 b2n     nfet      0.42  0.15  1   bias2 on2 VSS VSS
 b2p     pfet      0.84  0.15  1   bias2 on2 n09 VDD
-c_u0p   mim       6.52  6.52  1   TANK_P s0p
-c_u0n   mim       6.52  6.52  1   TANK_N s0n
-s0      nfet      18.7  0.15  4   s0p on0 s0n VSS
+c_u0p   mim       7.08  7.08  1   TANK_P s0p
+c_u0n   mim       7.08  7.08  1   TANK_N s0n
+s0      nfet      22    0.15  4   s0p on0 s0n VSS
 r_u0p   res       0.35  54    4   s0p bias0 VSS
 r_u0n   res       0.35  54    4   s0n bias0 VSS
-c_u1p   mim       6.52  6.52  2   TANK_P s1p
-c_u1n   mim       6.52  6.52  2   TANK_N s1n
-s1      nfet      37.5  0.15  8   s1p on1 s1n VSS
+c_u1p   mim       7.08  7.08  2   TANK_P s1p
+c_u1n   mim       7.08  7.08  2   TANK_N s1n
+s1      nfet      44    0.15  8   s1p on1 s1n VSS
 r_u1p   res       0.35  54    4   s1p bias1 VSS
 r_u1n   res       0.35  54    4   s1n bias1 VSS
-c_u2p   mim       6.52  6.52  4   TANK_P s2p
-c_u2n   mim       6.52  6.52  4   TANK_N s2n
-s2      nfet      75    0.15  16  s2p on2 s2n VSS
+c_u2p   mim       7.08  7.08  4   TANK_P s2p
+c_u2n   mim       7.08  7.08  4   TANK_N s2n
+s2      nfet      88.5  0.15  16  s2p on2 s2n VSS
 r_u2p   res       0.35  54    4   s2p bias2 VSS
 r_u2n   res       0.35  54    4   s2n bias2 VSS
-c_vp    mim       29    29    1   TANK_P gp
-c_vn    mim       29    29    1   TANK_N gn
-vp      pfet      300   0.3   30  VTUNE gp VTUNE VTUNE
-vn      pfet      300   0.3   30  VTUNE gn VTUNE VTUNE
+c_vp    mim       31.5  31.5  1   TANK_P gp
+c_vn    mim       31.5  31.5  1   TANK_N gn
+vp      pfet      354   0.3   30  VTUNE gp VTUNE VTUNE
+vn      pfet      354   0.3   30  VTUNE gn VTUNE VTUNE
 r_gp    res       0.35  1.8   1   gp n12 VSS
 r_gn    res       0.35  1.8   1   gn n12 VSS
-c_tp    mim       13.1  13.1  1   TANK_P VSS
-c_tn    mim       13.1  13.1  1   TANK_N VSS
+c_tp    mim       7     7     1   TANK_P VSS
+c_tn    mim       7     7     1   TANK_N VSS
 """
 
 # the pair is drawn as units of equal fingers in a checkerboard
@@ -176,7 +176,9 @@ def generator(device, **options):
         params = dict(w=snap(device["w"] / device["count"]), l=device["l"], nf=fingers)
         return KIT[kind], params | options
     if kind == "mim":
-        return KIT[kind], dict(w=device["w"], l=device["l"]) | options
+        # the generator clips a side to 30 um by default, a limit of its own and no rule of the kit
+        side = max(30.0, device["w"], device["l"])
+        return KIT[kind], dict(w=device["w"], l=device["l"], wmax=side, lmax=side) | options
     legs = device["count"]
     return KIT[kind].format(device["w"]).replace(".", "p"), dict(l=snap(device["l"] / legs), nx=legs) | options
 
