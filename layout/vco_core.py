@@ -180,15 +180,29 @@ def generator(device, **options):
         side = max(30.0, device["w"], device["l"])
         return KIT[kind], dict(w=device["w"], l=device["l"], wmax=side, lmax=side) | options
     legs = device["count"]
-    return KIT[kind].format(device["w"]).replace(".", "p"), dict(l=snap(device["l"] / legs), nx=legs) | options
+    name = KIT[kind].format(device["w"]).replace(".", "p")
+    if legs == 1:
+        return name, dict(l=device["l"]) | options
+
+    # Magic extracts a bent resistor 4.29 um shorter than its fingers and 0.13 um longer for each finger,
+    # and a finger off the 0.01 um grid moves its bends, so the fingers are sized for the schematic's length
+    finger = round((device["l"] + 4.29 - 0.13 * legs) / legs, 2)
+    return name, dict(l=finger, nx=legs, snake=1) | options
 
 
 def generate(cells):
     """Write every cell with Magic in one batch run and read them back."""
     folder = BUILD / "cells"
     folder.mkdir(parents=True, exist_ok=True)
-    lines = ["load warmup", "box 0 0 0 0"]
+
+    # equal cells are generated once, because Magic writes a bent resistor's rpm wrong when it writes the
+    # same generated cell a second time
+    first = {}
     for name, (kit, params) in cells.items():
+        first.setdefault((kit, tuple(params.items())), name)
+    lines = ["load warmup", "box 0 0 0 0"]
+    for name in first.values():
+        kit, params = cells[name]
         values = " ".join(f"{key} {value}" for key, value in params.items())
         lines += [f"load {name}", "box 0 0 0 0", f"set p [sky130::{kit}_defaults]",
                   f"foreach {{key value}} {{{values}}} {{dict set p $key $value}}",
@@ -199,12 +213,14 @@ def generate(cells):
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(script)], cwd=BUILD,
                          capture_output=True, text=True, timeout=600)
     library = {}
-    for name in cells:
+    for name in first.values():
         path = folder / f"{name}.gds"
         if run.returncode or not path.exists():
             sys.exit(f"magic did not write {path}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
         for cell in gdstk.read_gds(path).cells:
             library.setdefault(cell.name, cell)
+    for name, (kit, params) in cells.items():
+        library[name] = library[first[(kit, tuple(params.items()))]]
     return library
 
 
@@ -400,23 +416,20 @@ class Mim(Device):
 
 
 class Resistor(Device):
-    """Legs of one generated resistor, to be joined in series by m1 at alternate ends."""
+    """A generated resistor, straight or bent, and its two end contacts."""
 
     def __init__(self, layout, cell, mirror=False):
         super().__init__(layout, cell, mirror)
-        pads = sorted(self.layer("m1"), key=lambda b: (round(b.cx, 2), b.cy))
-        self.legs = [pads[n:n + 2] for n in range(0, len(pads), 2)]
-        self.ends = [self.legs[0][0], self.legs[-1][1 if len(self.legs) % 2 else 0]]
+        pads, self.metal = self.layer("m1"), "m1"
+        if not pads:
+            # the bent cell stops at li, so the macro draws m1 over its end contacts
+            taps = self.layer("tap")
+            pads, self.metal = [b for b in self.layer("li") if not any(b & tap for tap in taps)], "li"
+        self.ends = sorted(pads, key=lambda b: (round(b.cx, 2), b.cy))
 
     def connect(self, first, last):
-        self.terminal("m1", first, self.ends[0])
-        self.terminal("m1", last, self.ends[1])
-
-    def jumpers(self, name):
-        for index, (low, high) in enumerate(self.legs[:-1]):
-            near = high if index % 2 == 0 else low
-            far = self.legs[index + 1][1 if index % 2 == 0 else 0]
-            yield f"{name}.{index}", Box(min(near.x0, far.x0), near.y0, max(near.x1, far.x1), near.y1)
+        self.terminal(self.metal, first, self.ends[0])
+        self.terminal(self.metal, last, self.ends[1])
 
 
 # a device with its m2 straps, and m3 stubs up to the m4 tracks of the channel above its row
@@ -505,14 +518,15 @@ class MosMacro(Macro):
 
 
 class ResistorMacro(Macro):
-    def __init__(self, layout, cell, first, last, name, mirror=False):
+    def __init__(self, layout, cell, first, last, mirror=False):
         super().__init__(layout, Resistor(layout, cell, mirror))
         self.device.connect(first, last)
-        self.first, self.last, self.name = first, last, name
+        self.first, self.last = first, last
 
     def plan(self):
         low, high = self.device.ends
-        return [(self.first, low.cy - 0.5), (self.last, high.cy + 0.5)], list(self.device.jumpers(self.name))
+        pads = [(self.first, low), (self.last, high)] if self.device.metal == "li" else []
+        return [(self.first, low.cy - 0.5), (self.last, high.cy + 0.5)], pads
 
 
 class MimMacro(Macro):
@@ -720,7 +734,7 @@ def wanted_cells():
 def macro(layout, cells, device, mirror=False):
     nets, cell = device["nets"], cells[device["name"]]
     if device["kind"] == "res":
-        return ResistorMacro(layout, cell, nets[0], nets[1], device["name"], mirror)
+        return ResistorMacro(layout, cell, nets[0], nets[1], mirror)
     if device["kind"] == "mim":
         return MimMacro(layout, cell, nets[0], nets[1], mirror)
     drain, gate, source, _ = nets
