@@ -16,13 +16,13 @@ xr_h6 h5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=359
 
 * drive dividers while PWR is high, in the hold divider's ratios, so switching them on moves neither node
 * n12 is driven from 0.7 kohm, so the varactor gates settle with about 10 ns in common mode
-xm_d12t d12t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=46.4 ps=55.7
+xm_d12t d12t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
 xr_d12a d12t n12 VSS sky130_fd_pr__res_high_po w=1.41 l=3.25
 xr_d12b n12 d12m VSS sky130_fd_pr__res_high_po w=1.41 l=3.25
 xr_d12c d12m d12b VSS sky130_fd_pr__res_high_po w=1.41 l=3.25
-xm_d12b d12b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=23.2 ps=29
+xm_d12b d12b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=3.3 as=6.2 pd=20.66 ps=41.24
 * n09 only biases the off switches' channels through 50 kohm, so 2.5 kohm is stiff enough
-xm_d09t d09t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+xm_d09t d09t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xr_d09a d09t n09 VSS sky130_fd_pr__res_high_po w=0.35 l=5.4
 xr_d09b n09 d09b VSS sky130_fd_pr__res_high_po w=0.35 l=5.4
 xm_d09b d09b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58

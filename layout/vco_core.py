@@ -24,7 +24,7 @@ bbn     nfet      0.42  0.15  1   boost_b BOOST VSS VSS
 bbp     pfet      0.84  0.15  1   boost_b BOOST VDD VDD
 ybn     nfet      0.42  0.15  1   bypass_b BYPASS VSS VSS
 ybp     pfet      0.84  0.15  1   bypass_b BYPASS VDD VDD
-r_dly   res       0.35  54    3   PWR dly VSS
+r_dly   res       0.35  54    6   PWR dly VSS
 c_dly   mim       7     7     1   dly VSS
 d1n     nfet      0.42  0.15  1   dly_b dly VSS VSS
 d1p     pfet      0.84  0.15  1   dly_b dly VDD VDD
@@ -35,45 +35,45 @@ w2p     pfet      1.68  0.15  1   dump pwr_late dump_a VDD
 w1n     nfet      0.42  0.15  1   dump pwr_b VSS VSS
 w2n     nfet      0.42  0.15  1   dump pwr_late VSS VSS
 dsw     nfet      4     0.15  1   IREF dump dummy VSS
-dummy   nfet      16    0.5   4   dummy dummy VSS VSS
+dummy   nfet      16    0.5   2   dummy dummy VSS VSS
 rs      nfet      2     0.15  1   IREF pwr_late ref VSS
-ref     nfet      8     0.5   2   ref ref VSS VSS
+ref     nfet      8     0.5   1   ref ref VSS VSS
 refoff  nfet      0.42  0.15  1   ref pwr_b VSS VSS
-pre     nfet      40    0.5   8   pd ref VSS VSS
-pd      pfet      10    0.25  2   pd pd VDD VDD
+pre     nfet      40    0.5   5   pd ref VSS VSS
+pd      pfet      10    0.25  1   pd pd VDD VDD
 pdoff   pfet      0.84  0.15  1   pd PWR VDD VDD
-pn      pfet      60    0.25  12  VBN pd VDD VDD
-pc      pfet      60    0.25  12  VBC pd VDD VDD
+pn      pfet      60    0.25  6   VBN pd VDD VDD
+pc      pfet      60    0.25  6   VBC pd VDD VDD
 bn      nfet      60    1     2   dvb VBN VSS VSS
-bnc     nfet      12    0.15  2   VBN VBC dvb VSS
+bnc     nfet      12    0.15  1   VBN VBC dvb VSS
 bnoff   nfet      0.42  0.15  1   VBN pwr_b VSS VSS
-bc      nfet      8     1.5   2   VBC VBC VSS VSS
+bc      nfet      8     1.5   1   VBC VBC VSS VSS
 bcoff   nfet      0.42  0.15  1   VBC pwr_b VSS VSS
 r_flt   res       0.35  1077  48  VBN vbf VSS
 r_flc   res       0.35  538   24  VBC vcf VSS
 cap     nfet      10    12    1   VSS vcf VSS VSS
-ysn     nfet_lvt  10    0.15  2   VBN BYPASS vbf VSS
-ysp     pfet_lvt  20    0.35  4   VBN bypass_b vbf VDD
+ysn     nfet_lvt  10    0.15  1   VBN BYPASS vbf VSS
+ysp     pfet_lvt  20    0.35  2   VBN bypass_b vbf VDD
 ydn1    nfet_lvt  5     0.15  1   vbf bypass_b vbf VSS
-ydp1    pfet_lvt  10    0.35  2   vbf BYPASS vbf VDD
+ydp1    pfet_lvt  10    0.35  1   vbf BYPASS vbf VDD
 ydn2    nfet_lvt  5     0.15  1   VBN bypass_b VBN VSS
-ydp2    pfet_lvt  10    0.35  2   VBN BYPASS VBN VDD
+ydp2    pfet_lvt  10    0.35  1   VBN BYPASS VBN VDD
 csn     nfet      4     0.15  1   VBC BYPASS vcf VSS
-csp     pfet      20    0.15  4   VBC bypass_b vcf VDD
+csp     pfet      20    0.15  2   VBC bypass_b vcf VDD
 cdn1    nfet      2     0.15  1   vcf bypass_b vcf VSS
-cdp1    pfet      10    0.15  2   vcf BYPASS vcf VDD
+cdp1    pfet      10    0.15  1   vcf BYPASS vcf VDD
 cdn2    nfet      2     0.15  1   VBC bypass_b VBC VSS
-cdp2    pfet      10    0.15  2   VBC BYPASS VBC VDD
-gnn     nfet      10    0.15  2   cgn PWR vcf VSS
-gnp     pfet      20    0.15  4   cgn pwr_b vcf VDD
+cdp2    pfet      10    0.15  1   VBC BYPASS VBC VDD
+gnn     nfet      10    0.15  1   cgn PWR vcf VSS
+gnp     pfet      20    0.15  2   cgn pwr_b vcf VDD
 gno     nfet      1     0.15  1   cgn pwr_b VSS VSS
 gbn     nfet      4     0.15  1   cgb BOOST VBC VSS
-gbp     pfet      8     0.15  2   cgb boost_b VBC VDD
+gbp     pfet      8     0.15  1   cgb boost_b VBC VDD
 gbo     nfet      1     0.15  1   cgb boost_b VSS VSS
 mnp     nfet      300   1     10  dnp vbf VSS VSS
-cnp     nfet      60    0.15  12  SRC_P cgn dnp VSS
+cnp     nfet      60    0.15  6   SRC_P cgn dnp VSS
 mnn     nfet      300   1     10  dnn vbf VSS VSS
-cnn     nfet      60    0.15  12  SRC_N cgn dnn VSS
+cnn     nfet      60    0.15  6   SRC_N cgn dnn VSS
 mbp     nfet      20    1     2   dbp VBN VSS VSS
 cbp     nfet      4     0.15  1   SRC_P cgb dbp VSS
 mbn     nfet      20    1     2   dbn VBN VSS VSS
@@ -89,12 +89,12 @@ r_h3    res       0.35  359   16  n12 n09 VSS
 r_h4    res       0.35  359   16  n09 h4 VSS
 r_h5    res       0.35  359   16  h4 h5 VSS
 r_h6    res       0.35  359   16  h5 VSS VSS
-d12t    pfet      40    0.15  8   d12t pwr_b VDD VDD
+d12t    pfet      40    0.15  4   d12t pwr_b VDD VDD
 r_d12a  res       1.41  3.25  1   d12t n12 VSS
 r_d12b  res       1.41  3.25  1   n12 d12m VSS
 r_d12c  res       1.41  3.25  1   d12m d12b VSS
-d12b    nfet      20    0.15  4   d12b PWR VSS VSS
-d09t    pfet      10    0.15  2   d09t pwr_b VDD VDD
+d12b    nfet      20    0.15  2   d12b PWR VSS VSS
+d09t    pfet      10    0.15  1   d09t pwr_b VDD VDD
 r_d09a  res       0.35  5.4   1   d09t n09 VSS
 r_d09b  res       0.35  5.4   1   n09 d09b VSS
 d09b    nfet      5     0.15  1   d09b PWR VSS VSS
@@ -176,7 +176,7 @@ def generator(device, **options):
         params = dict(w=snap(device["w"] / device["count"]), l=device["l"], nf=fingers)
         return KIT[kind], params | options
     if kind == "mim":
-        # the generator clips a side to 30 um by default, a limit of its own and no rule of the kit
+        # the generator clips a side to 30 um unless its limit is raised, and both DRC decks take the larger plate
         side = max(30.0, device["w"], device["l"])
         return KIT[kind], dict(w=device["w"], l=device["l"], wmax=side, lmax=side) | options
     legs = device["count"]
@@ -184,8 +184,8 @@ def generator(device, **options):
     if legs == 1:
         return name, dict(l=device["l"]) | options
 
-    # Magic extracts a bent resistor 4.29 um shorter than its fingers and 0.13 um longer for each finger,
-    # and a finger off the 0.01 um grid moves its bends, so the fingers are sized for the schematic's length
+    # Magic extracts a bent 0.35 um resistor 4.29 um shorter than its fingers and 0.13 um longer for each
+    # finger, and a finger off the 0.01 um grid moves its bends, so the fingers are sized for the schematic's length
     finger = round((device["l"] + 4.29 - 0.13 * legs) / legs, 2)
     return name, dict(l=finger, nx=legs, snake=1) | options
 
@@ -471,7 +471,8 @@ class Macro:
         for net, box in extensions:
             self.layout.box("m1", net, box.x0, box.y0, box.x1, box.y1)
         nets = list(dict.fromkeys(net for net, _ in sorted(straps, key=lambda strap: strap[1])))
-        return [(net, snap(area.cx + (index - (len(nets) - 1) / 2) * PITCH), min(y for n, y in straps if n == net) - STRAP / 2)
+        sign = -1 if self.device.mirror else 1
+        return [(net, snap(area.cx + sign * (index - (len(nets) - 1) / 2) * PITCH), min(y for n, y in straps if n == net) - STRAP / 2)
                 for index, net in enumerate(nets)]
 
 
@@ -623,10 +624,12 @@ def opposite(net):
 
 
 def colpitts(layout, cells, y):
-    """The pair in a checkerboard of units with a dummy column at each end, between the Colpitts capacitors."""
+    """The pair in a checkerboard of units with a dummy finger at each end of a row, between the Colpitts capacitors."""
     boundary = Mos(layout, cells["pair_unit"]).layer("boundary")[0]
     pitch_x, pitch_y = boundary.width, boundary.height
-    left = -3 * pitch_x
+    end = Mos(layout, cells["pair_dummy"]).layer("boundary")[0].width
+    edges = [-2 * pitch_x - end] + [(index - 2) * pitch_x for index in range(5)] + [2 * pitch_x + end]
+    left = edges[0]
     kinds = {(1, 1): "A", (2, 1): "B", (3, 1): "A", (4, 1): "B", (1, 0): "B", (2, 0): "A", (3, 0): "B", (4, 0): "A"}
     nets = {"A": ("TANK_P", "TANK_N", "SRC_P"), "B": ("TANK_N", "TANK_P", "SRC_N"), "D": ("VSS", "VSS", "VSS")}
     straps = {}
@@ -634,8 +637,9 @@ def colpitts(layout, cells, y):
         for row in range(2):
             kind = kinds.get((column, row), "D")
             drain, gate, source = nets[kind]
-            unit = Mos(layout, cells["pair_unit"])
-            unit.put(left + column * pitch_x + unit.box.x0 - boundary.x0, y + row * pitch_y + unit.box.y0 - boundary.y0)
+            unit = Mos(layout, cells["pair_dummy" if kind == "D" else "pair_unit"])
+            own = unit.layer("boundary")[0]
+            unit.put(edges[column] + unit.box.x0 - own.x0, y + row * pitch_y + unit.box.y0 - own.y0)
             unit.draw()
             for index, metal in enumerate(unit.columns[0]):
                 unit.terminal("m1", source if index % 2 == 0 else drain, metal)
@@ -643,7 +647,7 @@ def colpitts(layout, cells, y):
                 unit.terminal("m1", gate, pad)
             for metal in unit.ring_metal:
                 unit.terminal("m1", "VSS", metal)
-            x0, x1 = left + column * pitch_x + 0.25, left + (column + 1) * pitch_x - 0.25
+            x0, x1 = edges[column] + 0.25, edges[column + 1] - 0.25
             if kind == "D":
                 x0, x1 = (x0 - 0.5, x1) if column == 0 else (x0, x1 + 0.5)
                 layout.vline("m3", "VSS", (x0 + x1) / 2, y - 4.4, y + 2 * pitch_y - 0.3, 0.6)
@@ -652,8 +656,8 @@ def colpitts(layout, cells, y):
             levels += [(net, band.y0 + (index + 0.5) * band.height / 3) for index, net in enumerate((source, drain, source))]
             for net, level in levels:
                 straps.setdefault((column, net), []).append(layout.hline("m2", net, level, x0, x1, STRAP))
-    for column in range(7):
-        layout.vline("m1", "VSS", left + column * pitch_x, y + 0.025, y + 2 * pitch_y - 0.025, 0.23)
+    for x in edges:
+        layout.vline("m1", "VSS", x, y + 0.025, y + 2 * pitch_y - 0.025, 0.23)
 
     # drains up to the tank tracks, sources down to the source tracks, on four m3 buses a column
     bottom, top = y, y + 2 * pitch_y
@@ -664,7 +668,7 @@ def colpitts(layout, cells, y):
     for column in range(1, 5):
         names = order if column < 3 else [opposite(net) for net in reversed(order)]
         for index, net in enumerate(names):
-            x = left + column * pitch_x + pitch_x / 2 + (index - 1.5) * 0.7
+            x = edges[column] + pitch_x / 2 + (index - 1.5) * 0.7
             ys = [strap.cy for strap in straps[(column, net)]]
             if net in tank_level:
                 layout.vline("m3", net, x, min(ys) - 0.2, tank_level[net] + 0.5, 0.36)
@@ -702,6 +706,7 @@ def colpitts(layout, cells, y):
     layout.hline("m4", "VSS", y - 4.4, left + 0.6, -left - 0.6, 0.6)
     found["levels"] = dict(source_level, VSS=snap(y - 4.4))
     found["bottom"] = c2[1].box.y0
+    found["lane"] = snap(-(left + edge) / 2)
     return found
 
 
@@ -721,8 +726,9 @@ def options(device):
 def wanted_cells():
     unit = dict(core["m_p"], w=core["m_p"]["w"] / PAIR_UNITS, count=PAIR_FINGERS)
     cells = {"pair_unit": generator(unit, viagl=100, viagr=100),
+             "pair_dummy": generator(dict(unit, w=unit["w"] / PAIR_FINGERS, count=1), viagl=100, viagr=100),
              "c1": generator(core["c1_p"]), "c2": generator(core["c2_p"]),
-             "tail_mn": generator(tail["mnp"], m=2, viagl=100),
+             "tail_mn": generator(tail["mnp"], fingers=2 * tail["mnp"]["count"], viagl=100),
              "tail_mb": generator(tail["mbp"], m=2, viagl=100)}
     for block in (tail, bank):
         for name, device in block.items():
@@ -751,9 +757,8 @@ def interleaved(first, second):
 
 
 TAIL_ROWS = [
-    "pbn pbp bbn bbp ybn ybp d1n d1p d2n d2p w1n w1p w2p w2n refoff bnoff bcoff pdoff dsw rs ysn ysp "
-    "ydn1 ydp1 ydn2 ydp2 csn csp cdn1 cdp1 cdn2 cdp2",
-    "gnn gnp gno gbn gbp gbo r_dly c_dly dummy ref pre pd pn pc bn bnc bc cap",
+    "pbn pbp bbn bbp ybn ybp d1n d1p d2n d2p w1n w1p w2p w2n refoff bnoff bcoff pdoff dsw rs csn cdn1 cdn2",
+    "gnn gnp gno gbn gbp gbo r_dly c_dly dummy ref pre pd pn pc bc cap ysn ysp ydn1 ydp1 ydn2 ydp2 csp cdp1 cdp2",
 ]
 
 
@@ -771,14 +776,20 @@ def tail_stack(layout, cells, x, y, width):
     boost, filters = mirrors["tail_mb"], [macro(layout, cells, tail[name]) for name in ("r_flt", "r_flc")]
     empty = max(0.0, width / 2 - filters[0].width() - 2 * 0.8 - boost.width() / 2)
     stack.row([filters[0], empty, boost, filters[1]])
-    stack.row([macro(layout, cells, tail["cbp"]), macro(layout, cells, tail["cnp"]), mirrors["tail_mn"],
-               macro(layout, cells, tail["cnn"], mirror=True), macro(layout, cells, tail["cbn"], mirror=True)], center=True)
+
+    # the vbn diode beside the legs it sets, and an empty width as wide on the other side keeps the legs centred
+    diode = [macro(layout, cells, tail["bn"]), macro(layout, cells, tail["bnc"])]
+    spare = sum(part.width() for part in diode) + 0.8
+    stack.row(diode + [macro(layout, cells, tail["cbp"]), macro(layout, cells, tail["cnp"]), mirrors["tail_mn"],
+                       macro(layout, cells, tail["cnn"], mirror=True), macro(layout, cells, tail["cbn"], mirror=True), spare],
+              center=True)
     return stack
 
 
 # bank: unit capacitors in rows beside the switches, tank plates joined on m5
 
-SPINES = {"VSS": 59.0, "VDD": 59.7, "PWR": 60.4}
+WIDTH = 108.0
+SPINES = {"VSS": WIDTH / 2 + 1.0, "VDD": WIDTH / 2 + 1.7, "PWR": WIDTH / 2 + 2.4}
 CORRIDOR = 6.5
 RISERS = ["gp", "s2p", "s1p", "s0p", "on2", "on1", "VSS", "on0", "s0n", "s1n", "s2n", "gn"]
 
@@ -904,7 +915,6 @@ def bank_stack(layout, cells, x, y, width, risers):
 # the whole core
 
 FIXED = {"VSS": [-SPINES["VSS"], SPINES["VSS"]], "VDD": [-SPINES["VDD"], SPINES["VDD"]], "PWR": [-SPINES["PWR"]]}
-WIDTH = 116.0
 
 
 def lowest(stack, net):
@@ -921,12 +931,18 @@ def draw(cells):
 
     # bank above the colpitts capacitors, its tank bus level with their tabs
     c1 = [middle["P"], middle["N"]]
-    tabs = [layout.box("m4", net, mim.top.cx - 0.6, mim.top.y1, mim.top.cx + 0.6, mim.top.y1 + 1.6)
-            for net, mim in zip(("TANK_P", "TANK_N"), c1)]
     bus = snap(c1[0].top.y1 + 0.8)
     risers, slots, top = bank_array(layout, cells, max(mim.box.y1 for mim in c1) + 2.5)
-    for side, one in zip((-1, 1), tabs):
-        slots[(side, "c1")] = [one]
+
+    # each tab of C1 sits under the nearest m5 column of the bank, because a via4 on a column that only
+    # grazes the tab would notch its m4
+    tabs = []
+    for side, net, mim in zip((-1, 1), ("TANK_P", "TANK_N"), c1):
+        columns = [found[0].cx for (where, _), found in slots.items() if where == side]
+        columns = [x for x in columns if mim.top.x0 + 0.6 <= x <= mim.top.x1 - 0.6] or [mim.top.cx]
+        x = min(columns, key=lambda column: abs(column - mim.top.cx))
+        tabs.append(layout.box("m4", net, x - 0.6, mim.top.y1, x + 0.6, mim.top.y1 + 1.6))
+        slots[(side, "c1")] = [tabs[-1]]
     tank_bus(layout, slots, bus)
     bank_part = bank_stack(layout, cells, -WIDTH / 2, top + 2, WIDTH, risers)
 
@@ -940,7 +956,12 @@ def draw(cells):
     reach["VSS"] += strips
     tail_ports = ["IREF", "PWR", "BOOST", "BYPASS", "VBN", "VBC", "VDD", "VSS"]
     bank_ports = ["CODE0", "CODE1", "CODE2", "VTUNE", "PWR", "VDD", "VSS"]
-    exits = [("SRC_P", -10.5, levels["SRC_P"] + 0.5), ("SRC_N", 10.5, levels["SRC_N"] + 0.5), ("VSS", 6, levels["VSS"] + 0.3)]
+    # the sources rise midway between the pair and the C2 stacks, VSS beside the pair
+    lane = middle["lane"]
+    exits = [("SRC_P", -lane, levels["SRC_P"] + 0.5), ("SRC_N", lane, levels["SRC_N"] + 0.5), ("VSS", 6, levels["VSS"] + 0.3)]
+    for net, x, _ in exits:
+        if any(abs(stub - x) < 0.7 and name != net for name, stub, _, _ in tail_part.channels[-1][1]):
+            sys.exit(f"{net} leaves the tail at {x} um, on a stub of its top row")
     spines = tail_part.close(FIXED, tail_ports, exits, reach)
     bank_spines = bank_part.close(FIXED, bank_ports)
 
