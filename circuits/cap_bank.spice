@@ -89,7 +89,7 @@ xm_vn VTUNE gn VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=354 l=0.3 nf=30 ad=102.7 as
 xr_gp gp n12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 xr_gn gn n12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
 
-* fixed trim, 0.1 pF a half, centres the extracted band
-xc_tp TANK_P VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc_tn TANK_N VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* fixed trim, 70 fF a half, centres the extracted band between the slow and fast corners
+xc_tp TANK_P VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+xc_tn TANK_N VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 .ends cap_bank

@@ -131,8 +131,8 @@ vp      pfet      354   0.3   30  VTUNE gp VTUNE VTUNE
 vn      pfet      354   0.3   30  VTUNE gn VTUNE VTUNE
 r_gp    res       0.35  1.8   1   gp n12 VSS
 r_gn    res       0.35  1.8   1   gn n12 VSS
-c_tp    mim       7     7     1   TANK_P VSS
-c_tn    mim       7     7     1   TANK_N VSS
+c_tp    mim       5.6   5.6   1   TANK_P VSS
+c_tn    mim       5.6   5.6   1   TANK_N VSS
 """
 
 # the pair is drawn as units of equal fingers in a checkerboard
