@@ -6,9 +6,10 @@
 
 .param code=0 vtune=0.2 vddd=1.8 vdd=1.8 tank_noise=1
 .param clk_delay=5n
-ven en_in 0 pwl(0 0 5n 0 5.3n {vddd} 180n {vddd} 180.3n 0)
+ven en_in 0 pwl(0 0 5n 0 5.3n {vddd} 120n {vddd} 120.3n 0)
 
-.tran 10p 350n 0 10p
+.options klu
+.tran 20p 290n 0 20p
 .control
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from analysis.measure import read_wrdata, crossings, average
 
 COLUMNS = ["time", "v(en)", "v(xdut.trip)", "v(ready)", "v(xdut.clk_g)", "i(vpin_vdd)", "i(vpin_vddd)", "i(vpin_iref)", "v(vddd)"]
-WINDOW = (250e-9, 350e-9)
+WINDOW = (190e-9, 290e-9)
 
 
 def main():

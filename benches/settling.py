@@ -27,9 +27,9 @@ SPAN = 200e-9
 WINDOW = 10e-9
 STEP = 5e-9
 
-# settled runs start at the active operating point and grow from a kick
-SETTLED_STOP = 60e-9
-SETTLED_WINDOW = (35e-9, 60e-9)
+# settled runs start at the active operating point and grow from the tank's noise
+SETTLED_STOP = 80e-9
+SETTLED_WINDOW = (50e-9, 80e-9)
 
 
 def environment(name):

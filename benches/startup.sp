@@ -5,6 +5,7 @@
 * code 0 at the low end of VTUNE has the largest tank loss, the bypass is closed as while waking
 .param code=0 vtune=0.2 vddd=1.8 tank_noise=1 pwr_start=0 boost=0 bypass=1
 
+.options klu
 .tran 10p 60n 0 10p
 .control
 set wr_singlescale

@@ -7,6 +7,7 @@
 * a 0.1 pC kick across the tank starts the carrier, since the tank's noise only slows the run
 ikick tn tp pulse(0 10m 1.0025n 10p 10p 10p 1)
 
+.options klu
 .tran 5p 40n 0 5p
 .control
 set wr_singlescale

@@ -7,10 +7,12 @@
 .param code=0 vtune=0.2 vddd=1.8 vdd=1.8 tank_noise=1
 * CLK_REF rises at 5 ns + k 25 ns, and EN comes en_phase after a rising edge, where the input gate has just closed
 .param clk_delay=5n en_phase=0.3n
-.param t_en1={5n+en_phase} t_off=125n t_en2={180n+en_phase}
+.param t_en1={5n+en_phase} t_off=180n t_en2={230n+en_phase}
 ven en_in 0 pwl(0 0 {t_en1} 0 {t_en1+0.3n} {vddd} {t_off} {vddd} {t_off+0.3n} 0 {t_en2} 0 {t_en2+0.3n} {vddd})
 
-.tran 10p 300n 0 10p
+.options klu
+* the figures are times and amplitudes, which 20 ps steps resolve, the carrier's frequency is read elsewhere
+.tran 20p 400n 0 20p
 .control
 set wr_singlescale
 set wr_vecnames

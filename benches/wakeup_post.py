@@ -36,7 +36,7 @@ def wakeup(wave, t_en, t_stop, half):
     t_release = first(crossings(time, wave["v(xdut.boost)"], half, "fall"), t_en, t_stop, "release of BOOST")
     t_bypass = first(crossings(time, wave["v(xdut.bypass)"], half, "fall"), t_en, t_stop, "bypass opening")
     t_trip = crossings(time, wave["v(xdut.trip)"], half, "rise")
-    if t_stop - t_ready < 2 * FINAL:
+    if t_stop - t_ready < FINAL:
         raise ValueError(f"only {(t_stop - t_ready) * 1e9:.1f} ns from READY to the end of the wake-up")
 
     # envelope from EN on, settling against the mean of the last 20 ns

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure below was met while the blocks were first simulated at the typical corner. The fix is in the circuit unless the note says otherwise.
+Each failure below was met while the blocks were simulated, first at the typical corner and later at every corner and on the extracted core. The fix is in the circuit unless the note says otherwise. Figures named with a bench come from `signoff sim` of that bench at the corner given.
 
 Coupled inductor sign
    The second half of the tank inductor was written from the tank node to the centre tap, so the coupling subtracted and the tank oscillated at 4.26 GHz with 1.67 nH differential. The half is now written from the centre-tap side and the coupling aids differential current.
@@ -37,4 +37,40 @@ ngspice expression names
    A measure named gt made ngspice reject the expression that divides by it, because gt is a comparison operator in ngspice expressions. The measures are now named g_core and g_tank.
 
 Phase noise at ss_hot
-   The first estimate that included the tail's common-mode injection gave -108.78 dBc/Hz at ss_hot. After the bias changes above it read -106.94 dBc/Hz, and after the cascode gate switches were widened it read -108.57 dBc/Hz, against -108. About 94% of it is flicker noise of the tail current, which the mirrors carry from the IREF diode and the pre-mirror to both sources. The margin is thin, and a larger reference diode or a filter on the leg gates is the next step if a later change costs it.
+   The first estimate that included the tail's common-mode injection gave -108.78 dBc/Hz at ss_hot. After the bias changes above it read -106.94 dBc/Hz, and after the cascode gate switches were widened it read -108.57 dBc/Hz, against -108. About 94% of it was flicker noise of the tail current, which the mirrors carry from the IREF diode and the pre-mirror to both sources. The leg filters below replaced this note's margin.
+
+Bank bias after power-down
+   The bank's divider was off in power-down, so n12 and n09 rose to VDD and came back through about 40 kohm with several pF on them. The carrier was 3600 ppm off at READY. A 2 Mohm hold divider (0.9 uA) now keeps both nodes at their level in power-down, and two drive dividers switched by PWR, in the same ratios, drive n12 from 0.7 kohm and n09 from 2.5 kohm while active. A single drive divider across both nodes shorted n12 to n09 in power-down through its middle resistor, so each node has its own.
+
+Varactor gates at the earliest READY
+   With the bias held, the carrier still read 139 ppm high at READY at mid VTUNE and the earliest EN phase (settling bench, tt). The carrier's own start shifts the mean of the varactor gates by about 10 mV through the varactor's nonlinear capacitance, and the gates returned through 4.5 kohm with 2.4 pF. The gate resistors are now 2.7 kohm and n12 is driven harder, and the figure is 51 ppm there.
+
+Tail flicker
+   A .noise run of the tail showed 99% of the legs' current noise at 1 MHz coming from above VBN (the IREF diode 74%, the pre-mirror 15%), and 0.5% from the legs themselves. A 1 Mohm resistor now feeds the nominal legs' gates, whose 3.4 pF at l = 1 um is the filter capacitance, and it cut the noise by only 7 dB at first. The rest came through the cascode gates: the mirror devices sat at 0.19 V across 0.17 V of saturation voltage, so VBC noise reached the legs through their output conductance. The vbc diode is now longer (0.36 V across the mirrors at tt), the cascode gates have a 500 kohm and 1 pF filter of their own, and the vbn diode has its own cascode so that the mirror ratio holds at every corner. The legs' noise at 1 MHz is 8.8e-21 A^2/Hz against 5.9e-19 before.
+
+Filter bypass at ss_cold
+   At ss_cold and 1.62 V the CMOS bypass of the leg filter was off at VBN's 0.8 V, since both devices had under 0.9 V of drive less a raised threshold, and the legs reached their current 30 ns late. The leg bypass uses low-threshold devices, and the cascode-gate bypass a wide pfet, which is the one that conducts at VBC.
+
+Bias overshoot at wake-up
+   The IREF pin, charged to VDD in power-down, settled into a dummy diode of the reference's size, landed above the reference level and overshot the bias by 9%, which held the amplitude 38% high for 20 ns at ss_hot. The dummy is now twice the reference's size, the pin lands just below the reference level and the bias rises without overshoot.
+
+Buffer current at ss_cold
+   The buffer's tail at l = 0.5 um mirrored a vbn diode at l = 1 um and carried 1.13 mA instead of 2 mA at ss_cold, which left 336 mV at the mixer gates. The tail is now drawn at the diode's length (w 400, l 1), and the LO reads 422 mV there on the schematic.
+
+Boost inside the band
+   With 0.5 mA boost legs the boosted amplitude was 27 to 46% above nominal, so the envelope only settled after the release. The boost legs now carry 0.1 mA a half, the boosted amplitude is 5 to 7% above nominal at every corner (startup bench), and the wake-up is set by the growth.
+
+Transient stall at bridge edges
+   The wake-up runs stopped with a timestep too small at the first edge of EN, then at READY. The tank noise source stepped every 10 ps, and a step met a bench source's breakpoint or an XSPICE event that the bridges' 50 ps delays had placed on the same grid. The step is now 10.37 ps, and it is disabled when the tank noise is off.
+
+Settled reference with the bypass open
+   A settled run started with the filter bypass open read 65 ppm away from one with the bypass closed at mid VTUNE. The carrier's start kicks the filtered leg and cascode gates by 1 and 9 mV through the devices' capacitances, and they return through the filters over microseconds. At the operating point with the bypass open they sit within 16 uV of VBN and VBC at every corner, so the settled reference holds the bypass closed, where they are at their final values.
+
+Extraction and the band
+   The first extracted core lowered code 7 at ss_hot from 2.589 to 2.448 GHz and code 0 at ff_hot from 2.294 to 2.204 GHz (tuning bench). About 150 fF of each tank node is a plate-to-plate term that the kit's Magic rules add to every MIM (0.084 fF/um^2 of metal 4 over metal 3, in parallel with the MIM itself), and about 50 fF is wiring. The bank's units and the varactor were widened by 18% and the trim cut from 0.35 pF to 70 fF a half, which widens the tuning ratio from 1.22 to 1.27 and centres the band.
+
+Extracted simulation time
+   Magic extracted every finger and every straight piece of the serpentine resistors as a device of its own, 587 devices and 199 resistor pieces, and a tuning point took 65 s against 19 s on the schematic. Each resistor is now one bent generator cell and the bias devices have fewer, longer fingers, which leaves 298 devices.
+
+Negative conductance of the drawn core
+   Once drawn, the core's drains can no longer be driven apart from the bank. The negres bench now drives the whole core at its tank ports twice, with the tails on and with IREF at zero and the bank still biased, and takes the difference as the pair's active part. On the schematic at ss_hot, code 0 and VTUNE 0.2 V, it gives 2.745 against 2.747 from the earlier method that drove the pair alone.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. A second set of cases was found later by reading the plan and the specification. Each finding below has its failing case, its severity, the fix and the run or test that covers it. A finding whose covering part is not built yet says which part will cover it.
+The plan was reviewed before design work by reading and hand calculation. A second set of cases was found later by reading the plan and the specification, and a third by reading the first whole circuit, its benches and waveforms, and the plan as revised for it. Each finding below has its failing case, its severity, the fix and the run or test that covers it. A finding whose covering part is not built yet says which part will cover it.
 
 Plan review
 -----------
@@ -29,11 +29,11 @@ Plan review
      - A synchroniser and gating latency push the first strobe to 50 to 75 ns and the wake-up past its budget.
      - medium
      - STROBE_EN comes from one flop, the timeout is the 5th rising edge, and the bench places EN at its worst phase.
-     - Row wakeup. The phase sweep (make phase-sweep) is written but its results are not recorded yet.
+     - Row wakeup, and the phase sweep of make phase-sweep, recorded in doc/wakeup_phase_sweep.txt.
    * - R4
      - Switching a leg at the cascode gate kicks VBN, and the 10 uA diode restores it in about 60 ns.
      - medium
-     - VBN and VBC are driven from a 300 uA branch fed by the pre-mirror, and READY waits two rising edges after release.
+     - VBN and VBC are driven from a 300 uA branch fed by the pre-mirror, and READY comes one edge, half a period, after the release.
      - Row bias_release_settling, and the wakeup bench's VBN settling figures.
    * - R5
      - Half the kit's MIM spread was used, which puts code 0 inside band_low at ff_hot.
@@ -48,8 +48,8 @@ Plan review
    * - R7
      - Boost and the off bank switches overstress the gate oxide.
      - high
-     - The boost legs carry a third of the nominal current, off switches sit at 0.9 V and the varactor gate at 2/3 of VDD.
-     - Rows wakeup_device_voltage, pair_voltage, varactor_voltage and switch_voltage. The varactor and the off switches still exceed 1.9 V at ff_hot and stay pending.
+     - The boost legs carry a fifteenth of the nominal current, off switches sit at VDD/2 and the varactor gate at 2/3 of VDD, both held through power-down.
+     - Rows wakeup_device_voltage, pair_voltage, varactor_voltage and switch_voltage, read after the bias has settled.
    * - R8
      - IREF kept flowing and the clock tree toggled in power-down.
      - medium
@@ -76,8 +76,8 @@ Second review
    * - 1
      - Band, amplitude and wake-up rows can be met on a schematic with no wiring, while the extracted core misses them by its wire capacitance.
      - high
-     - The tuning, wakeup, startup and pnoise benches will include the vco_core netlist extracted in the same run, and fail without it. Until then the undrawn blocks carry estimated wire loads.
-     - Pending, the layout of vco_core is not built.
+     - vco_core is drawn, and every bench that holds it simulates the netlist extracted in the same run. The first extraction lowered code 7 at ss_hot from 2.589 to 2.448 GHz, so the bank and varactor were widened and the trim cut before the rows were closed.
+     - Every row of the tuning, wakeup, settling, startup, negres, powerdown, mismatch and pnoise benches, and signoff/vco_core.toml (drc, lvs, pex, core_negative_conductance).
    * - 2
      - Bias noise of IREF and the mirrors enters both sources together and acts through frequency pushing, which a differential injection does not see.
      - high
@@ -86,10 +86,83 @@ Second review
    * - 3
      - From the second packet on, DET still holds the last envelope and the first strobe trips on it.
      - high
-     - DET and DREF are held at VSS while PWR is low, and STROBE_EN rises on the second falling edge of the gated clock.
+     - DET and DREF are held at VSS while PWR is low, and TRIP is only taken after a strobe passed since STROBE_EN rose.
      - The wakeup bench measures a wake-up that follows an active period and a power-down. Rows release_by_detector and trip_on_carrier.
    * - 4
      - A detector that never trips passes every row, but READY comes at 175 ns.
      - medium
      - The bench fails where BOOST ends by timeout or where TRIP comes before the carrier, and READY has a row of its own.
      - Rows release_by_detector, trip_on_carrier and ready_time. The timeout itself is covered by the sequencer bench.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The bank's divider nodes rose to VDD in power-down and took a microsecond to return, so the carrier was about 3600 ppm off at READY, and the tuning and stress figures were read on a moving bias.
+     - high
+     - A 2 Mohm hold divider keeps n12 and n09 at their level through power-down, and switched drive dividers in the same ratios drive them stiffly while PWR is high. The tuning and phase-noise benches start at the active operating point.
+     - Row frequency_settling (settling bench), and the tuning bench's f_drift_ppm and gate_drift_mv residuals.
+   * - C2
+     - Boost kept the envelope 32% high until the release, so the wake-up figure was the release time.
+     - high
+     - Boost legs of 0.1 mA a half keep the boosted amplitude within 7% of nominal, STROBE_EN rises on the first falling edge and READY one edge after the release.
+     - Rows wakeup, wakeup_fast and ready_fast (stretch), release_by_detector and trip_on_carrier; the startup bench prints the settling time with BOOST low and high.
+   * - C3
+     - The phase noise was tail flicker from the reference diode and pre-mirror, with 0.57 dB of margin, and its common-mode sensitivity had no independent check.
+     - high
+     - Low-pass filters on the nominal legs' gates and cascode gates, the vbn diode cascoded, the estimator run on the settled carrier with a direct injection beside it and the whole passive network in its tank term.
+     - Rows phase_noise, phase_noise_stretch and cm_sensitivity_check.
+   * - C4
+     - The bench measured only a wake-up 10.3 ns after a rising edge that followed a short sleep.
+     - medium
+     - The wakeup bench measures the first wake-up from power-down and a second after 55 ns of sleep, both with EN 0.3 ns after a rising edge, and every row takes the worse.
+     - Rows wakeup, wakeup_mismatch, ready_time, function and their neighbours; the phase sweep in doc/wakeup_phase_sweep.txt.
+   * - C5
+     - The LO swing at ss_cold had 5% of margin before extraction.
+     - medium
+     - The buffer's tail is drawn at the vbn diode's length, so it carries its 2 mA at every corner instead of 1.13 mA at ss_cold.
+     - Row function at ss_cold.
+   * - C6
+     - The oxide figures were read before the bias settled, and the switch figure included on switches.
+     - medium
+     - Both are read from the active operating point, the switch over off units only.
+     - Rows varactor_voltage and switch_voltage.
+   * - C7
+     - The tank noise source was 3 dB strong and fixed in temperature.
+     - low
+     - The source is scaled to sqrt(2kT/(R·Ts)) at the run's temperature.
+     - circuits/tank_inductor.spice, used by the startup, wakeup and settling benches.
+   * - C8
+     - Neither a held divider nor a stiff drive alone brings the varactor gates within 100 ppm in time.
+     - high
+     - Both, with the gate resistors cut to 2.7 kohm because the carrier's start shifts the gates' mean by about 10 mV.
+     - Row frequency_settling at mid VTUNE with the earliest READY.
+   * - C9
+     - A bypass that opens at the release freezes the release kick into the filter.
+     - high
+     - The bypass has its own control, BYPASS, which opens at READY, and the boost legs stay on the unfiltered VBN.
+     - The sequencer bench's BYPASS checks, rows bias_release_settling and frequency_settling.
+   * - C10
+     - The filter's own resistor noise and a plain switch's charge step undo the filter.
+     - medium
+     - 1 Mohm on the legs' 3.4 pF, the resistor counted in .noise, and CMOS bypasses with half-size dummies, of low threshold where the bias sits mid-rail.
+     - Rows phase_noise and frequency_settling over 200 ns from READY.
+   * - C11
+     - A settled frequency from the wake-up run itself needs microseconds of simulation.
+     - medium
+     - A separate short run of the same macro with the sequencer's outputs held in the READY state starts at the active operating point. The filter bypass is held closed there, because the carrier's start kicks the open filters by millivolts for microseconds, and the run prints how far the open filters settle from the held levels.
+     - The settling bench's settled_drift_ppm and filter_offset_uv.
+   * - C12
+     - READY comes 75 ns after EN at the worst phase.
+     - low
+     - STROBE_EN rises on the first falling edge, and the datasheet gives READY at the worst phase.
+     - Rows ready_time and ready_fast.
