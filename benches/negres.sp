@@ -30,7 +30,7 @@ vtnx tnx 0 {vdd}
 xl tp tn vdd tank_inductor
 xd tp tn det dref pwr vbn vdd 0 envelope_detector
 
-.ac lin 241 1.6g 3.4g
+.ac lin 301 1.6g 4.6g
 .control
 let worst = 1e9
 foreach c 0 7
@@ -38,7 +38,7 @@ foreach c 0 7
     alterparam code=$c
     alterparam vtune=$t
     reset
-    ac lin 241 1.6g 3.4g
+    ac lin 301 1.6g 4.6g
     let yon = -i(vcp)/0.5
     let ytank = -i(vtp)/0.5
     let ysum_im = imag(yon + ytank)
@@ -53,7 +53,7 @@ foreach c 0 7
     * the reference source and its 1 Mohm taken off, so the tails carry nothing and the bank stays biased
     alter iset dc = 0
     alter rrs = 1e15
-    ac lin 241 1.6g 3.4g
+    ac lin 301 1.6g 4.6g
     let goff = real(-i(vcp)/0.5)
     meas ac g_off find goff at=$f0
     alter iset dc = 10u

@@ -2,30 +2,38 @@
 .subckt cap_bank TANK_P TANK_N CODE0 CODE1 CODE2 VTUNE PWR VDD VSS
 
 * power control
-xm_pbn pwr_b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_pbp pwr_b PWR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* pwr_b drives the drive dividers' long pfets, pwr_d their nfets after them, so the dividers never pull n12 down alone
+xm_pbn pwr_b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm_pbp pwr_b PWR VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm_pdn pwr_d pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_pdp pwr_d pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold divider, always on, so n12 (2/3 vdd, varactor gates) and n09 (vdd/2, off switches) keep their level
-* through power-down and no slow node has to come back at wake-up, six 333 kohm units draw 0.9 uA
-xr_h1 VDD h1 VSS sky130_fd_pr__res_high_po w=0.35 l=359
-xr_h2 h1 n12 VSS sky130_fd_pr__res_high_po w=0.35 l=359
-xr_h3 n12 n09 VSS sky130_fd_pr__res_high_po w=0.35 l=359
-xr_h4 n09 h4 VSS sky130_fd_pr__res_high_po w=0.35 l=359
-xr_h5 h4 h5 VSS sky130_fd_pr__res_high_po w=0.35 l=359
-xr_h6 h5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=359
+* through power-down and no slow node has to come back at wake-up, about 2 Mohm draws 0.9 uA
+* its taps sit at 0.657 and 0.497 of VDD, where the drive dividers land with their switches
+xr_h1 VDD h1 VSS sky130_fd_pr__res_high_po w=0.35 l=369.4
+xr_h2 h1 n12 VSS sky130_fd_pr__res_high_po w=0.35 l=369.4
+xr_h3 n12 n09 VSS sky130_fd_pr__res_high_po w=0.35 l=345.5
+xr_h4 n09 h4 VSS sky130_fd_pr__res_high_po w=0.35 l=356.6
+xr_h5 h4 h5 VSS sky130_fd_pr__res_high_po w=0.35 l=356.6
+xr_h6 h5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=356.6
 
 * drive dividers while PWR is high, in the hold divider's ratios, so switching them on moves neither node
+* the pfets are long so that their leakage in power-down at ff_hot does not lift the hold divider, and the hold
+* divider's top is trimmed to the drive divider's ratio with its switches
 * n12 is driven from 0.7 kohm, so the varactor gates settle with about 10 ns in common mode
-xm_d12t d12t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=6.6 as=9.5 pd=41.32 ps=61.9
+xm_d12t d12t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
 xr_d12a d12t n12 VSS sky130_fd_pr__res_high_po w=1.41 l=3.25
 xr_d12b n12 d12m VSS sky130_fd_pr__res_high_po w=1.41 l=3.25
 xr_d12c d12m d12b VSS sky130_fd_pr__res_high_po w=1.41 l=3.25
-xm_d12b d12b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=3.3 as=6.2 pd=20.66 ps=41.24
+xm_d12b d12b pwr_d VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=3.3 as=6.2 pd=20.66 ps=41.24
+* 5 pF on n12 shares the gates' common-mode kick, and with the gate resistors it is gone within 25 ns
+xm_c12 VSS n12 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
 * n09 only biases the off switches' channels through 50 kohm, so 2.5 kohm is stiff enough
-xm_d09t d09t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_d09t d09t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xr_d09a d09t n09 VSS sky130_fd_pr__res_high_po w=0.35 l=5.4
 xr_d09b n09 d09b VSS sky130_fd_pr__res_high_po w=0.35 l=5.4
-xm_d09b d09b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm_d09b d09b pwr_d VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * code decode, a unit is on for a code bit of 0 so code 0 is the lowest band
 xm_i0n on0 CODE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -84,10 +92,11 @@ xc_vp TANK_P gp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc_vn TANK_N gn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xm_vp VTUNE gp VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=354 l=0.3 nf=30 ad=102.7 as=106.2 pd=417.8 ps=432
 xm_vn VTUNE gn VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=354 l=0.3 nf=30 ad=102.7 as=106.2 pd=417.8 ps=432
-* 2.7 kohm gate resistors, because the carrier's start shifts the gates' mean by about 10 mV through the
-* varactor's nonlinear capacitance, and they must return within the earliest READY; they cost about 5% of tank q
-xr_gp gp n12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
-xr_gn gn n12 VSS sky130_fd_pr__res_high_po w=0.35 l=1.8
+* 1.9 kohm gate resistors on a decoupled n12, because the carrier's start shifts the gates' mean by about 10 mV
+* through the varactor's nonlinear capacitance, and they must return within the earliest READY, 25 ns later
+* they cost about 8% of tank q
+xr_gp gp n12 VSS sky130_fd_pr__res_high_po w=0.35 l=0.9
+xr_gn gn n12 VSS sky130_fd_pr__res_high_po w=0.35 l=0.9
 
 * fixed trim, 70 fF a half, centres the extracted band between the slow and fast corners
 xc_tp TANK_P VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6

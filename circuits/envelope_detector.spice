@@ -27,7 +27,7 @@ xc_det DET VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xm_rr VDD vbd DREF VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=7 as=8.7 pd=28 ps=35
 xc_dref DREF VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* 5 uA sinks, 1/60 of the vbn diode
+* 5 uA sinks, 1/90 of the vbn diode
 xm_sd DET VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_sr DREF VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

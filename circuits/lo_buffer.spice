@@ -1,16 +1,18 @@
 * source-coupled lo buffer into the mixer switch gates
 .subckt lo_buffer SRC_P SRC_N LO_P LO_N PWR VBN VDD VSS
 
-* input bias, 0.61 vdd from a 10 uA divider, off in power-down
-xr_top VDD vbb VSS sky130_fd_pr__res_high_po w=0.35 l=75.4
-xr_bot vbb foot VSS sky130_fd_pr__res_high_po w=0.35 l=118.5
-xm_foot foot PWR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* input bias, 0.61 vdd from a 160 uA divider, off in power-down
+* stiff, because the carrier's start kicks the input gates' mean by about 100 mV through their nonlinear
+* capacitance, which moves the carrier until they return, and the earliest READY comes 25 ns after the start
+xr_top VDD vbb VSS sky130_fd_pr__res_high_po w=1.41 l=17.9
+xr_bot vbb foot VSS sky130_fd_pr__res_high_po w=1.41 l=28.5
+xm_foot foot PWR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * ac coupling from the core sources, 200 fF against 40 fF of gate
 xc_p SRC_P gp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xc_n SRC_N gn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xr_p gp vbb VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
-xr_n gn vbb VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
+xr_p gp vbb VSS sky130_fd_pr__res_high_po w=0.35 l=4.05
+xr_n gn vbb VSS sky130_fd_pr__res_high_po w=0.35 l=4.05
 
 * pair, 1 mA a side near gm/ID 10
 xm_p LO_N gp tail VSS sky130_fd_pr__nfet_01v8 w=38 l=0.15 nf=8 ad=11 as=12.4 pd=44 ps=49.6
@@ -20,7 +22,7 @@ xm_n LO_P gn tail VSS sky130_fd_pr__nfet_01v8 w=38 l=0.15 nf=8 ad=11 as=12.4 pd=
 xr_lp VDD LO_P VSS sky130_fd_pr__res_high_po w=5 l=8.5
 xr_ln VDD LO_N VSS sky130_fd_pr__res_high_po w=5 l=8.5
 
-* tail, 20/3 of the vbn diode for 2 mA, at the diode's length so the ratio holds at every corner
+* tail, 40/9 of the vbn diode for 2 mA, at the diode's length so the ratio holds at every corner
 xm_t tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=116 as=119 pd=432 ps=443.6
 
 * estimated wire load, outputs to the mixer

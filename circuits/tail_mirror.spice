@@ -9,8 +9,8 @@ xm_bbp boost_b BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xm_ybn bypass_b BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_ybp bypass_b BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* wake-up delay of about 5 ns, pwr_late follows PWR through 50 kohm and 100 fF
-xr_dly PWR dly VSS sky130_fd_pr__res_high_po w=0.35 l=54
+* wake-up delay of about 3 ns (6 ns at ss_cold), pwr_late follows PWR through 25 kohm and 100 fF
+xr_dly PWR dly VSS sky130_fd_pr__res_high_po w=0.35 l=27
 xc_dly dly VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xm_d1n dly_b dly VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_d1p dly_b dly VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -24,28 +24,34 @@ xm_w1n dump pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 xm_w2n dump pwr_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * the IREF pin rises to VDD in power-down, and its source's own capacitance would overshoot the bias at wake-up
-* so for the first 5 ns the pin settles into a diode of twice the reference size, and only then reaches ref
+* so for the first 3 ns the pin settles into a diode of twice the reference size, and only then reaches ref
 * at twice the size the pin lands just below the reference level, and the bias rises without overshoot
-xm_dsw IREF dump dummy VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the dump switch is cmos, because the pin starts at VDD, where an nfet alone barely conducts at ss_cold
+xm_dbn dump_b dump VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_dbp dump_b dump VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm_dsw IREF dump dummy VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm_dswp IREF dump_b dummy VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm_dummy dummy dummy VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * reference diode, its path opened in power-down so IREF sinks nothing
-xm_rs IREF pwr_late ref VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the switch is wide, because at ss_cold it has 0.9 V of gate drive over the diode, and a weak one lets the pin
+* float up and drift, which moves the reference through the source's own output resistance
+xm_rs IREF pwr_late ref VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm_ref ref ref VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_refoff ref pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pre-mirror 1:5 to 50 uA, then 1:6 into the vbn and vbc diodes
-* 300 uA slews the 3 pF of leg gates on vbn in under 10 ns and restores vbn within 5 ns after a leg switches
-xm_pre pd ref VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+* pre-mirror 1:10 to 100 uA, then 450 uA into the vbn diode and 300 uA into the vbc diode
+* 450 uA slews the 6 pF on vbn (leg gates through the bypass, buffer tail) in about 11 ns at ss_cold
+xm_pre pd ref VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=10 ad=12.76 as=12.76 pd=93.16 ps=93.16
 * l 0.25 keeps pd light, so it slews within 2 ns
-xm_pd pd pd VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_pd pd pd VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xm_pdoff pd PWR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm_pn VBN pd VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xm_pn VBN pd VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=9 ad=13.05 as=15.95 pd=92.61 ps=113.19
 xm_pc VBC pd VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * vbn diode with its own cascode, so it sees the legs' drain voltage and the ratio holds at every corner
-xm_bn dvb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=2 ad=8.7 as=17.4 pd=60.6 ps=121.2
-xm_bnc VBN VBC dvb VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_bn dvb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 nf=3 ad=8.7 as=17.4 pd=60.6 ps=121.2
+xm_bnc VBN VBC dvb VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xm_bnoff VBN pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * vbc diode, long so the mirror devices keep 0.2 to 0.35 V across them
 xm_bc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -60,19 +66,19 @@ xm_cap VSS vcf VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 
 
 * bypasses, cmos with half-size dummies on each side to cancel the channel charge
 * low-threshold devices, because at ss_cold and 1.62 V a standard pair is off at vbn's 0.8 V
-xm_ysn VBN BYPASS vbf VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_ysp VBN bypass_b vbf VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xm_ydn1 vbf bypass_b vbf VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm_ydp1 vbf BYPASS vbf VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_ydn2 VBN bypass_b VBN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm_ydp2 VBN BYPASS VBN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_ysn VBN BYPASS vbf VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_ysp VBN bypass_b vbf VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_ydn1 vbf bypass_b vbf VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_ydp1 vbf BYPASS vbf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_ydn2 VBN bypass_b VBN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_ydp2 VBN BYPASS VBN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * vbc sits 1.1 to 1.5 V up, where only the pfet conducts, so it carries the 1 pF of vcf
-xm_csn VBC BYPASS vcf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_csp VBC bypass_b vcf VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=3.3 as=6.2 pd=20.66 ps=41.24
-xm_cdn1 vcf bypass_b vcf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_cdp1 vcf BYPASS vcf VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm_cdn2 VBC bypass_b VBC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_cdp2 VBC BYPASS VBC VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm_csn VBC BYPASS vcf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_csp VBC bypass_b vcf VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm_cdn1 vcf bypass_b vcf VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_cdp1 vcf BYPASS vcf VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_cdn2 VBC bypass_b VBC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_cdp2 VBC BYPASS VBC VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gate switches, nominal legs on PWR and boost legs on BOOST
 * VBC is close to VDD minus an nmos threshold at ss_cold, so the pfets carry the charge and are wide
@@ -83,13 +89,13 @@ xm_gbn cgb BOOST VBC VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xm_gbp cgb boost_b VBC VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_gbo cgb boost_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* nominal legs on the filtered gate, 5 times the vbn diode for 1.5 mA a half
+* nominal legs on the filtered gate, 10/3 of the vbn diode for 1.5 mA a half
 xm_mnp dnp vbf VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=1 nf=10 ad=45 as=54 pd=309 ps=372
 xm_cnp SRC_P cgn dnp VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=9.9 as=12.8 pd=61.98 ps=82.56
 xm_mnn dnn vbf VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=1 nf=10 ad=45 as=54 pd=309 ps=372
 xm_cnn SRC_N cgn dnn VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=9.9 as=12.8 pd=61.98 ps=82.56
 
-* boost legs on the unfiltered vbn, a third of the diode for 0.1 mA a half, so the boosted amplitude stays within 10%
+* boost legs on the unfiltered vbn, 2/9 of the diode for 0.1 mA a half, so the boosted amplitude stays within 10%
 xm_mbp dbp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 xm_cbp SRC_P cgb dbp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm_mbn dbn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
