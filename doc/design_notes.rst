@@ -43,7 +43,10 @@ Bank bias after power-down
    The bank's divider was off in power-down, so n12 and n09 rose to VDD and came back through about 40 kohm with several pF on them. The carrier was 3600 ppm off at READY. A 2 Mohm hold divider (0.9 uA) now keeps both nodes at their level in power-down, and two drive dividers switched by PWR, in the same ratios, drive n12 from 0.7 kohm and n09 from 2.5 kohm while active. A single drive divider across both nodes shorted n12 to n09 in power-down through its middle resistor, so each node has its own.
 
 Varactor gates at the earliest READY
-   With the bias held, the carrier still read 139 ppm high at READY at mid VTUNE and the earliest EN phase (settling bench, tt). The carrier's own start shifts the mean of the varactor gates by about 10 mV through the varactor's nonlinear capacitance, and the gates returned through 4.5 kohm with 2.4 pF. The gate resistors are now 2.7 kohm and n12 is driven harder, and the figure is 51 ppm there.
+   With the bias held, the carrier still read 139 ppm high at READY at mid VTUNE and the earliest EN phase (settling bench, tt). The carrier's own start shifts the mean of the varactor gates by about 10 mV through the varactor's nonlinear capacitance, and the gates returned through 4.5 kohm with 2.4 pF each. The gate resistors are now 1.9 kohm and n12 carries 5 pF, which takes the common-mode part of the kick. A 20 pF capacitor there did better at tt but held the kick longer at ff_hot, where n12 had its own step to make.
+
+Drive divider steps at wake-up
+   The drive dividers' switches shifted their ratio by 2 to 4%, and the top pfet's leakage lifted the hold divider by 52 mV at ff_hot, so n12 stepped by up to 71 mV when PWR rose. With the decoupled n12 that step lasted past READY. The top pfets are now long and wide (l 0.5 um), the hold divider's taps are trimmed to where the drive dividers land (0.657 and 0.497 of VDD), and the foot nfets switch from a second inverter after the pfets, since a slow pfet gate let the foot pull n12 down by 37 mV alone. The step is now 2 to 6 mV at the four corners.
 
 Tail flicker
    A .noise run of the tail showed 99% of the legs' current noise at 1 MHz coming from above VBN (the IREF diode 74%, the pre-mirror 15%), and 0.5% from the legs themselves. A 1 Mohm resistor now feeds the nominal legs' gates, whose 3.4 pF at l = 1 um is the filter capacitance, and it cut the noise by only 7 dB at first. The rest came through the cascode gates: the mirror devices sat at 0.19 V across 0.17 V of saturation voltage, so VBC noise reached the legs through their output conductance. The vbc diode is now longer (0.36 V across the mirrors at tt), the cascode gates have a 500 kohm and 1 pF filter of their own, and the vbn diode has its own cascode so that the mirror ratio holds at every corner. The legs' noise at 1 MHz is 8.8e-21 A^2/Hz against 5.9e-19 before.
@@ -51,8 +54,11 @@ Tail flicker
 Filter bypass at ss_cold
    At ss_cold and 1.62 V the CMOS bypass of the leg filter was off at VBN's 0.8 V, since both devices had under 0.9 V of drive less a raised threshold, and the legs reached their current 30 ns late. The leg bypass uses low-threshold devices, and the cascode-gate bypass a wide pfet, which is the one that conducts at VBC.
 
-Bias overshoot at wake-up
-   The IREF pin, charged to VDD in power-down, settled into a dummy diode of the reference's size, landed above the reference level and overshot the bias by 9%, which held the amplitude 38% high for 20 ns at ss_hot. The dummy is now twice the reference's size, the pin lands just below the reference level and the bias rises without overshoot.
+Bias start at ss_cold
+   The IREF pin, charged to VDD in power-down, first settles into a dummy diode for a few ns and then reaches the reference diode. With a dummy of the reference's size the pin landed above the reference level and overshot the bias by 9%, which held the amplitude 38% high for 20 ns at ss_hot. A dummy of twice the size removed the overshoot, but on the extracted core at ss_cold the bias then took 40 ns to rise: the 2 um reference switch had 0.9 V of drive, so the pin floated near 1.3 V and drifted, and the nfet-only dump switch barely discharged it. The dump switch is now cmos, the reference switch 10 um, the dump window half as long, the pre-mirror 100 uA and the vbn branch 450 uA. VBN now settles within 26 ns of EN at every corner on the schematic.
+
+Buffer input bias
+   The carrier's start also shifts the mean of the buffer's input gates, by about 100 mV, and they returned through 20 kohm and a 46 kohm divider. Their bias now comes from a 160 uA divider through 5 kohm, which costs no tank Q because the source node is transformed down by the Colpitts capacitors.
 
 Buffer current at ss_cold
    The buffer's tail at l = 0.5 um mirrored a vbn diode at l = 1 um and carried 1.13 mA instead of 2 mA at ss_cold, which left 336 mV at the mixer gates. The tail is now drawn at the diode's length (w 400, l 1), and the LO reads 422 mV there on the schematic.
@@ -61,7 +67,7 @@ Boost inside the band
    With 0.5 mA boost legs the boosted amplitude was 27 to 46% above nominal, so the envelope only settled after the release. The boost legs now carry 0.1 mA a half, the boosted amplitude is 5 to 7% above nominal at every corner (startup bench), and the wake-up is set by the growth.
 
 Transient stall at bridge edges
-   The wake-up runs stopped with a timestep too small at the first edge of EN, then at READY. The tank noise source stepped every 10 ps, and a step met a bench source's breakpoint or an XSPICE event that the bridges' 50 ps delays had placed on the same grid. The step is now 10.37 ps, and it is disabled when the tank noise is off.
+   The wake-up runs stopped with a timestep too small at the first edge of EN, then at READY. The tank noise source stepped every 10 ps, and a step met a bench source's breakpoint or an XSPICE event that the bridges' 50 ps delays had placed on the same grid. The step is now 25.37 ps, off the 10 ps grid and long enough that the wake-up runs take half the time, which leaves the noise density flat within 1.2% at the carrier, and the source is disabled when the tank noise is off.
 
 Settled reference with the bypass open
    A settled run started with the filter bypass open read 65 ppm away from one with the bypass closed at mid VTUNE. The carrier's start kicks the filtered leg and cascode gates by 1 and 9 mV through the devices' capacitances, and they return through the filters over microseconds. At the operating point with the bypass open they sit within 16 uV of VBN and VBC at every corner, so the settled reference holds the bypass closed, where they are at their final values.
