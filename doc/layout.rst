@@ -21,7 +21,7 @@ The block is mirrored about its vertical centre line, with the P half on the lef
    * - tail
      - two rows of bias devices, then the boost mirror on the centre line between the two filter resistors and, at the top, the nominal mirror between the cascodes with the vbn diode and its cascode beside them. The two nominal mirror devices share one generated row of 20 fingers, and their drain columns alternate in the order ABBA. An empty width as wide as the diode and its cascode on the other end of the row keeps the legs on the centre line. The boost mirror devices share a device of two rows, and each row holds one finger of each.
    * - bank
-     - the unit capacitors in three rows beside a centre corridor that holds the three switches, the trim capacitors over the outer slots, flush with the outer column, and the coupling capacitors above. The varactors, the switch bias resistors, the hold divider and the logic sit in rows above.
+     - the unit capacitors in three rows beside a centre corridor that holds the three switches, the trim capacitors over the outer slots, flush with the outer column, and the coupling capacitors above. The varactors and the switch bias resistors, the hold divider, the power control with the drive dividers and the n12 capacitor, and the code logic sit in rows above.
 
 Wiring
 ------
@@ -43,11 +43,21 @@ Every resistor drawn with more than one finger is a single bent cell of the gene
      - Fingers
      - Finger length
      - Extracted length
-   * - r_h1 to r_h6
-     - 359 um
+   * - r_h1, r_h2
+     - 369.4 um
      - 16
-     - 22.58 um
-     - 359.07 um
+     - 23.23 um
+     - 369.47 um
+   * - r_h3
+     - 345.5 um
+     - 16
+     - 21.73 um
+     - 345.47 um
+   * - r_h4 to r_h6
+     - 356.6 um
+     - 16
+     - 22.43 um
+     - 356.67 um
    * - r_flt
      - 1077 um
      - 48
@@ -59,10 +69,10 @@ Every resistor drawn with more than one finger is a single bent cell of the gene
      - 22.47 um
      - 538.11 um
    * - r_dly
-     - 54 um
+     - 27 um
      - 6
-     - 9.58 um
-     - 53.97 um
+     - 5.08 um
+     - 26.97 um
    * - r_u0p to r_u2n
      - 54 um
      - 4
@@ -74,7 +84,7 @@ Magic writes the rpm layer of a bent resistor wrong when it writes the same gene
 Sizes
 -----
 
-The device sizes stand in the tables ``CORE``, ``TAIL`` and ``BANK`` at the top of the script, one line a device with its schematic name, kind, width, length, fingers (or the fingers of the bent cell for a resistor, or parallel units for a capacitor) and nets. The kinds are ``nfet``, ``pfet``, ``nfet_lvt``, ``pfet_lvt``, ``mim`` and ``res``. The pair's split into units is set by ``PAIR_UNITS`` and ``PAIR_FINGERS``. A size change is an edit of these numbers, and the rows, the pair pitch and the bank slots follow the generated cells. A row that grows wider than the block stops the script with its width, and then a device is moved to another row in ``TAIL_ROWS`` or ``BANK_ROWS``.
+The device sizes stand in the tables ``CORE``, ``TAIL`` and ``BANK`` at the top of the script, one line a device with its schematic name, kind, width, length, fingers (or the fingers of the bent cell for a resistor, or parallel units for a capacitor) and nets. The kinds are ``nfet``, ``pfet``, ``nfet_lvt``, ``pfet_lvt``, ``mim`` and ``res``. The pair's split into units is set by ``PAIR_UNITS`` and ``PAIR_FINGERS``. A size change is an edit of these numbers, and the rows, the pair pitch and the bank slots follow the generated cells. A row that grows wider than the block stops the script with its width, and then a device is moved to another row in ``TAIL_ROWS`` or ``BANK_ROWS``. The n12 capacitor ``c12`` alone is 42 um wide, so the code logic has a bank row of its own.
 
 The extracted netlist holds one transistor for every finger, and every bench simulates it. The pair, the varactors and the bank switches carry the carrier and keep their fingers. Devices with a static or bias gate use few, wide fingers instead, and the devices of one mirror share a finger width (8 um from the reference diode to the pre-mirror, 10 um from pd to pn and pc, 30 um from the vbn diode to the nominal legs). The coupling capacitors are 31.5 um a side, above the generator's default limit of 30 um, so the script raises that limit, and both DRC decks accept the larger plate.
 
@@ -94,10 +104,10 @@ Commands and checks
      - 3 to 5 s, of which the generators take about 2 s
    * - ``signoff run signoff/vco_core.toml``
      - Magic and KLayout DRC, netgen LVS, extraction, the negres bench and the planted fault
-     - 21 s
+     - 23 s
    * - ``signoff extract signoff/vco_core.toml vco_core``
      - ``build/extracted/vco_core.spice``
-     - 5 s
+     - 6 s
    * - ``make layout-plot``
      - ``doc/vco_core_layout.png``
      - 6 s
@@ -113,15 +123,15 @@ Extracted figures
    * - Figure
      - Value
    * - area
-     - 43883 um2 (125.9 um by 348.6 um)
+     - 47221 um2 (127.3 um by 370.9 um)
    * - vco_core.wiring_fF
-     - 2813 fF
+     - 3019 fF
    * - TANK_P, TANK_N to every other net
-     - 204.9 fF, 205.3 fF
+     - 203.1 fF, 203.5 fF
    * - SRC_P, SRC_N to every other net
      - 213.6 fF, 214.0 fF
    * - devices in the extracted netlist
-     - 298 (251 transistor fingers, 25 MIMs, 22 resistors), against 128 in the schematic
+     - 327 (280 transistor fingers, 25 MIMs, 22 resistors), against 134 in the schematic
 
 Magic's SKY130 rules extract a capacitance between the two plates of every MIM, beside the MIM device and in parallel with it. On a lone generated cap_mim_m3_1 of 13.1 um, extracted flat with no wiring of ours, it is 15.9 fF from the top plate's net to the bottom plate's net, and each plate has only its own floating term to the substrate besides (1.3 fF and 5.4 fF). It comes from these lines of Magic's technology file for sky130A, in its contact and extract sections.
 
@@ -136,4 +146,4 @@ Magic's SKY130 rules extract a capacitance between the two plates of every MIM, 
 
 The top plate (mimcap) joins m4 through its contact and is extracted as the MIM device against m3. It lies on the plane cap1, which the plane order puts outside metal3 and metal4, and the file's own note says the MIM layers were put out of order on purpose. The extractor therefore sees no plane between the top plate's m4 and the bottom plate's m3 and charges 84.03 aF/um2 of overlap (57.6 and 191.0 in the low and high capacitance variants). With that one rule set to zero in a private copy of the file, the same capacitor extracts 0.62 fF between its plates. In silicon the top plate lies between the two metals, so the term most likely counts part of each MIM a second time, about 4% against the model's 2.0 fF/um2 at typical.
 
-Extracted alone in the same way, the term is 86.9 fF on a coupling capacitor of 31.5 um, 54.5 fF on a C2 unit, 27.7 fF on C1, 5.0 fF on a bank unit and 4.9 fF on a trim capacitor or c_dly. It makes up 154 fF of each tank node's figure, 137 fF of each source node's and about 531 fF of vco_core.wiring_fF, so the drawn wiring adds about 51 fF to each tank node and about 77 fF to each source node. The rest of the tank figure is mostly the pair's buses and tracks and the m5 bus of the bank.
+Extracted alone in the same way, the term is 86.9 fF on a coupling capacitor of 31.5 um, 54.5 fF on a C2 unit, 27.7 fF on C1, 5.0 fF on a bank unit and 4.9 fF on a trim capacitor or c_dly. It makes up 154 fF of each tank node's figure, 137 fF of each source node's and about 531 fF of vco_core.wiring_fF, so the drawn wiring adds about 49 fF to each tank node and about 77 fF to each source node. The rest of the tank figure is mostly the pair's buses and tracks and the m5 bus of the bank.

@@ -24,7 +24,7 @@ bbn     nfet      0.42  0.15  1   boost_b BOOST VSS VSS
 bbp     pfet      0.84  0.15  1   boost_b BOOST VDD VDD
 ybn     nfet      0.42  0.15  1   bypass_b BYPASS VSS VSS
 ybp     pfet      0.84  0.15  1   bypass_b BYPASS VDD VDD
-r_dly   res       0.35  54    6   PWR dly VSS
+r_dly   res       0.35  27    6   PWR dly VSS
 c_dly   mim       7     7     1   dly VSS
 d1n     nfet      0.42  0.15  1   dly_b dly VSS VSS
 d1p     pfet      0.84  0.15  1   dly_b dly VDD VDD
@@ -34,36 +34,39 @@ w1p     pfet      1.68  0.15  1   dump_a pwr_b VDD VDD
 w2p     pfet      1.68  0.15  1   dump pwr_late dump_a VDD
 w1n     nfet      0.42  0.15  1   dump pwr_b VSS VSS
 w2n     nfet      0.42  0.15  1   dump pwr_late VSS VSS
-dsw     nfet      4     0.15  1   IREF dump dummy VSS
+dbn     nfet      0.42  0.15  1   dump_b dump VSS VSS
+dbp     pfet      0.84  0.15  1   dump_b dump VDD VDD
+dsw     nfet      10    0.15  2   IREF dump dummy VSS
+dswp    pfet      10    0.15  2   IREF dump_b dummy VDD
 dummy   nfet      16    0.5   2   dummy dummy VSS VSS
-rs      nfet      2     0.15  1   IREF pwr_late ref VSS
+rs      nfet      10    0.15  2   IREF pwr_late ref VSS
 ref     nfet      8     0.5   1   ref ref VSS VSS
 refoff  nfet      0.42  0.15  1   ref pwr_b VSS VSS
-pre     nfet      40    0.5   5   pd ref VSS VSS
-pd      pfet      10    0.25  1   pd pd VDD VDD
+pre     nfet      80    0.5   10  pd ref VSS VSS
+pd      pfet      20    0.25  2   pd pd VDD VDD
 pdoff   pfet      0.84  0.15  1   pd PWR VDD VDD
-pn      pfet      60    0.25  6   VBN pd VDD VDD
+pn      pfet      90    0.25  9   VBN pd VDD VDD
 pc      pfet      60    0.25  6   VBC pd VDD VDD
-bn      nfet      60    1     2   dvb VBN VSS VSS
-bnc     nfet      12    0.15  1   VBN VBC dvb VSS
+bn      nfet      90    1     3   dvb VBN VSS VSS
+bnc     nfet      18    0.15  1   VBN VBC dvb VSS
 bnoff   nfet      0.42  0.15  1   VBN pwr_b VSS VSS
 bc      nfet      8     1.5   1   VBC VBC VSS VSS
 bcoff   nfet      0.42  0.15  1   VBC pwr_b VSS VSS
 r_flt   res       0.35  1077  48  VBN vbf VSS
 r_flc   res       0.35  538   24  VBC vcf VSS
 cap     nfet      10    12    1   VSS vcf VSS VSS
-ysn     nfet_lvt  10    0.15  1   VBN BYPASS vbf VSS
-ysp     pfet_lvt  20    0.35  2   VBN bypass_b vbf VDD
-ydn1    nfet_lvt  5     0.15  1   vbf bypass_b vbf VSS
-ydp1    pfet_lvt  10    0.35  1   vbf BYPASS vbf VDD
-ydn2    nfet_lvt  5     0.15  1   VBN bypass_b VBN VSS
-ydp2    pfet_lvt  10    0.35  1   VBN BYPASS VBN VDD
-csn     nfet      4     0.15  1   VBC BYPASS vcf VSS
-csp     pfet      20    0.15  2   VBC bypass_b vcf VDD
-cdn1    nfet      2     0.15  1   vcf bypass_b vcf VSS
-cdp1    pfet      10    0.15  1   vcf BYPASS vcf VDD
-cdn2    nfet      2     0.15  1   VBC bypass_b VBC VSS
-cdp2    pfet      10    0.15  1   VBC BYPASS VBC VDD
+ysn     nfet_lvt  4     0.15  1   VBN BYPASS vbf VSS
+ysp     pfet_lvt  8     0.35  1   VBN bypass_b vbf VDD
+ydn1    nfet_lvt  2     0.15  1   vbf bypass_b vbf VSS
+ydp1    pfet_lvt  4     0.35  1   vbf BYPASS vbf VDD
+ydn2    nfet_lvt  2     0.15  1   VBN bypass_b VBN VSS
+ydp2    pfet_lvt  4     0.35  1   VBN BYPASS VBN VDD
+csn     nfet      2     0.15  1   VBC BYPASS vcf VSS
+csp     pfet      8     0.15  1   VBC bypass_b vcf VDD
+cdn1    nfet      1     0.15  1   vcf bypass_b vcf VSS
+cdp1    pfet      4     0.15  1   vcf BYPASS vcf VDD
+cdn2    nfet      1     0.15  1   VBC bypass_b VBC VSS
+cdp2    pfet      4     0.15  1   VBC BYPASS VBC VDD
 gnn     nfet      10    0.15  1   cgn PWR vcf VSS
 gnp     pfet      20    0.15  2   cgn pwr_b vcf VDD
 gno     nfet      1     0.15  1   cgn pwr_b VSS VSS
@@ -81,23 +84,26 @@ cbn     nfet      4     0.15  1   SRC_N cgb dbn VSS
 """
 
 BANK = """
-pbn     nfet      0.42  0.15  1   pwr_b PWR VSS VSS
-pbp     pfet      0.84  0.15  1   pwr_b PWR VDD VDD
-r_h1    res       0.35  359   16  VDD h1 VSS
-r_h2    res       0.35  359   16  h1 n12 VSS
-r_h3    res       0.35  359   16  n12 n09 VSS
-r_h4    res       0.35  359   16  n09 h4 VSS
-r_h5    res       0.35  359   16  h4 h5 VSS
-r_h6    res       0.35  359   16  h5 VSS VSS
-d12t    pfet      40    0.15  4   d12t pwr_b VDD VDD
+pbn     nfet      8     0.15  2   pwr_b PWR VSS VSS
+pbp     pfet      16    0.15  4   pwr_b PWR VDD VDD
+pdn     nfet      1     0.15  1   pwr_d pwr_b VSS VSS
+pdp     pfet      2     0.15  1   pwr_d pwr_b VDD VDD
+r_h1    res       0.35  369.4 16  VDD h1 VSS
+r_h2    res       0.35  369.4 16  h1 n12 VSS
+r_h3    res       0.35  345.5 16  n12 n09 VSS
+r_h4    res       0.35  356.6 16  n09 h4 VSS
+r_h5    res       0.35  356.6 16  h4 h5 VSS
+r_h6    res       0.35  356.6 16  h5 VSS VSS
+d12t    pfet      160   0.5   8   d12t pwr_b VDD VDD
 r_d12a  res       1.41  3.25  1   d12t n12 VSS
 r_d12b  res       1.41  3.25  1   n12 d12m VSS
 r_d12c  res       1.41  3.25  1   d12m d12b VSS
-d12b    nfet      20    0.15  2   d12b PWR VSS VSS
-d09t    pfet      10    0.15  1   d09t pwr_b VDD VDD
+d12b    nfet      20    0.15  2   d12b pwr_d VSS VSS
+c12     nfet      30    20    2   VSS n12 VSS VSS
+d09t    pfet      40    0.5   4   d09t pwr_b VDD VDD
 r_d09a  res       0.35  5.4   1   d09t n09 VSS
 r_d09b  res       0.35  5.4   1   n09 d09b VSS
-d09b    nfet      5     0.15  1   d09b PWR VSS VSS
+d09b    nfet      5     0.15  1   d09b pwr_d VSS VSS
 i0n     nfet      0.42  0.15  1   on0 CODE0 VSS VSS
 i0p     pfet      0.84  0.15  1   on0 CODE0 VDD VDD
 i1n     nfet      0.42  0.15  1   on1 CODE1 VSS VSS
@@ -129,8 +135,8 @@ c_vp    mim       31.5  31.5  1   TANK_P gp
 c_vn    mim       31.5  31.5  1   TANK_N gn
 vp      pfet      354   0.3   30  VTUNE gp VTUNE VTUNE
 vn      pfet      354   0.3   30  VTUNE gn VTUNE VTUNE
-r_gp    res       0.35  1.8   1   gp n12 VSS
-r_gn    res       0.35  1.8   1   gn n12 VSS
+r_gp    res       0.35  0.9   1   gp n12 VSS
+r_gn    res       0.35  0.9   1   gn n12 VSS
 c_tp    mim       5.6   5.6   1   TANK_P VSS
 c_tn    mim       5.6   5.6   1   TANK_N VSS
 """
@@ -757,8 +763,8 @@ def interleaved(first, second):
 
 
 TAIL_ROWS = [
-    "pbn pbp bbn bbp ybn ybp d1n d1p d2n d2p w1n w1p w2p w2n refoff bnoff bcoff pdoff dsw rs csn cdn1 cdn2",
-    "gnn gnp gno gbn gbp gbo r_dly c_dly dummy ref pre pd pn pc bc cap ysn ysp ydn1 ydp1 ydn2 ydp2 csp cdp1 cdp2",
+    "pbn pbp bbn bbp ybn ybp d1n d1p d2n d2p w1n w1p w2p w2n dbn dbp refoff bnoff bcoff pdoff dsw dswp rs ysn ydn1 ydn2 csn cdn1 cdn2",
+    "gnn gnp gno gbn gbp gbo r_dly c_dly dummy ref pre pd pn pc bc cap ysp ydp1 ydp2 csp cdp1 cdp2",
 ]
 
 
@@ -896,7 +902,8 @@ def tank_bus(layout, slots, level):
 
 BANK_ROWS = [
     "r_h1 r_h2 r_h3 r_h4 r_h5 r_h6",
-    "pbn pbp d12t r_d12a r_d12b r_d12c d12b d09t r_d09a r_d09b d09b i0n i0p i1n i1p i2n i2p b0n b0p b1n b1p b2n b2p",
+    "pbn pbp pdn pdp d12t r_d12a r_d12b r_d12c d12b c12 d09t r_d09a r_d09b d09b",
+    "i0n i0p i1n i1p i2n i2p b0n b0p b1n b1p b2n b2p",
 ]
 
 
