@@ -50,7 +50,7 @@ xm_pn VBN pd VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=9 ad=13.05 as=15.95 
 xm_pc VBC pd VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.25 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * vbn diode with its own cascode, so it sees the legs' drain voltage and the ratio holds at every corner
-xm_bn dvb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 nf=3 ad=8.7 as=17.4 pd=60.6 ps=121.2
+xm_bn dvb VBN VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=1 nf=3 ad=17.4 as=17.4 pd=91.16 ps=91.16
 xm_bnc VBN VBC dvb VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xm_bnoff VBN pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * vbc diode, long so the mirror devices keep 0.2 to 0.35 V across them
