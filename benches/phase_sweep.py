@@ -1,9 +1,24 @@
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 PERIOD_NS = 25.0
 PHASES = 8
+JOBS = 4
+FIGURES = ("t_settle_ns", "t_ready_ns", "released_by_trip", "trip_envelope_pct")
+
+
+def run(step):
+    phase = 0.3 + step * PERIOD_NS / PHASES
+    done = subprocess.run(["signoff", "sim", "signoff/amecolpitts.toml", "wakeup", "--corner", "tt", "--samples", "0",
+                           "--at", f"en_phase={phase:.3f}n", "--out", f"build/signoff/phase_sweep/{step}"],
+                          capture_output=True, text=True)
+    line = next((text for text in done.stdout.splitlines() if text.startswith("wakeup tt")), "")
+    figures = dict(re.findall(r"(\w+)=([-\d.e+]+)", line))
+    if done.returncode or not set(FIGURES) <= figures.keys():
+        return phase, None, (done.stdout + done.stderr).strip().splitlines()[-1:]
+    return phase, figures, None
 
 
 def main():
@@ -11,24 +26,22 @@ def main():
     print("EN phase sweep of the wakeup bench at tt, 8 phases of CLK_REF after its rising edge, "
           "the worse of the bench's two wake-ups at each")
     print(f"{'phase (ns)':>10} {'t_settle_ns':>12} {'t_ready_ns':>11} {'released_by_trip':>17} {'trip_envelope_pct':>18}")
-    worst = {}
-    for step in range(PHASES):
-        phase = 0.3 + step * PERIOD_NS / PHASES
-        done = subprocess.run(["signoff", "sim", "signoff/amecolpitts.toml", "wakeup", "--corner", "tt", "--samples", "0",
-                               "--at", f"en_phase={phase:.3f}n"],
-                              capture_output=True, text=True)
-        line = next((text for text in done.stdout.splitlines() if text.startswith("wakeup tt")), "")
-        figures = dict(re.findall(r"(\w+)=([-\d.e+]+)", line))
-        if done.returncode or not {"t_settle_ns", "t_ready_ns", "released_by_trip", "trip_envelope_pct"} <= figures.keys():
-            print(f"{phase:10.3f} run failed: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")
-            return 1
-        print(f"{phase:10.3f} {float(figures['t_settle_ns']):12.2f} {float(figures['t_ready_ns']):11.2f} {figures['released_by_trip']:>17} {float(figures['trip_envelope_pct']):18.1f}")
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(run, range(PHASES)))
+    worst, failed = {}, False
+    for phase, figures, error in results:
+        if figures is None:
+            print(f"{phase:10.3f} run failed: {error}")
+            failed = True
+            continue
+        print(f"{phase:10.3f} {float(figures['t_settle_ns']):12.2f} {float(figures['t_ready_ns']):11.2f} "
+              f"{figures['released_by_trip']:>17} {float(figures['trip_envelope_pct']):18.1f}")
         for name in ("t_settle_ns", "t_ready_ns"):
             if name not in worst or float(figures[name]) > worst[name][1]:
                 worst[name] = (phase, float(figures[name]))
     for name, (phase, value) in worst.items():
         print(f"worst {name}: {value:.2f} ns at phase {phase:.3f} ns")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
