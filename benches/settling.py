@@ -20,7 +20,7 @@ TIMEOUT = 1800
 # name, VTUNE, EN time: just after the CLK_REF rising edge at 5 ns (latest READY),
 # and 1 ns before the one at 30 ns (earliest READY)
 CASES = (("low", 0.2, 5.3e-9), ("mid", 0.9, 29e-9))
-RUN_AFTER_EN = 300e-9
+RUN_AFTER_EN = 330e-9
 
 # the carrier in 10 ns windows every 5 ns, over 200 ns from READY
 SPAN = 200e-9

@@ -17,6 +17,7 @@ module sequencer (
     logic [2:0] rise_count;
     logic       release_timeout;
     logic       released;
+    logic       bypass_open;
     logic       ready_state;
 
     assign released = release_trip | release_timeout;
@@ -39,11 +40,15 @@ module sequencer (
         end
     end
 
-    // timeout and ready, on the rising edge
+    // timeout, bypass and ready, on the rising edge
+    // after a release by trip the tail filter's bypass opens on the next rising edge, about five VBN time
+    // constants after the release, and READY follows one edge later, once the opening's own kick has settled
+    // after a timeout both come on the next rising edge, as the timeout is already late
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             rise_count      <= 3'd0;
             release_timeout <= 1'b0;
+            bypass_open     <= 1'b0;
             ready_state     <= 1'b0;
         end else begin
             if (rise_count != 3'd5)
@@ -51,6 +56,8 @@ module sequencer (
             if (rise_count == 3'd4 && !released)
                 release_timeout <= 1'b1;
             if (released)
+                bypass_open <= 1'b1;
+            if (bypass_open || release_timeout)
                 ready_state <= 1'b1;
         end
     end
@@ -62,6 +69,6 @@ module sequencer (
     assign strobe_en = en & strobe_on & ~release_timeout;
     assign clk_run   = en & ~ready_state;
     assign ready     = en & ready_state;
-    assign bypass    = ~(en & ready_state);
+    assign bypass    = ~(en & bypass_open);
 
 endmodule

@@ -113,7 +113,10 @@ def expected_sequence(t_en, t_trip, t_off, rises, falls):
         if strobe_passed and t_trip < fall:
             release, cause = fall, "trip"
             break
-    ready = [t for t in rises_after if t > release][0]
+    # the bypass opens on the next rising edge after the release, and READY on the one after it,
+    # except after a timeout, where both come on the next rising edge
+    bypass = [t for t in rises_after if t > release][0]
+    ready = bypass if cause == "timeout" else [t for t in rises_after if t > bypass][0]
 
     return {
         "pwr_rise": t_en,
@@ -123,7 +126,7 @@ def expected_sequence(t_en, t_trip, t_off, rises, falls):
         "strobe_en_fall": release,
         "ready_rise": ready,
         "clk_run_fall": ready,
-        "bypass_fall": ready,
+        "bypass_fall": bypass,
         "pwr_fall": t_off,
         "ready_fall": t_off,
         "bypass_rise": t_off,
@@ -146,7 +149,7 @@ def test_expected_trip_after_strobe():
     assert cause == "trip"
     assert expected["strobe_en_rise"] == pytest.approx(42.75e-9)
     assert expected["boost_fall"] == pytest.approx(67.75e-9)
-    assert expected["ready_rise"] == pytest.approx(80.25e-9)
+    assert expected["ready_rise"] == pytest.approx(105.25e-9)
     assert expected["bypass_fall"] == pytest.approx(80.25e-9)
     assert expected["bypass_rise"] == pytest.approx(220.3e-9)
 
@@ -158,7 +161,7 @@ def test_expected_trip_before_strobe_en():
     assert cause == "trip"
     assert expected["strobe_en_rise"] == pytest.approx(42.75e-9)
     assert expected["boost_fall"] == pytest.approx(67.75e-9)
-    assert expected["ready_rise"] == pytest.approx(80.25e-9)
+    assert expected["ready_rise"] == pytest.approx(105.25e-9)
 
 
 def test_expected_timeout():
@@ -177,7 +180,7 @@ def test_expected_en_while_clock_high():
     assert cause == "trip"
     assert expected["strobe_en_rise"] == pytest.approx(17.75e-9)
     assert expected["boost_fall"] == pytest.approx(42.75e-9)
-    assert expected["ready_rise"] == pytest.approx(55.25e-9)
+    assert expected["ready_rise"] == pytest.approx(80.25e-9)
 
 
 def test_mismatch_catches_a_swapped_edge():

@@ -187,6 +187,7 @@ module tb_sequencer;
         realtime strobe_en_at;
         realtime first_strobe;
         realtime release_at;
+        realtime bypass_at;
         realtime ready_at;
         string   cause;
         string   observed;
@@ -236,7 +237,10 @@ module tb_sequencer;
                     cause = "trip";
                 end
         end
-        ready_at = (cause == "trip") ? release_at + HALF : release_at + PERIOD;
+        // the bypass opens on the next rising edge after the release, and READY on the one after it,
+        // except after a timeout, where both come on the next rising edge
+        bypass_at = (cause == "trip") ? release_at + HALF : release_at + PERIOD;
+        ready_at = (cause == "trip") ? bypass_at + PERIOD : bypass_at;
 
         #(high_ns);
         en = 1'b0;
@@ -253,7 +257,7 @@ module tb_sequencer;
                     (strobe_en_at < t_fall) ? earlier(release_at, t_fall) : NONE);
         check_edges(name, 3, t_en, earlier(ready_at, t_fall));
         check_edges(name, 4, (ready_at < t_fall) ? ready_at : NONE, (ready_at < t_fall) ? t_fall : NONE);
-        check_edges(name, 5, (ready_at < t_fall) ? t_fall : NONE, (ready_at < t_fall) ? ready_at : NONE);
+        check_edges(name, 5, (bypass_at < t_fall) ? t_fall : NONE, (bypass_at < t_fall) ? bypass_at : NONE);
 
         if (first_strobe < t_fall)
             check(strobes > 0 && near(strobe_at, first_strobe),
@@ -284,8 +288,10 @@ module tb_sequencer;
                                                             name, show(strobe_at - reference)));
         check(near(fall_at[1] - reference, 62.5), $sformatf("%s: release %s after the reference edge",
                                                              name, show(fall_at[1] - reference)));
-        check(near(rise_at[4] - reference, 75.0), $sformatf("%s: ready %s after the reference edge",
-                                                             name, show(rise_at[4] - reference)));
+        check(near(fall_at[5] - reference, 75.0), $sformatf("%s: bypass open %s after the reference edge",
+                                                             name, show(fall_at[5] - reference)));
+        check(near(rise_at[4] - reference, 100.0), $sformatf("%s: ready %s after the reference edge",
+                                                              name, show(rise_at[4] - reference)));
     endtask
 
     // en low, clk and trip forced unknown or toggling
@@ -357,7 +363,7 @@ module tb_sequencer;
         wakeup("en falls with strobe_en high", 4.6875, 55.0, 1'b0, NORMAL, 100.0, 65.0);
         wakeup("en falls after release", 4.6875, 55.0, 1'b0, NORMAL, 20.0, 90.0);
         wakeup("rise after release fall", 10.9375, 55.0, 1'b0, NORMAL, 20.0, 250.0);
-        wakeup("en falls after ready", 4.6875, 55.0, 1'b0, NORMAL, 100.0, 130.0);
+        wakeup("en falls after ready", 4.6875, 55.0, 1'b0, NORMAL, 100.0, 160.0);
         wakeup("rise after ready fall", 20.3125, 55.0, 1'b0, NORMAL, 20.0, 250.0);
 
         // en falls at every point of a sequence, never on a clock edge
