@@ -6,8 +6,15 @@ xm_pbn pwr_b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xm_pbp pwr_b PWR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xm_bbn boost_b BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xm_bbp boost_b BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xm_ybn bypass_b BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xm_ybp bypass_b BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm_ybn bypass_b BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_ybp bypass_b BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the dummies switch two and three inverters after BYPASS, once both halves of each bypass are off, so each
+* dummy takes its charge from the filtered node alone; switched with the bypass, the pfet dummies drew theirs
+* through the still-closed pfet half, and the released half charge froze up to 1.4 mV into vbf at ss_cold
+xm_yln byp_late bypass_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_ylp byp_late bypass_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_ymn byp_late_b byp_late VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm_ymp byp_late_b byp_late VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wake-up delay of about 3 ns (6 ns at ss_cold), pwr_late follows PWR through 25 kohm and 100 fF
 xr_dly PWR dly VSS sky130_fd_pr__res_high_po w=0.35 l=27
@@ -57,7 +64,7 @@ xm_bnoff VBN pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xm_bc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm_bcoff VBC pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* leg gate filters, opened at READY
+* leg gate filters, opened one reference edge before READY
 * 1 Mohm on the nominal legs' 3.4 pF of gate is a 47 kHz corner, and the reference diode and pre-mirror
 * noise that reaches the cascode gates through vbc is cut by 500 kohm and 1 pF
 xr_flt VBN vbf VSS sky130_fd_pr__res_high_po w=0.35 l=1077
@@ -66,19 +73,19 @@ xm_cap VSS vcf VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 
 
 * bypasses, cmos with half-size dummies on each side to cancel the channel charge
 * low-threshold devices, because at ss_cold and 1.62 V a standard pair is off at vbn's 0.8 V
-xm_ysn VBN BYPASS vbf VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_ysp VBN bypass_b vbf VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_ydn1 vbf bypass_b vbf VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_ydp1 vbf BYPASS vbf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_ydn2 VBN bypass_b VBN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_ydp2 VBN BYPASS VBN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_ysn VBN BYPASS vbf VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm_ysp VBN bypass_b vbf VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm_ydn1 vbf byp_late_b vbf VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm_ydp1 vbf byp_late vbf VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm_ydn2 VBN byp_late_b VBN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm_ydp2 VBN byp_late VBN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * vbc sits 1.1 to 1.5 V up, where only the pfet conducts, so it carries the 1 pF of vcf
-xm_csn VBC BYPASS vcf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm_csp VBC bypass_b vcf VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm_cdn1 vcf bypass_b vcf VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_cdp1 vcf BYPASS vcf VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm_cdn2 VBC bypass_b VBC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm_cdp2 VBC BYPASS VBC VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_csn VBC BYPASS vcf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_csp VBC bypass_b vcf VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm_cdn1 vcf byp_late_b vcf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_cdp1 vcf byp_late vcf VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm_cdn2 VBC byp_late_b VBC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_cdp2 VBC byp_late VBC VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * cascode gate switches, nominal legs on PWR and boost legs on BOOST
 * VBC is close to VDD minus an nmos threshold at ss_cold, so the pfets carry the charge and are wide

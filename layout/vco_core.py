@@ -22,8 +22,12 @@ pbn     nfet      0.42  0.15  1   pwr_b PWR VSS VSS
 pbp     pfet      0.84  0.15  1   pwr_b PWR VDD VDD
 bbn     nfet      0.42  0.15  1   boost_b BOOST VSS VSS
 bbp     pfet      0.84  0.15  1   boost_b BOOST VDD VDD
-ybn     nfet      0.42  0.15  1   bypass_b BYPASS VSS VSS
-ybp     pfet      0.84  0.15  1   bypass_b BYPASS VDD VDD
+ybn     nfet      1     0.15  1   bypass_b BYPASS VSS VSS
+ybp     pfet      2     0.15  1   bypass_b BYPASS VDD VDD
+yln     nfet      1     0.15  1   byp_late bypass_b VSS VSS
+ylp     pfet      2     0.15  1   byp_late bypass_b VDD VDD
+ymn     nfet      1     0.15  1   byp_late_b byp_late VSS VSS
+ymp     pfet      2     0.15  1   byp_late_b byp_late VDD VDD
 r_dly   res       0.35  27    6   PWR dly VSS
 c_dly   mim       7     7     1   dly VSS
 d1n     nfet      0.42  0.15  1   dly_b dly VSS VSS
@@ -55,18 +59,18 @@ bcoff   nfet      0.42  0.15  1   VBC pwr_b VSS VSS
 r_flt   res       0.35  1077  48  VBN vbf VSS
 r_flc   res       0.35  538   24  VBC vcf VSS
 cap     nfet      10    12    1   VSS vcf VSS VSS
-ysn     nfet_lvt  4     0.15  1   VBN BYPASS vbf VSS
-ysp     pfet_lvt  8     0.35  1   VBN bypass_b vbf VDD
-ydn1    nfet_lvt  2     0.15  1   vbf bypass_b vbf VSS
-ydp1    pfet_lvt  4     0.35  1   vbf BYPASS vbf VDD
-ydn2    nfet_lvt  2     0.15  1   VBN bypass_b VBN VSS
-ydp2    pfet_lvt  4     0.35  1   VBN BYPASS VBN VDD
-csn     nfet      2     0.15  1   VBC BYPASS vcf VSS
-csp     pfet      8     0.15  1   VBC bypass_b vcf VDD
-cdn1    nfet      1     0.15  1   vcf bypass_b vcf VSS
-cdp1    pfet      4     0.15  1   vcf BYPASS vcf VDD
-cdn2    nfet      1     0.15  1   VBC bypass_b VBC VSS
-cdp2    pfet      4     0.15  1   VBC BYPASS VBC VDD
+ysn     nfet_lvt  16    0.15  2   VBN BYPASS vbf VSS
+ysp     pfet_lvt  32    0.35  4   VBN bypass_b vbf VDD
+ydn1    nfet_lvt  8     0.15  2   vbf byp_late_b vbf VSS
+ydp1    pfet_lvt  16    0.35  2   vbf byp_late vbf VDD
+ydn2    nfet_lvt  8     0.15  2   VBN byp_late_b VBN VSS
+ydp2    pfet_lvt  16    0.35  2   VBN byp_late VBN VDD
+csn     nfet      4     0.15  1   VBC BYPASS vcf VSS
+csp     pfet      16    0.15  2   VBC bypass_b vcf VDD
+cdn1    nfet      2     0.15  1   vcf byp_late_b vcf VSS
+cdp1    pfet      8     0.15  2   vcf byp_late vcf VDD
+cdn2    nfet      2     0.15  1   VBC byp_late_b VBC VSS
+cdp2    pfet      8     0.15  2   VBC byp_late VBC VDD
 gnn     nfet      10    0.15  1   cgn PWR vcf VSS
 gnp     pfet      20    0.15  2   cgn pwr_b vcf VDD
 gno     nfet      1     0.15  1   cgn pwr_b VSS VSS
@@ -763,7 +767,7 @@ def interleaved(first, second):
 
 
 TAIL_ROWS = [
-    "pbn pbp bbn bbp ybn ybp d1n d1p d2n d2p w1n w1p w2p w2n dbn dbp refoff bnoff bcoff pdoff dsw dswp rs ysn ydn1 ydn2 csn cdn1 cdn2",
+    "pbn pbp bbn bbp ybn ybp yln ylp ymn ymp d1n d1p d2n d2p w1n w1p w2p w2n dbn dbp refoff bnoff bcoff pdoff dsw dswp rs ysn ydn1 ydn2 csn cdn1 cdn2",
     "gnn gnp gno gbn gbp gbo r_dly c_dly dummy ref pre pd pn pc bc cap ysp ydp1 ydp2 csp cdp1 cdp2",
 ]
 
