@@ -17,7 +17,7 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa")
 TIMEOUT = 1800
 
-# name, VTUNE, EN time: just after the CLK_REF rising edge at 5 ns (latest READY),
+# name, VTUNE, EN time: just after the CLK_REF rising edge at 5 ns (READY 100 ns after EN at tt),
 # and 1 ns before the one at 30 ns (earliest READY)
 CASES = (("low", 0.2, 5.3e-9), ("mid", 0.9, 29e-9))
 RUN_AFTER_EN = 330e-9

@@ -5,8 +5,9 @@
 .include macro_bench.inc
 
 .param code=0 vtune=0.2 vddd=1.8 vdd=1.8 tank_noise=1
-* CLK_REF rises at 5 ns + k 25 ns, and EN comes en_phase after a rising edge, where the input gate has just closed
-.param clk_delay=5n en_phase=0.3n
+* CLK_REF rises at 5 ns + k 25 ns, and EN comes en_phase after a rising edge, 19.05 ns, the phase of the latest
+* READY in the phase sweep (doc/wakeup_phase_sweep.txt); at 0.3 ns the envelope settles 0.7 ns later than here, at tt
+.param clk_delay=5n en_phase=19.05n
 .param t_en1={5n+en_phase} t_off=180n t_en2={230n+en_phase}
 ven en_in 0 pwl(0 0 {t_en1} 0 {t_en1+0.3n} {vddd} {t_off} {vddd} {t_off+0.3n} 0 {t_en2} 0 {t_en2+0.3n} {vddd})
 

@@ -1,7 +1,7 @@
 amecolpitts datasheet
 =====================
 
-amecolpitts is a 2.4 GHz differential Colpitts VCO for SKY130 at 1.8 V. Each nfet of the core has its gate on the opposite drain, and the carrier is taken at the sources into an AC-coupled source-coupled buffer that drives a mixer switch pair. A 3-bit MIM bank sets the band and a pfet varactor tunes within it. At enable the tail runs a third above nominal until the envelope detector trips on a strobe, and READY rises two reference cycles later.
+amecolpitts is a 2.4 GHz differential Colpitts VCO for SKY130 at 1.8 V. Each nfet of the core has its gate on the opposite drain, and the carrier is taken at the sources into an AC-coupled source-coupled buffer that drives a mixer switch pair. A 3-bit MIM bank sets the band and a pfet varactor tunes within it. At enable the tail runs about 7% above nominal until the envelope detector trips on a strobe, the tail filter's bypass opens on the next rising edge of the reference, and READY rises one edge after that.
 
 Every figure in this datasheet comes from the schematic with estimated wire loads, because vco_core is not drawn yet. Each table names the run that made it. The phase noise is an estimate from the impulse sensitivity function, since ngspice has no periodic noise analysis.
 
@@ -67,8 +67,10 @@ Wake-up sequence
      - BOOST and STROBE_EN fall
    * - fifth rising edge with no TRIP
      - BOOST and STROBE_EN fall by timeout
-   * - first rising edge after release
-     - READY rises, BYPASS falls to open the tail filter's bypass, and the clock stops
+   * - first rising edge after a release by TRIP
+     - BYPASS falls to open the tail filter's bypass
+   * - second rising edge after a release by TRIP, or the first after a timeout
+     - READY rises and the clock stops (after a timeout BYPASS falls on this edge too)
 
 Results
 -------

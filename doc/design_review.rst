@@ -33,7 +33,7 @@ Plan review
    * - R4
      - Switching a leg at the cascode gate kicks VBN, and the 10 uA diode restores it in about 60 ns.
      - medium
-     - VBN and VBC are driven from a 300 uA branch fed by the pre-mirror, and READY comes one edge, half a period, after the release.
+     - VBN and VBC are driven from a 300 uA branch fed by the pre-mirror, and READY comes on the second rising edge after the release, 37.5 ns later, with the filter bypass opened on the first.
      - Row bias_release_settling, and the wakeup bench's VBN settling figures.
    * - R5
      - Half the kit's MIM spread was used, which puts code 0 inside band_low at ff_hot.
@@ -114,7 +114,7 @@ Review of the first circuit
    * - C2
      - Boost kept the envelope 32% high until the release, so the wake-up figure was the release time.
      - high
-     - Boost legs of 0.1 mA a half keep the boosted amplitude within 7% of nominal, STROBE_EN rises on the first falling edge and READY one edge after the release.
+     - Boost legs of 0.1 mA a half keep the boosted amplitude within 7% of nominal, STROBE_EN rises on the first falling edge, the filter bypass opens on the first rising edge after the release and READY on the next.
      - Rows wakeup, wakeup_fast and ready_fast (stretch), release_by_detector and trip_on_carrier; the startup bench prints the settling time with BOOST low and high.
    * - C3
      - The phase noise was tail flicker from the reference diode and pre-mirror, with 0.57 dB of margin, and its common-mode sensitivity had no independent check.
@@ -124,7 +124,7 @@ Review of the first circuit
    * - C4
      - The bench measured only a wake-up 10.3 ns after a rising edge that followed a short sleep.
      - medium
-     - The wakeup bench measures the first wake-up from power-down and a second after 55 ns of sleep, both with EN 0.3 ns after a rising edge, and every row takes the worse.
+     - The wakeup bench measures the first wake-up from power-down and a second after a short sleep, and every row takes the worse. The phase sweep at tt (doc/wakeup_phase_sweep.txt) puts the latest READY, 106.3 ns, at EN 19.05 ns after a rising edge, so the bench now places EN there; the envelope settles latest at 0.3 ns, 0.7 ns later than at 19.05 ns.
      - Rows wakeup, wakeup_mismatch, ready_time, function and their neighbours; the phase sweep in doc/wakeup_phase_sweep.txt.
    * - C5
      - The LO swing at ss_cold had 5% of margin before extraction.
@@ -149,7 +149,7 @@ Review of the first circuit
    * - C9
      - A bypass that opens at the release freezes the release kick into the filter.
      - high
-     - The bypass has its own control, BYPASS, which opens at READY, and the boost legs stay on the unfiltered VBN.
+     - The bypass has its own control, BYPASS, which opens on the first rising edge after the release, 12.5 ns or more later, and READY rises one edge after that, once the opening's own kick has settled. The boost legs stay on the unfiltered VBN. On the extracted core the bypass halves were widened fourfold, because at ss_cold the narrow ones let the filtered node lag VBN by 14 ns and froze 1.4 mV into it.
      - The sequencer bench's BYPASS checks, rows bias_release_settling and frequency_settling.
    * - C10
      - The filter's own resistor noise and a plain switch's charge step undo the filter.
@@ -164,5 +164,5 @@ Review of the first circuit
    * - C12
      - READY comes 75 ns after EN at the worst phase.
      - low
-     - STROBE_EN rises on the first falling edge, and the datasheet gives READY at the worst phase.
+     - STROBE_EN rises on the first falling edge. READY now comes one edge later than in the plan, 100.2 ns after EN at the worst phase and corner, because the filter bypass needs an edge of its own (C9); the datasheet gives READY at the worst phase, and ready_fast stays a missed stretch row.
      - Rows ready_time and ready_fast.
