@@ -16,33 +16,54 @@ amecolpitts is a 2.4 GHz differential Colpitts VCO hard macro for SKY130 at 1.8 
 
 ## Results
 
-Every figure below comes from the schematic with the estimated wire loads that it had before vco_core was drawn, and has not been rerun since. The drawn vco_core and its checks are described in Layout of vco_core, in doc/. The run that made each figure is named in the last column. It is `signoff run signoff/amecolpitts.toml` at this commit, as `.ci/run` runs it on a clean clone. Rows that are not met yet, and parts that are not built, are listed in `signoff/pending`, which CI prints.
+Every figure below comes from the last whole run, `bash .ci/run` on a clean clone at commit ec07780, which ended SIGNOFF OPEN for signoff/amecolpitts.toml (everything that failed is on the pending list) and SIGNOFF PASS for signoff/vco_core.toml, in 29 minutes of wall time on 8 cores. vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted by signoff with capacitance only; the tank inductor, envelope detector, latch, LO buffer and the sequencer's kit cells are simulated from their schematics. So every figure is "extracted core" in the sense of the Source column. Rows not yet built are listed in `signoff/pending`, which CI prints.
 
-| Row | Limit | Worst figure | Corner | Source | Run |
-|---|---|---|---|---|---|
-| band_low, code 0 lowest frequency | at most 2.33 GHz | 2.2795 GHz | ff_hot | schematic | `signoff run`, bench tuning |
-| band_high, code 7 highest frequency | at least 2.55 GHz | 2.6184 GHz | ss_cold | schematic | `signoff run`, bench tuning |
-| band_overlap, adjacent codes | at least 0 MHz | 68.91 MHz | ss_cold | schematic | `signoff run`, bench tuning |
-| amplitude, steady differential peak | at least 300 mV | 466.4 mV | ss_cold | schematic | `signoff run`, bench tuning |
-| wakeup, EN to within 10% | at most 150 ns | 79.05 ns | ss_hot | schematic | `signoff run`, bench wakeup |
-| wakeup_mismatch, 6 samples | at most 150 ns | 78.80 ns | tt | schematic | `signoff run`, bench wakeup |
-| wakeup_stretch | at most 80 ns, stretch | 78.77 ns | tt | schematic | `signoff run`, bench wakeup |
-| function_typical, LO at the mixer gates | at least 300 mV | 529.6 mV | tt | schematic | `signoff run`, bench wakeup |
-| function | at least 300 mV | 315.6 mV | ss_cold | schematic | `signoff run`, bench wakeup |
-| active_power, boost off | at most 21 mW | 10.405 mW | tt | schematic | `signoff run`, bench wakeup |
-| negative_conductance, boost off | at least 1.5 | 2.535 | ss_hot | schematic | `signoff run`, bench negres |
-| startup, boost held off | at least 300 mV | 466.5 mV | ss_cold | schematic | `signoff run`, bench startup |
-| powerdown_current | at most 5 uA | 3.070 uA | ff_hot | schematic | `signoff run`, bench powerdown |
-| phase_noise at 1 MHz, estimate | at most -108 dBc/Hz | -108.57 dBc/Hz | ss_hot | schematic | `signoff run`, bench pnoise |
-| phase_noise_stretch, estimate | at most -115 dBc/Hz, stretch | -103.08 dBc/Hz | tt | schematic | `signoff run`, bench pnoise |
-| mismatch_frequency, one sigma of 10 samples | none, stretch | 0.63 MHz | tt | schematic | `signoff run`, bench mismatch |
-| mismatch_imbalance, 10 samples | none, stretch | -0.70 to 0.62% | tt | schematic | `signoff run`, bench mismatch |
-| model_agreement | at most 1% | not built | | | pending |
-| sequencer_bench, failed checks | 0 | 0 | | Icarus | `signoff run`, bench sequencer |
-| sequencer_reset, unknown outputs | 0 | 0 | | Icarus | `signoff run`, bench sequencer |
-| flow rows | no violation, no negative slack | not built | | | pending |
+| Row | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|
+| band_low, code 0 lowest frequency | at most 2.33 GHz | 2.2379 GHz | ff_hot | extracted core |
+| band_high, code 7 highest frequency | at least 2.55 GHz | 2.6566 GHz | ss_hot | extracted core |
+| band_overlap, adjacent codes | at least 0 MHz | 67.92 MHz | ss_hot | extracted core |
+| amplitude, steady differential peak | at least 300 mV | 893.6 mV | ss_cold | extracted core |
+| wakeup, EN to within 10% | at most 150 ns | 45.25 ns | ss_cold | extracted core |
+| wakeup_mismatch, 6 samples | at most 150 ns | 36.77 ns | tt | extracted core |
+| wakeup_stretch | at most 80 ns, stretch | 34.05 ns | tt | extracted core |
+| function_typical, LO at the mixer gates | at least 300 mV | 678.18 mV | tt | extracted core |
+| function | at least 300 mV | 579.37 mV | ss_hot | extracted core |
+| active_power, boost off | at most 21 mW | 12.913 mW | tt | extracted core |
+| negative_conductance, boost off | at least 1.5 | 3.037 | ss_hot | extracted core |
+| startup, boost held off | at least 300 mV | 876.0 mV | ss_cold | extracted core |
+| powerdown_current | at most 5 uA | 2.725 uA | ff_hot | extracted core |
+| phase_noise at 1 MHz, estimate | at most -108 dBc/Hz | -111.43 dBc/Hz | ss_hot | extracted core |
+| phase_noise_stretch, estimate | at most -115 dBc/Hz, stretch | -111.76 dBc/Hz, missed | tt | extracted core |
+| mismatch_frequency, one sigma of 10 samples | none, stretch | 1.74 MHz | tt | extracted core |
+| mismatch_imbalance, 10 samples | none, stretch | -0.098 to -0.062% | tt | extracted core |
+| model_agreement | at most 1% | not built | | pending |
+| sequencer_bench, failed checks | 0 | 0 | | Icarus |
+| sequencer_reset, unknown outputs | 0 | 0 | | Icarus |
+| flow rows | no violation, no negative slack | not built | | pending |
 
-The project's own rows hold the wake-up to what the radio needs. READY comes 115.17 ns after EN at worst (ss_cold, at most 150), BOOST is released by the detector at every corner, and TRIP comes when the envelope is at least 125.5% of its final value. The peak tank voltage during wake-up is 1.261 V (ff_hot, at most 1.9). The varactor and the off bank switches still see 2.04 V and 2.29 V at ff_hot, against 1.9 V, and stay pending.
+The project's own rows, from the same run:
+
+| Row | Limit | Worst figure | Corner |
+|---|---|---|---|
+| wakeup_fast, stretch | at most 60 ns | 45.25 ns | ss_cold |
+| ready_fast, stretch | at most 75 ns | 106.42 ns, missed | ss_cold |
+| ready_time | at most 150 ns | 106.42 ns | ss_cold |
+| release_by_detector | at least 1 | 1 | every corner |
+| trip_on_carrier, envelope at TRIP | at least 25% | 101.24% | ff_hot |
+| wakeup_device_voltage | at most 1.9 V | 1.334 V | ff_hot |
+| pair_voltage | at most 1.9 V | 1.762 V | ff_hot |
+| varactor_voltage | at most 1.9 V | 1.626 V | ff_hot |
+| switch_voltage, off units | at most 1.9 V | 1.739 V | ff_hot |
+| frequency_settling, 200 ns from READY | at most 100 ppm | 80.4 ppm | ff_hot |
+| bias_release_settling | at most 5 ns | 0 ns | every corner |
+| cm_sensitivity_check | at most 2 dB | 0.24 dB | tt |
+| phase_noise_extracted, stretch | at most -111 dBc/Hz | -111.43 dBc/Hz | ss_hot |
+| powerdown_trip | at most 0.2 V | 0 V | ff_hot |
+
+READY now comes on the second rising edge of the reference after the release, because the tail filter's bypass opens on the first one and its kick must settle before READY (doc/design_notes.rst, Frequency offset after READY on the extracted core). That costs the ready_fast stretch row, 75 ns, by 31 ns. The phase noise is 86 to 88% tail flicker, converted through the carrier's common-mode sensitivity of 32 to 39 MHz/mA at the codes and VTUNE where the drawn core reaches 2.44 GHz, and the −115 dBc/Hz stretch at typical is missed by 3.2 dB.
+
+Outside CI, `make phase-sweep` (doc/wakeup_phase_sweep.txt, commit 01f7794) found the latest READY at EN 19.05 ns after a rising edge of CLK_REF, where the wakeup bench now places EN, and `make crossings` (doc/crossings.txt, commit 01f7794) met every row at the four crossings of the ranges except the ready_fast stretch, with EN still 0.3 ns after a rising edge in its wakeup runs.
 
 ## Commands
 
@@ -53,7 +74,7 @@ The project's own rows hold the wake-up to what the radio needs. READY comes 115
 | `make layout-plot` | a picture of that layout in `doc/vco_core_layout.png` |
 | `make test` | the tests and `signoff run` on every configuration in `signoff/`, as CI runs them |
 
-`make phase-sweep` moves EN over 8 phases of CLK_REF at typical and writes `doc/wakeup_phase_sweep.txt`. Each phase also runs the six mismatch samples of the wakeup rows, so the sweep takes about 30 CPU-minutes, and its results are not recorded yet. `make wakeup` and `make test` run on a fresh machine with no other set-up step, and `.ci/run` calls `make test`.
+`make phase-sweep` moves EN over 8 phases of CLK_REF at typical and writes `doc/wakeup_phase_sweep.txt`, and `make crossings` runs the startup, negres, tuning, wakeup and powerdown benches at the four crossings of the ranges into `doc/crossings.txt`; both are recorded, and each took about 25 minutes while sharing the 8 cores with other runs. `make wakeup` and `make test` run on a fresh machine with no other set-up step, and `.ci/run` calls `make test`.
 
 ## Tools
 
