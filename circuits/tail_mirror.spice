@@ -9,8 +9,7 @@ xm_bbp boost_b BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.
 xm_ybn bypass_b BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_ybp bypass_b BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the dummies switch two and three inverters after BYPASS, once both halves of each bypass are off, so each
-* dummy takes its charge from the filtered node alone; switched with the bypass, the pfet dummies drew theirs
-* through the still-closed pfet half, and the released half charge froze up to 1.4 mV into vbf at ss_cold
+* dummy takes its charge from the filtered node alone rather than through the still-closed pfet half
 xm_yln byp_late bypass_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_ylp byp_late bypass_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm_ymn byp_late_b byp_late VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,6 +72,8 @@ xm_cap VSS vcf VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 
 
 * bypasses, cmos with half-size dummies on each side to cancel the channel charge
 * low-threshold devices, because at ss_cold and 1.62 V a standard pair is off at vbn's 0.8 V
+* four times the first 4 and 8 um, because at ss_cold those let vbf lag vbn by 14 ns after the release and
+* the bypass opened on a 1.4 mV error that the filter then held for microseconds
 xm_ysn VBN BYPASS vbf VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xm_ysp VBN bypass_b vbf VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xm_ydn1 vbf byp_late_b vbf VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
