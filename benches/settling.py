@@ -18,8 +18,8 @@ SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ng
 TIMEOUT = 1800
 
 # name, VTUNE, EN time: just after the CLK_REF rising edge at 5 ns (READY 100 ns after EN at tt),
-# and 1 ns before the one at 30 ns (earliest READY)
-CASES = (("low", 0.2, 5.3e-9), ("mid", 0.9, 29e-9))
+# and 15.925 ns after it, the phase of the earliest READY in the phase sweep (doc/wakeup_phase_sweep.txt)
+CASES = (("low", 0.2, 5.3e-9), ("mid", 0.9, 20.925e-9))
 RUN_AFTER_EN = 330e-9
 
 # the carrier in 10 ns windows every 5 ns, over 200 ns from READY

@@ -128,11 +128,11 @@ Results
      - 81.30
      - at most 150 (project row)
    * - carrier within (ppm), 200 ns from READY
-     - settling bench, VTUNE 0.2 V and 0.9 V
-     - 61.8
-     - 45.5
-     - 28.0
-     - 80.4
+     - settling bench alone after ec07780, VTUNE 0.2 V and 0.9 V at the earliest READY
+     - 63.9
+     - 40.6
+     - 36.8
+     - 90.9
      - at most 100 (project row)
    * - LO at the mixer gates (mV peak, differential)
      - after READY

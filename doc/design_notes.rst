@@ -85,4 +85,4 @@ Settled reference and the simulator's step
    Halving the transient step from 10 ps to 5 ps raised the settled carrier at ff_hot and mid VTUNE by 643 ppm and its amplitude by 0.25% (settling bench's settled run), so no absolute frequency here is better than about 0.1%. The settling row compares two runs at the same step, and the offset between them moved by 24 ppm at ff_hot and by under 1 ppm at ss_cold when both were rerun at 5 ps, so the row's figure carries about 25 ppm of the simulator's own error.
 
 Frequency offset after READY on the extracted core
-   On the drawn core the carrier settled 154 ppm off at ff_hot and mid VTUNE (settling bench), and 87 ppm off at ss_cold, for as long as the run lasted. Three causes were found by saving every node of a wake-up run and of the settled run and comparing them. The VTUNE pin's 1 kohm and 10 pF were still 0.5 mV high at READY from the charge that the varactor wells give up when the boost is released, and the carrier moves 77 ppm per mV there. The filter bypass opened at READY, 18 ns after the release at the earliest phase. And the bypass itself was too weak: at ss_cold its low-threshold halves had 0.2 to 0.3 V of drive, the legs' gate capacitance pushed the filtered node 12 mV above VBN after the release, and it came back with a 14 ns time constant, so 1.4 mV was frozen into the filter when the bypass opened. The sequencer now opens the bypass on the first rising edge after the release and raises READY on the next one, 37.5 ns after the release. The bypass halves are four times wider, with their dummies, and the dummies switch two and three inverters after BYPASS, once both halves are off, so that each takes its charge from the filtered node alone. The row then read 28 ppm at ss_cold, 45.5 at ss_hot, 61.8 at tt and 80.4 at ff_hot on the extracted core (settling bench at commit 01f7794), against 89.9 at ss_cold with the narrow bypass and 154 at ff_hot before the sequencer change. The wider bypass kicks the filter harder at tt and ff_hot, where the narrow one had read 21.8 and 60.7, so the worst corner moved rather than vanished.
+   On the drawn core the carrier settled 154 ppm off at ff_hot and mid VTUNE (settling bench), and 87 ppm off at ss_cold, for as long as the run lasted. Three causes were found by saving every node of a wake-up run and of the settled run and comparing them. The VTUNE pin's 1 kohm and 10 pF were still 0.5 mV high at READY from the charge that the varactor wells give up when the boost is released, and the carrier moves 77 ppm per mV there. The filter bypass opened at READY, 18 ns after the release at the earliest phase. And the bypass itself was too weak: at ss_cold its low-threshold halves had 0.2 to 0.3 V of drive, the legs' gate capacitance pushed the filtered node 12 mV above VBN after the release, and it came back with a 14 ns time constant, so 1.4 mV was frozen into the filter when the bypass opened. The sequencer now opens the bypass on the first rising edge after the release and raises READY on the next one, 37.5 ns after the release. The bypass halves are four times wider, with their dummies, and the dummies switch two and three inverters after BYPASS, once both halves are off, so that each takes its charge from the filtered node alone. The row then read 28 ppm at ss_cold, 45.5 at ss_hot, 61.8 at tt and 80.4 at ff_hot on the extracted core (settling bench at commit 01f7794), against 89.9 at ss_cold with the narrow bypass and 154 at ff_hot before the sequencer change. The wider bypass kicks the filter harder at tt and ff_hot, where the narrow one had read 21.8 and 60.7, so the worst corner moved rather than vanished. With the mid-VTUNE case then moved to the phase of the earliest READY from the phase sweep (EN 15.925 ns after a rising edge), the row reads 90.9 ppm at ff_hot, 63.9 at tt, 40.6 at ss_hot and 36.8 at ss_cold (settling bench alone, after commit ec07780).

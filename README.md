@@ -55,13 +55,15 @@ The project's own rows, from the same run:
 | pair_voltage | at most 1.9 V | 1.762 V | ff_hot |
 | varactor_voltage | at most 1.9 V | 1.626 V | ff_hot |
 | switch_voltage, off units | at most 1.9 V | 1.739 V | ff_hot |
-| frequency_settling, 200 ns from READY | at most 100 ppm | 80.4 ppm | ff_hot |
+| frequency_settling, 200 ns from READY | at most 100 ppm | 90.9 ppm (see below) | ff_hot |
 | bias_release_settling | at most 5 ns | 0 ns | every corner |
 | cm_sensitivity_check | at most 2 dB | 0.24 dB | tt |
 | phase_noise_extracted, stretch | at most -111 dBc/Hz | -111.43 dBc/Hz | ss_hot |
 | powerdown_trip | at most 0.2 V | 0 V | ff_hot |
 
 READY now comes on the second rising edge of the reference after the release, because the tail filter's bypass opens on the first one and its kick must settle before READY (doc/design_notes.rst, Frequency offset after READY on the extracted core). That costs the ready_fast stretch row, 75 ns, by 31 ns. The phase noise is 86 to 88% tail flicker, converted through the carrier's common-mode sensitivity of 32 to 39 MHz/mA at the codes and VTUNE where the drawn core reaches 2.44 GHz, and the −115 dBc/Hz stretch at typical is missed by 3.2 dB.
+
+The frequency_settling figure is not from that run: after it, the settling bench's mid-VTUNE case was moved to the phase of the earliest READY that the phase sweep found (EN 15.925 ns after a rising edge, READY 84.4 ns after EN), and the bench alone was rerun with `signoff sim signoff/amecolpitts.toml settling` at the four corners on the extracted core: 63.9 ppm at tt, 40.6 at ss_hot, 36.8 at ss_cold and 90.9 at ff_hot. CI was not run again after that change; the ec07780 run read 80.4 ppm at ff_hot with the old phase.
 
 Outside CI, `make phase-sweep` (doc/wakeup_phase_sweep.txt, commit 01f7794) found the latest READY at EN 19.05 ns after a rising edge of CLK_REF, where the wakeup bench now places EN, and `make crossings` (doc/crossings.txt, commit 01f7794) met every row at the four crossings of the ranges except the ready_fast stretch, with EN still 0.3 ns after a rising edge in its wakeup runs.
 
