@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid rtl build layout layout-plot wakeup test pytest signoff phase-sweep crossings clean
+.PHONY: all gmid rtl build flow layout layout-plot wakeup test pytest signoff phase-sweep crossings clean
 
 all: build
 
@@ -14,6 +14,10 @@ rtl:
 	bash tests/sequencer/run.sh
 
 build: gmid rtl
+
+# sequencer through OpenROAD on sky130hd, results under build/flow
+flow:
+	bash flow/run.sh
 
 # vco_core from Magic's device generators, placed and wired by gdstk
 layout:

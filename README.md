@@ -40,7 +40,9 @@ Every figure below comes from the last whole run, `bash .ci/run` on a clean clon
 | model_agreement | at most 1% | not built | | pending |
 | sequencer_bench, failed checks | 0 | 0 | | Icarus |
 | sequencer_reset, unknown outputs | 0 | 0 | | Icarus |
-| flow rows | no violation, no negative slack | not built | | pending |
+| flow_violations, after detailed routing | 0 | 0 | | OpenROAD |
+| setup_slow, hold_slow, 5% derate | at least 0 ns | 8.758 ns, 0.868 ns | ss_100C_1v60 | OpenROAD |
+| setup_fast, hold_fast, 5% derate | at least 0 ns | 10.118 ns, 0.237 ns | ff_n40C_1v95 | OpenROAD |
 
 The project's own rows, from the same run:
 
@@ -65,6 +67,8 @@ READY now comes on the second rising edge of the reference after the release, be
 
 The frequency_settling figure is not from that run: after it, the settling bench's mid-VTUNE case was moved to the phase of the earliest READY that the phase sweep found (EN 15.925 ns after a rising edge, READY 84.4 ns after EN), and the bench alone was rerun with `signoff sim signoff/amecolpitts.toml settling` at the four corners on the extracted core: 63.9 ppm at tt, 40.6 at ss_hot, 36.8 at ss_cold and 90.9 at ff_hot. CI was not run again after that change; the ec07780 run read 80.4 ppm at ff_hot with the old phase.
 
+The three flow rows are not from that run either. They come from `signoff sim signoff/amecolpitts.toml flow --samples 0`, which took the sequencer through the stock OpenROAD flow on sky130hd in 75 s of wall time and read the routed layout's slack with one corner's Liberty loaded at a time.
+
 Outside CI, `make phase-sweep` (doc/wakeup_phase_sweep.txt, commit 01f7794) found the latest READY at EN 19.05 ns after a rising edge of CLK_REF, where the wakeup bench now places EN, and `make crossings` (doc/crossings.txt, commit 01f7794) met every row at the four crossings of the ranges except the ready_fast stretch, with EN still 0.3 ns after a rising edge in its wakeup runs.
 
 ## Commands
@@ -72,6 +76,7 @@ Outside CI, `make phase-sweep` (doc/wakeup_phase_sweep.txt, commit 01f7794) foun
 | Command | What it does |
 |---|---|
 | `make wakeup` | the whole macro's wake-up at typical with the sequencer in the loop, printing its figures and writing `build/wakeup_envelope.png` |
+| `make flow` | the sequencer through OpenROAD on sky130hd, with its outputs in `build/flow`, printing the DRC count and the slack at the slow and fast corners |
 | `make layout` | vco_core's layout from Magic's device generators, in `build/gds/vco_core.gds` |
 | `make layout-plot` | a picture of that layout in `doc/vco_core_layout.png` |
 | `make test` | the tests and `signoff run` on every configuration in `signoff/`, as CI runs them |
