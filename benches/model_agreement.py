@@ -37,8 +37,7 @@ ENVELOPE_VTUNE = 0.2
 
 # driven runs: a 2 ns ramp, 4 ns at the first amplitude for the bias, then 4 ns at each further one,
 # each read over its last 4 carrier periods
-STAGES = (0.8, 1.1, 1.4, 1.7)
-BOOST_STAGES = (1.1, 1.4, 1.7, 2.0)
+STAGES = (0.8, 1.2, 1.6, 2.0)
 FIRST_STAGE = 6e-9
 STAGE = 4e-9
 RAMP = 0.5e-9
@@ -222,7 +221,7 @@ def main():
                                                f_small[index] * ratio, STAGES)
                     for index, (code, vtune) in enumerate(points)}
             boosted = pool.submit(driven, "driven_boost", ENVELOPE_CODE, ENVELOPE_VTUNE, 1,
-                                  f_small[0] * ratio, BOOST_STAGES)
+                                  f_small[0] * ratio, STAGES)
             found = {key: steady(job.result(), inductance, resistance, f_small[index] * ratio)
                      for index, (key, job) in enumerate(jobs.items())}
             boost_point = steady(boosted.result(), inductance, resistance, found[(0, BANK_VTUNE)].frequency)

@@ -8,7 +8,7 @@
 ikick tn tp pulse(0 10m 1.0025n 10p 10p 10p 1)
 
 .options klu
-.tran 5p 40n 0 5p
+.tran 5p 32n 0 5p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -20,7 +20,7 @@ foreach c 0 1 2 3 4 5 6 7
     alterparam vtune=$t
     reset
     save v(tp) v(tn) v(sp) v(sn) v(vt) v(xv.xbank.gp) v(xv.xbank.gn) v(xv.xbank.s0p) v(xv.xbank.s0n) v(xv.xbank.s1p) v(xv.xbank.s1n) v(xv.xbank.s2p) v(xv.xbank.s2n) v(xv.xbank.on0) v(xv.xbank.on1) v(xv.xbank.on2) v(xv.xtail.vbf)
-    tran 5p 40n 0 5p
+    tran 5p 32n 0 5p
     wrdata tuning_{$c}_{$t}.txt v(tp) v(tn) v(sp) v(sn) v(vt) v(xv.xbank.gp) v(xv.xbank.gn) v(xv.xbank.s0p) v(xv.xbank.s0n) v(xv.xbank.s1p) v(xv.xbank.s1n) v(xv.xbank.s2p) v(xv.xbank.s2n) v(xv.xbank.on0) v(xv.xbank.on1) v(xv.xbank.on2) v(xv.xtail.vbf)
     let run = run + 1
   end

@@ -9,8 +9,8 @@ from analysis.measure import read_wrdata, crossings, frequency, envelope, overla
 
 CODES = range(8)
 ENDS = (0.2, 1.6)
-WINDOW = (28e-9, 40e-9)
-HALVES = ((28e-9, 34e-9), (34e-9, 40e-9))
+WINDOW = (22e-9, 32e-9)
+HALVES = ((22e-9, 27e-9), (27e-9, 32e-9))
 UNITS = range(3)
 
 
