@@ -1,19 +1,26 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MODEL_CARDS ?=
+TRANSISTORS ?=
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all gmid rtl build layout layout-plot wakeup test pytest signoff phase-sweep crossings clean
+.PHONY: all gmid rtl model build layout layout-plot wakeup test pytest signoff phase-sweep crossings model-wakeups \
+	model-surface clean
 
 all: build
 
 gmid:
 	$(PYTHON) design/gmid.py
 
-rtl:
+rtl: model
 	bash tests/sequencer/run.sh
 
-build: gmid rtl
+model:
+	mkdir -p build/model
+	openvaf model/amecolpitts.va -o build/model/amecolpitts.osdi
+
+build: gmid rtl model
 
 # vco_core from Magic's device generators, placed and wired by gdstk
 layout:
@@ -42,6 +49,15 @@ phase-sweep: rtl layout
 # shortest benches at the crossings of the ranges, results into doc/crossings.txt
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py > doc/crossings.txt
+
+# the sequencer around the Verilog-A model, hundreds of seeded wake-ups, results into doc/model_wakeups.txt
+model-wakeups: rtl
+	$(PYTHON) tests/sequencer/model_bench.py --set long --record doc/model_wakeups.txt
+
+# the model over codes and VTUNE at each corner's card (MODEL_CARDS="tt=FILE ..." overrides the model bench's),
+# transistor points from a CSV in TRANSISTORS, results into doc/model_surface.txt and doc/model_surface.png
+model-surface: model
+	$(PYTHON) model/surface.py $(foreach card,$(MODEL_CARDS),--card $(card)) $(if $(TRANSISTORS),--transistors $(TRANSISTORS))
 
 clean:
 	rm -rf build

@@ -244,13 +244,23 @@ def planted_root(name, patch):
     root = RUN_DIR / name
     if root.exists():
         shutil.rmtree(root)
-    (root / "rtl").mkdir(parents=True)
+    for folder in ("rtl", "model", "tests/cases"):
+        (root / folder).mkdir(parents=True)
     shutil.copytree(ROOT / "tests" / "sequencer", root / "tests" / "sequencer")
-    for source in ("sequencer.sv", "sequencer_cosim.sv"):
-        shutil.copy(ROOT / "rtl" / source, root / "rtl" / source)
-    applied = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=root, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    for source in ("rtl/sequencer.sv", "rtl/sequencer_cosim.sv", "rtl/sequencer_cosim.spice", "model/amecolpitts.va",
+                   "tests/cases/model_tt.inc"):
+        shutil.copy(ROOT / source, root / source)
+    if patch:
+        applied = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=root,
+                                 capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
     return root / "tests" / "sequencer" / "run.sh"
+
+
+def model_failed(stdout):
+    found = re.findall(r"^model bench checks: (\d+) passed, (\d+) failed, \d+ unknown outputs$", stdout, re.MULTILINE)
+    assert len(found) == 1, stdout[-2000:]
+    return int(found[0][1])
 
 
 def test_run_fails_on_strobe_at_second_falling_edge():
@@ -258,6 +268,19 @@ def test_run_fails_on_strobe_at_second_falling_edge():
     assert result.returncode != 0
     failures, _, _, failed = bench_closing(result.stdout)
     assert failures == failed > 0
+    # the bench around the oscillator model sees it too
+    assert model_failed(result.stdout) > 0
+
+
+def test_run_fails_when_the_model_run_fails():
+    script = planted_root("broken_card", None)
+    card = script.parents[1] / "cases" / "model_tt.inc"
+    card.write_text(card.read_text().replace(" sigma_off=-0.4e9", ""))
+    result = run_bench(script)
+    assert result.returncode != 0
+    failures, _, _, failed = bench_closing(result.stdout)
+    assert failures == failed > 0
+    assert "FAIL model bench: no result" in result.stdout
 
 
 def test_run_fails_without_closing_line():

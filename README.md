@@ -76,11 +76,11 @@ Outside CI, `make phase-sweep` (doc/wakeup_phase_sweep.txt, commit 01f7794) foun
 | `make layout-plot` | a picture of that layout in `doc/vco_core_layout.png` |
 | `make test` | the tests and `signoff run` on every configuration in `signoff/`, as CI runs them |
 
-`make phase-sweep` moves EN over 8 phases of CLK_REF at typical and writes `doc/wakeup_phase_sweep.txt`, and `make crossings` runs the startup, negres, tuning, wakeup and powerdown benches at the four crossings of the ranges into `doc/crossings.txt`; both are recorded, and each took about 25 minutes while sharing the 8 cores with other runs. `make wakeup` and `make test` run on a fresh machine with no other set-up step, and `.ci/run` calls `make test`.
+`make phase-sweep` moves EN over 8 phases of CLK_REF at typical and writes `doc/wakeup_phase_sweep.txt`, and `make crossings` runs the startup, negres, tuning, wakeup and powerdown benches at the four crossings of the ranges into `doc/crossings.txt`; both are recorded, and each took about 25 minutes while sharing the 8 cores with other runs. `make model-wakeups` runs the sequencer around the Verilog-A model through 320 seeded wake-ups into `doc/model_wakeups.txt`, and `make model-surface` writes the model's frequency over codes and VTUNE at each corner's card into `doc/model_surface.txt` and `doc/model_surface.png` (doc/model.rst). `make wakeup` and `make test` run on a fresh machine with no other set-up step, and `.ci/run` calls `make test`.
 
 ## Tools
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with numpy, pytest, matplotlib and gdstk, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with numpy, pytest, matplotlib and gdstk, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Contents
 
@@ -88,6 +88,7 @@ The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen
 |---|---|
 | circuits/ | one subcircuit a file, with the reasons for the sizes beside the devices |
 | rtl/ | the sequencer and its co-simulation wrapper for ngspice |
+| model/ | the Verilog-A model of the oscillator, its card reader and its frequency surface script |
 | benches/ | ngspice decks and the scripts that turn their waveforms into figures |
 | design/ | the gm/ID table builder and the sizing script |
 | analysis/ | waveform measurements and the phase-noise estimator |
