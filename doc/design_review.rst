@@ -24,7 +24,7 @@ Plan review
      - Model parameters from small-signal runs miss the steady Colpitts capacitance by up to 5%.
      - high
      - Parameters come from a driven large-signal run at the steady amplitude.
-     - Pending, the model and its extraction test are not built.
+     - Row model_agreement at every corner, from the model bench, which drives the extracted core across its tank in amplitude stages with the tank's common mode free and never reads the transient frequencies it is compared with. The extraction is tested on a van der Pol conductance across a linear tank with a known steady point (tests/test_model_extract.py). The small-signal resonance sits 5 to 8% above the large-signal carrier on the drawn core, more than the plan's 5%.
    * - R3
      - A synchroniser and gating latency push the first strobe to 50 to 75 ns and the wake-up past its budget.
      - medium

@@ -1,7 +1,7 @@
 Oscillator model
 ================
 
-The Verilog-A module ``amecolpitts_vco`` (``model/amecolpitts.va``) stands in for the analog blocks of the macro in logic benches, and the model bench compares it with the transistors. It carries two states, the carrier's phase and its envelope, and its frequency follows the tank's capacitance over code, VTUNE and amplitude. OpenVAF compiles it to ``build/model/amecolpitts.osdi`` (``make model``), and ngspice loads that with ``pre_osdi``. An instance has an N prefix and names a ``.model`` card of type ``amecolpitts_vco``.
+The Verilog-A module ``amecolpitts_vco`` (``model/amecolpitts.va``) stands in for the analog blocks of the macro in logic benches, and the model bench compares it with the transistors. It carries two states, the carrier's phase and its envelope, and its frequency follows the tank's capacitance over code, VTUNE and amplitude. OpenVAF compiles it to ``build/model/amecolpitts.osdi`` (``make model``), and ngspice loads that with ``pre_osdi`` or an ``osdi`` line in ``.spiceinit``. An instance has an N prefix and names a ``.model`` card of type ``amecolpitts_vco``.
 
 Ports
 -----
@@ -40,7 +40,8 @@ Every capacitance is differential, between tank_p and tank_n, and the inductor l
 
 .. code-block:: text
 
-   c_total = c_core + dc_code(code) + dc_var(vtune) + c_load + c_amp·(a − a_ss)
+   c_total = c_core + dc_code(code) + dc_var(code, vtune) + c_load + c_amp·(a − a_ss)
+   dc_var  = dc_var_low(vtune) + (dc_var_high(vtune) − dc_var_low(vtune))·code/7
    ω0      = sqrt(1/(l_tank·c_total) − (r_tank/l_tank)²)
    δ       = −0.5·h_harm/(ω0·c_total)²
    dθ/dt   = f = ω0·(1 + δ)/(2π)
@@ -49,14 +50,14 @@ Every capacitance is differential, between tank_p and tank_n, and the inductor l
    a_noise = sqrt(2·k·T/c_total)
    da/dt   = σ(a)·a − (1 − p)·σ_off·a_noise
 
-δ is Groszkowski's harmonic shift. dc_var is linear between the eight points VTUNE = 0.2, 0.4, … 1.6 V and flat beyond them. p and b are the smooth levels of pwr and boost, and T is the simulator's temperature.
+δ is Groszkowski's harmonic shift. dc_var_low and dc_var_high are the varactor's change from VTUNE 0.2 V at codes 0 and 7, each linear between the eight points VTUNE = 0.2, 0.4, … 1.6 V and flat beyond them. The varactor is taken at two codes because its capacitance is averaged over the swing, and the steady amplitude grows with the code. p and b are the smooth levels of pwr and boost, and T is the simulator's temperature.
 
 An envelope of zero would never grow. The last term holds a at the tank's thermal amplitude a_noise in power-down, where a settles to it at σ_off, and vanishes with the tails on, so the growth from the floor runs at σ_on or σ_boost. At the operating point θ is 0 and a takes its steady value, a_noise, a_ss or a_boost by pwr and boost, so a deck may start with the tails on.
 
 Parameters
 ----------
 
-Every parameter of the table must be on the card, and a card that leaves one out stops the run, because the card is written by the extraction bench. The typical values are those of ``tests/cases/model_tt.inc``.
+Every parameter of the table must be on the card, and a card that leaves one out stops the run, because the card is written by the model bench. The typical values are those of ``tests/cases/model_tt.inc``, the model bench's card at tt.
 
 .. list-table::
    :header-rows: 1
@@ -71,39 +72,39 @@ Every parameter of the table must be on the card, and a card that leaves one out
      - tank inductor and its series loss
    * - c_core
      - F
-     - 1.05e-12
-     - capacitance at code 0, VTUNE 0.2 V and a_ss, less c_load
+     - 1.093e-12
+     - core with its bank, varactor and buffer at code 0, VTUNE 0.2 V and a_ss
    * - c_load
      - F
-     - 0.05e-12
-     - detector, buffer and wiring
+     - 2.5e-15
+     - envelope detector on the tank
    * - c_amp
      - F/V
-     - 0
-     - change of the core's capacitance with amplitude
+     - 28e-15
+     - change of the core's capacitance with amplitude, mean over codes at VTUNE 0.2 V
    * - h_harm
      - S²
-     - 0
-     - harmonic content for Groszkowski's shift
+     - 9.6e-8
+     - odd harmonic currents of the core for Groszkowski's shift, mean over codes
    * - dc_code1 … dc_code7
      - F
-     - −k·44.5e-15
-     - change from code 0
-   * - dc_var1 … dc_var8
+     - −37.5e-15 to −307.5e-15
+     - change from code 0 at VTUNE 0.2 V
+   * - dc_var_low1 … dc_var_low8, dc_var_high1 … dc_var_high8
      - F
-     - 0 falling to −140e-15
-     - change from the varactor's value at the VTUNE points
+     - 0 falling to −139.6e-15 and −132.6e-15
+     - change from VTUNE 0.2 V at the VTUNE points, at code 0 and code 7
    * - a_ss, a_boost
      - V
-     - 1.1, 1.6
-     - steady amplitude without and with boost
+     - 1.121, 1.179
+     - steady amplitude at code 0 and VTUNE 0.2 V, without and with boost
    * - sigma_on, sigma_boost
      - 1/s
-     - 1.5e9, 3e9
+     - 2.67e9, 2.76e9
      - small-signal growth rate with the tails on and with boost, positive
    * - sigma_off
      - 1/s
-     - −0.4e9
+     - −0.94e9
      - decay rate with the tails off, negative
    * - v_cm, v_logic
      - V
@@ -111,6 +112,33 @@ Every parameter of the table must be on the card, and a card that leaves one out
      - common mode of the carrier, threshold of the logic inputs
 
 The instance parameter ``steps_per_cycle`` (default 32) bounds the time step to that fraction of a carrier cycle, because the phase alone sets no step. A bench that never reads the carrier gives it 0 and runs about five times faster.
+
+Extraction
+----------
+
+The model bench (``benches/model_agreement.py``) writes the card at each corner from block runs of the extracted core in the same signoff run, and never from the free-running frequencies that it compares the model with.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+   * - l_tank, r_tank
+     - the tank inductor alone, small-signal impedance at 2.44 GHz
+   * - c_core, dc_code, c_amp, h_harm
+     - the core driven by one floating source across its tank at a fixed frequency, in stages of 0.8, 1.2, 1.6 and 2 V, each code at VTUNE 0.2 V
+   * - dc_var_low, dc_var_high
+     - the same drive at codes 0 and 7, at each VTUNE point
+   * - c_load
+     - the envelope detector's current in the same runs
+   * - a_ss, a_boost
+     - the amplitude where the core's conductance meets the detector's and the inductor's loss, code 0 at VTUNE 0.2 V, with BOOST low and high
+   * - sigma_on, sigma_boost, sigma_off
+     - the negres bench's small-signal conductances at code 0 and VTUNE 0.2 V, with the tails on, with boost, and with IREF at zero and the bank biased, over twice the small-signal capacitance
+
+The inductor stays in place during the drive, so the tank's common mode moves and carries its second harmonic as it does in oscillation. Each block is read through its own ammeters. A stage is read over its last four carrier periods. The steady amplitude comes from a quadratic through the three stages nearest the zero of the net conductance, and the capacitance and harmonic content are read there. The fundamental of the core's current gives its capacitance, and the third, fifth and seventh harmonics give h_harm = Σ n/(n²−1)·|I_n|²/|V_1|². The core's capacitance depends on the drive frequency, so a probe at code 0 driven at its small-signal resonance sets the ratio of the large-signal carrier to that resonance, and every run is driven at its own small-signal resonance times that ratio.
+
+The model is then run at every code at VTUNE 1.6 V and compared with the transistors' free-running carrier, started from the active operating point and read from 22 to 32 ns. The worst error is the figure of the row model_agreement, and each run's drift between the halves of its window is printed beside it.
 
 Checks
 ------

@@ -31,15 +31,23 @@ module amecolpitts_vco(tank_p, tank_n, env, code0, code1, code2, vtune, pwr, boo
     parameter real dc_code6 = -267.0e-15;
     parameter real dc_code7 = -311.5e-15;
 
-    // varactor at vtune 0.2, 0.4, ... 1.6 V
-    parameter real dc_var1 = 0;
-    parameter real dc_var2 = -20e-15;
-    parameter real dc_var3 = -40e-15;
-    parameter real dc_var4 = -60e-15;
-    parameter real dc_var5 = -80e-15;
-    parameter real dc_var6 = -100e-15;
-    parameter real dc_var7 = -120e-15;
-    parameter real dc_var8 = -140e-15;
+    // varactor at vtune 0.2, 0.4, ... 1.6 V, change from 0.2 V, at code 0 and at code 7
+    parameter real dc_var_low1 = 0e-15;
+    parameter real dc_var_low2 = -20e-15;
+    parameter real dc_var_low3 = -40e-15;
+    parameter real dc_var_low4 = -60e-15;
+    parameter real dc_var_low5 = -80e-15;
+    parameter real dc_var_low6 = -100e-15;
+    parameter real dc_var_low7 = -120e-15;
+    parameter real dc_var_low8 = -140e-15;
+    parameter real dc_var_high1 = 0e-15;
+    parameter real dc_var_high2 = -19e-15;
+    parameter real dc_var_high3 = -38e-15;
+    parameter real dc_var_high4 = -57e-15;
+    parameter real dc_var_high5 = -76e-15;
+    parameter real dc_var_high6 = -95e-15;
+    parameter real dc_var_high7 = -114e-15;
+    parameter real dc_var_high8 = -133e-15;
 
     // envelope
     parameter real a_ss = 1.1 from (0:inf);
@@ -55,9 +63,9 @@ module amecolpitts_vco(tank_p, tank_n, env, code0, code1, code2, vtune, pwr, boo
     // carrier sampling, a simulation setting and no part of the card
     (* type = "instance" *) parameter real steps_per_cycle = 32 from [0:inf);
 
-    integer code;
+    integer code, segment;
     real vt, p, b, a;
-    real dc_code, dc_var, c_total, w0, delta, f;
+    real dc_code, dc_var, low, high, fraction, c_total, w0, delta, f;
     real sigma, a_noise, noise_term, a_steady;
 
     analog begin
@@ -75,14 +83,22 @@ module amecolpitts_vco(tank_p, tank_n, env, code0, code1, code2, vtune, pwr, boo
         if (!$param_given(dc_code5)) $fatal(1, "amecolpitts_vco: dc_code5 missing from the model card");
         if (!$param_given(dc_code6)) $fatal(1, "amecolpitts_vco: dc_code6 missing from the model card");
         if (!$param_given(dc_code7)) $fatal(1, "amecolpitts_vco: dc_code7 missing from the model card");
-        if (!$param_given(dc_var1)) $fatal(1, "amecolpitts_vco: dc_var1 missing from the model card");
-        if (!$param_given(dc_var2)) $fatal(1, "amecolpitts_vco: dc_var2 missing from the model card");
-        if (!$param_given(dc_var3)) $fatal(1, "amecolpitts_vco: dc_var3 missing from the model card");
-        if (!$param_given(dc_var4)) $fatal(1, "amecolpitts_vco: dc_var4 missing from the model card");
-        if (!$param_given(dc_var5)) $fatal(1, "amecolpitts_vco: dc_var5 missing from the model card");
-        if (!$param_given(dc_var6)) $fatal(1, "amecolpitts_vco: dc_var6 missing from the model card");
-        if (!$param_given(dc_var7)) $fatal(1, "amecolpitts_vco: dc_var7 missing from the model card");
-        if (!$param_given(dc_var8)) $fatal(1, "amecolpitts_vco: dc_var8 missing from the model card");
+        if (!$param_given(dc_var_low1)) $fatal(1, "amecolpitts_vco: dc_var_low1 missing from the model card");
+        if (!$param_given(dc_var_low2)) $fatal(1, "amecolpitts_vco: dc_var_low2 missing from the model card");
+        if (!$param_given(dc_var_low3)) $fatal(1, "amecolpitts_vco: dc_var_low3 missing from the model card");
+        if (!$param_given(dc_var_low4)) $fatal(1, "amecolpitts_vco: dc_var_low4 missing from the model card");
+        if (!$param_given(dc_var_low5)) $fatal(1, "amecolpitts_vco: dc_var_low5 missing from the model card");
+        if (!$param_given(dc_var_low6)) $fatal(1, "amecolpitts_vco: dc_var_low6 missing from the model card");
+        if (!$param_given(dc_var_low7)) $fatal(1, "amecolpitts_vco: dc_var_low7 missing from the model card");
+        if (!$param_given(dc_var_low8)) $fatal(1, "amecolpitts_vco: dc_var_low8 missing from the model card");
+        if (!$param_given(dc_var_high1)) $fatal(1, "amecolpitts_vco: dc_var_high1 missing from the model card");
+        if (!$param_given(dc_var_high2)) $fatal(1, "amecolpitts_vco: dc_var_high2 missing from the model card");
+        if (!$param_given(dc_var_high3)) $fatal(1, "amecolpitts_vco: dc_var_high3 missing from the model card");
+        if (!$param_given(dc_var_high4)) $fatal(1, "amecolpitts_vco: dc_var_high4 missing from the model card");
+        if (!$param_given(dc_var_high5)) $fatal(1, "amecolpitts_vco: dc_var_high5 missing from the model card");
+        if (!$param_given(dc_var_high6)) $fatal(1, "amecolpitts_vco: dc_var_high6 missing from the model card");
+        if (!$param_given(dc_var_high7)) $fatal(1, "amecolpitts_vco: dc_var_high7 missing from the model card");
+        if (!$param_given(dc_var_high8)) $fatal(1, "amecolpitts_vco: dc_var_high8 missing from the model card");
         if (!$param_given(a_ss)) $fatal(1, "amecolpitts_vco: a_ss missing from the model card");
         if (!$param_given(a_boost)) $fatal(1, "amecolpitts_vco: a_boost missing from the model card");
         if (!$param_given(sigma_on)) $fatal(1, "amecolpitts_vco: sigma_on missing from the model card");
@@ -110,25 +126,27 @@ module amecolpitts_vco(tank_p, tank_n, env, code0, code1, code2, vtune, pwr, boo
             default: dc_code = 0;
         endcase
 
-        // varactor, piecewise linear, flat beyond the ends
-        if (vt <= 0.2)
-            dc_var = dc_var1;
-        else if (vt <= 0.4)
-            dc_var = dc_var1 + (dc_var2 - dc_var1) * (vt - 0.2) / 0.2;
-        else if (vt <= 0.6)
-            dc_var = dc_var2 + (dc_var3 - dc_var2) * (vt - 0.4) / 0.2;
-        else if (vt <= 0.8)
-            dc_var = dc_var3 + (dc_var4 - dc_var3) * (vt - 0.6) / 0.2;
-        else if (vt <= 1.0)
-            dc_var = dc_var4 + (dc_var5 - dc_var4) * (vt - 0.8) / 0.2;
-        else if (vt <= 1.2)
-            dc_var = dc_var5 + (dc_var6 - dc_var5) * (vt - 1.0) / 0.2;
-        else if (vt <= 1.4)
-            dc_var = dc_var6 + (dc_var7 - dc_var6) * (vt - 1.2) / 0.2;
-        else if (vt <= 1.6)
-            dc_var = dc_var7 + (dc_var8 - dc_var7) * (vt - 1.4) / 0.2;
-        else
-            dc_var = dc_var8;
+        // varactor, piecewise linear in VTUNE and flat beyond the ends, then linear in code, because the
+        // swing-averaged capacitance falls as the steady amplitude grows with the code
+        segment = floor((vt - 0.2) / 0.2);
+        if (segment < 0) begin
+            segment = 0;
+            fraction = 0;
+        end else if (segment > 6) begin
+            segment = 6;
+            fraction = 1;
+        end else
+            fraction = (vt - 0.2) / 0.2 - segment;
+        case (segment)
+            0: begin low = dc_var_low1 + (dc_var_low2 - dc_var_low1) * fraction; high = dc_var_high1 + (dc_var_high2 - dc_var_high1) * fraction; end
+            1: begin low = dc_var_low2 + (dc_var_low3 - dc_var_low2) * fraction; high = dc_var_high2 + (dc_var_high3 - dc_var_high2) * fraction; end
+            2: begin low = dc_var_low3 + (dc_var_low4 - dc_var_low3) * fraction; high = dc_var_high3 + (dc_var_high4 - dc_var_high3) * fraction; end
+            3: begin low = dc_var_low4 + (dc_var_low5 - dc_var_low4) * fraction; high = dc_var_high4 + (dc_var_high5 - dc_var_high4) * fraction; end
+            4: begin low = dc_var_low5 + (dc_var_low6 - dc_var_low5) * fraction; high = dc_var_high5 + (dc_var_high6 - dc_var_high5) * fraction; end
+            5: begin low = dc_var_low6 + (dc_var_low7 - dc_var_low6) * fraction; high = dc_var_high6 + (dc_var_high7 - dc_var_high6) * fraction; end
+            default: begin low = dc_var_low7 + (dc_var_low8 - dc_var_low7) * fraction; high = dc_var_high7 + (dc_var_high8 - dc_var_high7) * fraction; end
+        endcase
+        dc_var = low + (high - low) * code / 7.0;
 
         // frequency, with Groszkowski's harmonic shift
         c_total = c_core + dc_code + dc_var + c_load + c_amp * (a - a_ss);

@@ -11,7 +11,7 @@ VTUNE_POINTS = np.array([0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6])
 PARAMETERS = (
     ["l_tank", "r_tank", "c_core", "c_load", "c_amp", "h_harm"]
     + [f"dc_code{k}" for k in range(1, 8)]
-    + [f"dc_var{k}" for k in range(1, 9)]
+    + [f"dc_var_{side}{k}" for side in ("low", "high") for k in range(1, 9)]
     + ["a_ss", "a_boost", "sigma_on", "sigma_boost", "sigma_off", "v_cm", "v_logic"]
 )
 
@@ -67,14 +67,15 @@ def code_capacitance(card, code):
     return 0.0 if code == 0 else card[f"dc_code{code}"]
 
 
-def varactor_capacitance(card, vtune):
-    values = [card[f"dc_var{k}"] for k in range(1, 9)]
-    return float(np.interp(vtune, VTUNE_POINTS, values))
+def varactor_capacitance(card, code, vtune):
+    low, high = (float(np.interp(vtune, VTUNE_POINTS, [card[f"dc_var_{side}{k}"] for k in range(1, 9)]))
+                 for side in ("low", "high"))
+    return low + (high - low) * code / 7
 
 
 def total_capacitance(card, code, vtune, amplitude=None):
     amplitude = card["a_ss"] if amplitude is None else amplitude
-    return (card["c_core"] + code_capacitance(card, code) + varactor_capacitance(card, vtune) + card["c_load"]
+    return (card["c_core"] + code_capacitance(card, code) + varactor_capacitance(card, code, vtune) + card["c_load"]
             + card["c_amp"] * (amplitude - card["a_ss"]))
 
 

@@ -168,13 +168,19 @@ def test_envelope_rates(osdi):
 def broken_cards():
     text = CARD.read_text()
     lines = text.splitlines()
+
+    def value(name, replacement):
+        changed = re.sub(rf"\b{name}=\S+", replacement, text, count=1)
+        assert changed != text, name
+        return changed
+
     return {
-        "missing": text.replace(" r_tank=7.67", ""),
+        "missing": value("r_tank", ""),
         "misspelled": text.replace("sigma_off=", "sigma_of="),
-        "not a number": text.replace("dc_var5=-80e-15", "dc_var5=abc"),
-        "no value": text.replace("a_boost=1.6", "a_boost="),
-        "cut short": "\n".join(lines[:4]) + "\n",
-        "out of range": text.replace("sigma_off=-0.4e9", "sigma_off=0.4e9"),
+        "not a number": value("dc_var_low5", "dc_var_low5=abc"),
+        "no value": value("a_boost", "a_boost="),
+        "cut short": "\n".join(lines[:5]) + "\n",
+        "out of range": value("sigma_off", "sigma_off=0.4e9"),
         "unknown name": text.replace("v_logic=0.9", "v_logic=0.9 q_tank=10"),
     }
 
