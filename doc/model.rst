@@ -134,7 +134,7 @@ The model bench (``benches/model_agreement.py``) writes the card at each corner 
    * - a_ss, a_boost
      - the amplitude where the core's conductance meets the detector's and the inductor's loss, code 0 at VTUNE 0.2 V, with BOOST low and high
    * - sigma_on, sigma_boost, sigma_off
-     - the negres bench's small-signal conductances at code 0 and VTUNE 0.2 V, with the tails on, with boost, and with IREF at zero and the bank biased, over twice the small-signal capacitance
+     - small-signal conductances by the negres bench's method at code 0 and VTUNE 0.2 V, with the tails on, with boost, and with IREF at zero and the bank biased, over twice the small-signal capacitance
 
 The inductor stays in place during the drive, so the tank's common mode moves and carries its second harmonic as it does in oscillation. Each block is read through its own ammeters. A stage is read over its last four carrier periods. The steady amplitude comes from a quadratic through the three stages nearest the zero of the net conductance, and the capacitance and harmonic content are read there. The fundamental of the core's current gives its capacitance, and the third, fifth and seventh harmonics give h_harm = Σ n/(n²−1)·|I_n|²/|V_1|². The core's capacitance depends on the drive frequency, so a probe at code 0 driven at its small-signal resonance sets the ratio of the large-signal carrier to that resonance, and every run is driven at its own small-signal resonance times that ratio.
 
