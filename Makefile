@@ -58,9 +58,12 @@ crossings: rtl layout
 model-wakeups: rtl
 	$(PYTHON) tests/sequencer/model_bench.py --set long --record doc/model_wakeups.txt
 
-# the model over codes and VTUNE at each corner's card (MODEL_CARDS="tt=FILE ..." overrides the model bench's),
+# the model over codes and VTUNE at each corner's card, from a run of the model bench unless MODEL_CARDS="tt=FILE ..." names them,
 # transistor points from a CSV in TRANSISTORS, results into doc/model_surface.txt and doc/model_surface.png
 model-surface: model
+ifeq ($(MODEL_CARDS),)
+	$(SIGNOFF) sim signoff/amecolpitts.toml model --samples 0
+endif
 	$(PYTHON) model/surface.py $(foreach card,$(MODEL_CARDS),--card $(card)) $(if $(TRANSISTORS),--transistors $(TRANSISTORS))
 
 clean:

@@ -85,7 +85,7 @@ Outside CI, `make phase-sweep` (doc/wakeup_phase_sweep.txt, commit 01f7794) foun
 
 ## Tools
 
-The project needs ngspice with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with numpy, pytest, matplotlib and gdstk, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Magic, Netgen and KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, bc and GNU time for the flow script, Python 3 with numpy, pytest, matplotlib and gdstk, the SKY130 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Contents
 
@@ -93,7 +93,8 @@ The project needs ngspice with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog
 |---|---|
 | circuits/ | one subcircuit a file, with the reasons for the sizes beside the devices |
 | rtl/ | the sequencer and its co-simulation wrapper for ngspice |
-| model/ | the Verilog-A model of the oscillator, its card reader and its frequency surface script |
+| model/ | the Verilog-A model of the oscillator, its parameter extraction, its card reader and its frequency surface script |
+| flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
 | benches/ | ngspice decks and the scripts that turn their waveforms into figures |
 | design/ | the gm/ID table builder and the sizing script |
 | analysis/ | waveform measurements and the phase-noise estimator |
