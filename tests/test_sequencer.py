@@ -275,7 +275,9 @@ def test_run_fails_on_strobe_at_second_falling_edge():
 def test_run_fails_when_the_model_run_fails():
     script = planted_root("broken_card", None)
     card = script.parents[1] / "cases" / "model_tt.inc"
-    card.write_text(card.read_text().replace(" sigma_off=-0.4e9", ""))
+    text = card.read_text()
+    card.write_text(re.sub(r" sigma_off=\S+", "", text, count=1))
+    assert card.read_text() != text
     result = run_bench(script)
     assert result.returncode != 0
     failures, _, _, failed = bench_closing(result.stdout)
