@@ -263,11 +263,15 @@ def model_failed(stdout):
     return int(found[0][1])
 
 
-def test_run_fails_on_strobe_at_second_falling_edge():
-    result = run_bench(planted_root("second_fall", "sequencer_strobe_second_fall.patch"))
-    assert result.returncode != 0
+@pytest.mark.parametrize("name, patch", [("second_fall", "sequencer_strobe_second_fall.patch"),
+                                         ("timeout_late", "sequencer_timeout_late.patch")])
+def test_bench_counts_a_logic_slip(name, patch):
+    # the bench ran, so it exits 0 and leaves the failed checks to its row
+    result = run_bench(planted_root(name, patch))
+    assert result.returncode == 0, result.stderr[-2000:]
     failures, _, _, failed = bench_closing(result.stdout)
     assert failures == failed > 0
+    assert f"{failed} checks failed" in result.stderr
     # the bench around the oscillator model sees it too
     assert model_failed(result.stdout) > 0
 

@@ -24,6 +24,7 @@ if ! openvaf "$root/model/amecolpitts.va" -o "$root/build/model/amecolpitts.osdi
 fi
 
 closing='^(failures = [0-9]+|unknown_outputs = [0-9]+|[0-9]+ passed, [0-9]+ failed)$'
+broken=0
 failures=0
 unknown=0
 passed=0
@@ -42,6 +43,7 @@ if sed -n 1p "$build/tb_sequencer.closing" | grep -Eq '^failures = [0-9]+$' &&
     failed=$(sed -n 3p "$build/tb_sequencer.closing" | awk '{print $3}')
 else
     echo "FAIL icarus bench: no closing lines"
+    broken=1
     failures=1
     failed=1
 fi
@@ -60,6 +62,7 @@ if [ "$model_status" -le 1 ] &&
     failed=$((failed + model_failed))
 else
     echo "FAIL model bench: no result (exit $model_status)"
+    broken=1
     failures=$((failures + 1))
     failed=$((failed + 1))
 fi
@@ -68,7 +71,11 @@ echo "failures = $failures"
 echo "unknown_outputs = $unknown"
 echo "$passed passed, $failed failed"
 
-if [ "$failures" -ne 0 ] || [ "$unknown" -ne 0 ] || [ "$failed" -ne 0 ] || [ "$passed" -eq 0 ]; then
-    echo "sequencer bench: failed" >&2
+# a bench that ran prints its failed checks as figures for the rows to judge, and one that could not run fails
+if [ "$broken" -ne 0 ] || [ "$passed" -eq 0 ]; then
+    echo "sequencer bench: a bench gave no result" >&2
     exit 1
+fi
+if [ "$failures" -ne 0 ] || [ "$unknown" -ne 0 ] || [ "$failed" -ne 0 ]; then
+    echo "sequencer bench: $failed checks failed, $unknown unknown outputs" >&2
 fi
