@@ -1,9 +1,9 @@
 amecolpitts datasheet
 =====================
 
-amecolpitts is a 2.4 GHz differential Colpitts VCO for SKY130 at 1.8 V. Each nfet of the core has its gate on the opposite drain, and the carrier is taken at the sources into an AC-coupled source-coupled buffer that drives a mixer switch pair. A 3-bit MIM bank sets the band and a pfet varactor tunes within it. At enable the tail runs about 7% above nominal until the envelope detector trips on a strobe, the tail filter's bypass opens on the next rising edge of the reference, and READY rises one edge after that.
+amecolpitts is a 2.4 GHz differential Colpitts VCO for SKY130 at 1.8 V. Each nfet of the core has its gate on the opposite drain, and the carrier is taken at the sources into an AC-coupled source-coupled buffer that drives a mixer switch pair. A 3-bit MIM bank sets the band and a pfet varactor tunes within it. At enable the tail runs about 7% above nominal until the envelope detector trips on a strobe, the tail filter's bypass opens on the next rising edge of the reference, and READY rises one edge after that. A Verilog-A model of the oscillator (doc/model.rst) stands in for the analog blocks in logic benches and in records too long for CI.
 
-Every figure in this datasheet comes from one run, `bash .ci/run` on a clean clone at commit ec07780, unless its table says otherwise. vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted with capacitance only; the inductor, detector, latch, buffer and kit cells from their schematics. The phase noise is an estimate from the impulse sensitivity function, since ngspice has no periodic noise analysis.
+Every figure in this datasheet comes from one run, ``bash .ci/run`` on a clean clone at commit e887fa0, unless its table says otherwise. It ended SIGNOFF PASS for signoff/amecolpitts.toml and signoff/vco_core.toml, with nothing pending, in 38 minutes on 8 cores. vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted with capacitance only, and the inductor, detector, latch, buffer and kit cells from their schematics. The Source column says which figures come from the model or from the sequencer's logic and flow. The phase noise is an estimate from the impulse sensitivity function, because ngspice has no periodic noise analysis.
 
 Pins
 ----
@@ -75,7 +75,7 @@ Wake-up sequence
 Results
 -------
 
-.. list-table:: Figures from ``signoff run signoff/amecolpitts.toml`` at commit ec07780, extracted core
+.. list-table:: Figures from ``signoff run signoff/amecolpitts.toml`` at commit e887fa0
    :header-rows: 1
 
    * - Parameter
@@ -85,6 +85,7 @@ Results
      - ss_cold
      - ff_hot
      - Limit
+     - Source
    * - code 0, lowest frequency (GHz)
      - VTUNE 0.2 V
      - 2.1352
@@ -92,27 +93,39 @@ Results
      - 2.0406
      - 2.2379
      - at most 2.33
+     - extracted core
    * - code 7, highest frequency (GHz)
      - VTUNE 1.6 V
      - 2.7656
-     - 2.6566
+     - 2.6567
      - 2.7043
      - 2.8329
      - at least 2.55
+     - extracted core
    * - least overlap of adjacent codes (MHz)
-     - over VTUNE
+     - between the VTUNE ends
      - 112.9
-     - 67.9
+     - 68.0
      - 110.0
      - 121.6
      - at least 0
+     - extracted core
    * - steady differential amplitude (mV peak)
-     - least over codes and VTUNE
+     - least over codes and VTUNE ends
      - 1116
      - 945
      - 894
      - 1300
      - at least 300
+     - extracted core
+   * - model frequency error (%)
+     - worst of the 8 codes at VTUNE 1.6 V
+     - 0.209
+     - 0.253
+     - 0.200
+     - 0.232
+     - at most 1
+     - model against extracted core
    * - wake-up, EN to within 10% (ns)
      - code 0, VTUNE 0.2 V, worse of two wake-ups
      - 34.05
@@ -120,6 +133,7 @@ Results
      - 45.25
      - 28.93
      - at most 150
+     - extracted core
    * - EN to READY (ns)
      - the same runs, EN 19.05 ns after a CLK_REF rising edge
      - 106.33
@@ -127,13 +141,15 @@ Results
      - 106.42
      - 81.30
      - at most 150 (project row)
+     - extracted core
    * - carrier within (ppm), 200 ns from READY
-     - settling bench alone after ec07780, VTUNE 0.2 V and 0.9 V at the earliest READY
+     - VTUNE 0.2 V and 0.9 V at the earliest READY
      - 63.9
      - 40.6
      - 36.8
      - 90.9
      - at most 100 (project row)
+     - extracted core
    * - LO at the mixer gates (mV peak, differential)
      - after READY
      - 678.2
@@ -141,6 +157,7 @@ Results
      - 584.4
      - 626.7
      - at least 300
+     - extracted core
    * - active power, boost off (mW)
      - VDD, VDDD and IREF
      - 12.91
@@ -148,6 +165,7 @@ Results
      -
      -
      - at most 21 at tt
+     - extracted core
    * - power-down current (uA)
      - EN low, CLK_REF running
      -
@@ -155,6 +173,15 @@ Results
      -
      - 2.73
      - at most 5
+     - extracted core
+   * - negative conductance over loss
+     - worst of codes 0 and 7 at both VTUNE ends
+     -
+     - 3.04
+     -
+     -
+     - at least 1.5
+     - extracted core
    * - phase noise at 1 MHz (dBc/Hz), estimate
      - 2.44 GHz
      - -111.76
@@ -162,17 +189,57 @@ Results
      -
      -
      - at most -108 at ss_hot
+     - extracted core
 
-The power-down current at ff_hot is 1.99 uA from VDD, 0.45 uA from VDDD and 0.29 uA through IREF. The six mismatch samples of the wake-up at tt gave 30.59 to 36.77 ns. Ten mismatch samples of code 3 at VTUNE 0.9 V gave a frequency spread of 1.74 MHz (one sigma) and an amplitude imbalance of -0.098 to -0.062%. The EN phase sweep at tt (doc/wakeup_phase_sweep.txt) gave READY from 84.45 to 106.33 ns and the envelope within 10% from 34.00 to 34.73 ns over 8 phases. The crossings of the ranges (doc/crossings.txt) met every row.
+The six mismatch samples of the wake-up at tt gave 30.59 to 36.77 ns. The EN phase sweep at tt (doc/wakeup_phase_sweep.txt, commit 01f7794) gave READY from 84.45 to 106.33 ns and the envelope within 10% from 34.00 to 34.73 ns over 8 phases, and the crossings of the ranges (doc/crossings.txt, commit 01f7794) met every row. The ready_fast stretch row (75 ns) is missed by 31 ns, because READY waits one more edge of the reference for the tail filter's bypass to settle.
 
-The phase-noise estimate is 88% (tt, code 4, VTUNE 0.87 V) and 86% (ss_hot, code 5, VTUNE 0.78 V) flicker noise of the tail current, which reaches the carrier through its common-mode sensitivity, +32.2 and +38.3 MHz/mA in the estimator against +33.1 and +39.0 MHz/mA from a direct injection of equal currents into both sources. The tank network's loss noise is 3.5 and 4.6%, the pair's channel and flicker noise 4.4 and 4.0%, and the tail's white noise 3.8 and 5.0%. The legs' filter cut the tail's current noise at 1 MHz from 5.9e-19 to 8.8e-21 A^2/Hz on the schematic tail (design notes, Tail flicker).
+The sequencer's rows:
+
+.. list-table:: Logic and flow figures from the same run
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Source
+   * - sequencer bench, failed checks
+     - 0 of 6691 (3217 in Icarus, 3474 around the model in ngspice)
+     - 0
+     - Icarus and the model
+   * - outputs unknown after reset
+     - 0
+     - 0
+     - Icarus
+   * - violations after detailed routing
+     - 0
+     - 0
+     - OpenROAD
+   * - setup and hold slack, slow (ss_100C_1v60), 5% derate
+     - 8.758 ns and 0.868 ns
+     - at least 0
+     - OpenROAD
+   * - setup and hold slack, fast (ff_n40C_1v95), 5% derate
+     - 10.118 ns and 0.237 ns
+     - at least 0
+     - OpenROAD
+
+The sequencer synthesises to 30 cells (357 um2) and is placed and routed in a 38.5 um square. Its 40 MHz clock uses both edges, EN is an asynchronous reset whose release cannot meet a clock edge, and TRIP is sampled on the falling edge after a strobe (flow/sequencer.sdc). The slack is read on the routed layout with one corner's Liberty at a time, with the flow's nominal RC at both.
+
+Frequency against code and VTUNE
+--------------------------------
+
+.. image:: model_surface.png
+
+The Verilog-A model at every code over VTUNE in 0.05 V steps, with the cards that the model bench extracted at each corner in the run at commit e887fa0, and the tuning bench's points of the same run at both ends of VTUNE (``make model-surface``, doc/model_surface.txt). The model lies within 0.25% of those points at every corner (0.21% at tt), and at VTUNE 1.6 V they are the same runs as the model bench's own comparison. Its worst codes are 4 and 5 at the high end of VTUNE, where the varactor is interpolated between codes 0 and 7.
+
+At ss_hot the frequency peaks near VTUNE 1.2 V (code 0) to 1.4 V (code 7) and falls by about 0.75% to 1.6 V. A transistor run at code 7 and 1.3 V gave 2.6791 GHz against the model's 2.6780 GHz, so the fall is the circuit's. The tuning gain therefore changes sign near the top of the range at the slow, hot corner, and a loop that needs a monotonic VCO should keep VTUNE below 1.2 V there, where every code still overlaps its neighbour by at least 80 MHz (model). The band rows read the ends of VTUNE, so they are not affected.
 
 Start-up margin and the cost of boost
 -------------------------------------
 
 With BOOST held low, the core's small-signal negative conductance is 3.04 times the tank's loss at its worst (code 0, VTUNE 0.2 V, ss_hot, at least 1.5). The startup bench, one run with BOOST held low and one with it held high:
 
-.. list-table:: startup bench at commit ec07780, extracted core, 10% settling from PWR
+.. list-table:: startup bench at commit e887fa0, extracted core, 10% settling from PWR
    :header-rows: 1
 
    * - Corner
@@ -206,12 +273,28 @@ With BOOST held low, the core's small-signal negative conductance is 3.04 times 
      - 17.25
      - +4.9%
 
-Boost buys 0.3 to 0.4 ns at tt, ss_hot and ss_cold, costs 0.3 ns at ff_hot, and costs 0.2 to 0.5 mW while it is on, until the release about 63 ns after EN. Its legs are kept small so that the boosted amplitude stays inside the 10% band, and the wake-up is set by the carrier's growth.
+Boost buys 0.3 to 0.4 ns at tt, ss_hot and ss_cold, costs 0.3 ns at ff_hot, and costs 0.2 to 0.5 mW while it is on, until the release about 69 ns after EN. Its legs are kept small so that the boosted amplitude stays inside the 10% band, and the wake-up is set by the carrier's growth.
+
+Wake-up and frequency settling
+------------------------------
+
+.. image:: wakeup_envelope.png
+
+The second wake-up at tt, after a 50 ns sleep, made by ``benches/plot_wakeup.py`` from the wakeup bench of the run at commit e887fa0. BOOST falls at 69.0 ns, the bypass opens at 81.5 ns and READY rises at 106.3 ns after EN.
+
+.. image:: frequency_settling.png
+
+The carrier in 10 ns windows over 200 ns from READY against the same circuit's settled carrier, made by ``benches/plot_settling.py`` from the settling bench of the same run. The settled run holds the tail filter's bypass closed, and its residual drift between the halves of its window and the filters' offset with the bypass open are printed beside the figure. The step of the simulation alone moves the absolute frequency by about 0.06% (doc/design_notes.rst), so the figure compares runs at the same step.
+
+Phase noise
+-----------
+
+The phase-noise estimate is 88% (tt, code 4, VTUNE 0.87 V) and 86% (ss_hot, code 5, VTUNE 0.78 V) flicker noise of the tail current, which reaches the carrier through its common-mode sensitivity, +32.2 and +38.3 MHz/mA in the estimator against +33.1 and +39.0 MHz/mA from a direct injection of equal currents into both sources. The tank network's loss noise is 3.5 and 4.6%, the pair's channel and flicker noise 4.4 and 4.0%, and the tail's white noise 3.8 and 5.0%. The tank network's own noise is 68% the inductor, 19% the varactors, 10% the bank's bias resistors and 3% the bank switches at tt. The estimate leaves out channel noise in triode beyond gm, noise folded from harmonics above the carrier with its own density, and the common-mode noise of the tank network. The -115 dBc/Hz stretch at tt is missed by 3.2 dB.
 
 Device voltages
 ---------------
 
-.. list-table:: Peak device voltages from the tuning and wakeup benches at commit ec07780, extracted core, read after the bias has settled
+.. list-table:: Peak device voltages from the tuning and wakeup benches at commit e887fa0, extracted core, read after the bias has settled
    :header-rows: 1
 
    * - Device
@@ -220,7 +303,7 @@ Device voltages
      - Corner
      - Limit
    * - pair, Vgs or Vgd, steady
-     - peak over codes and VTUNE
+     - peak over codes and VTUNE ends
      - 1.762 V
      - ff_hot
      - 1.9 V
@@ -240,10 +323,22 @@ Device voltages
      - ff_hot
      - 1.9 V
 
+Power-down and mismatch
+-----------------------
+
+The power-down current at ff_hot is 1.99 uA from VDD, 0.45 uA from VDDD and 0.29 uA through IREF, with CLK_REF running and TRIP at 0 V. Ten mismatch samples of code 3 at VTUNE 0.9 V gave a frequency spread of 1.74 MHz (one sigma) and an amplitude imbalance of -0.098 to -0.062%.
+
+Layout
+------
+
+.. image:: vco_core_layout.png
+
+vco_core is 48026 um2 with 342 extracted devices, drawn by ``layout/vco_core.py`` and checked by Magic DRC and netgen LVS in signoff/vco_core.toml (doc/layout.rst). Only vco_core is drawn in the macro. The sequencer's routed layout from the flow stays in build/flow.
+
 Bench CPU time
 --------------
 
-.. list-table:: Time of each run during ``bash .ci/run`` at commit ec07780 on 8 cores, from the first to the last file of its run folder, one ngspice thread a simulation; settling runs two simulations at once and pnoise several
+.. list-table:: Time of each run during ``bash .ci/run`` at commit e887fa0 on 8 cores, from the first to the last file of its run folder, one ngspice thread a simulation; settling and model run two simulations at once and pnoise several
    :header-rows: 1
 
    * - Bench
@@ -252,50 +347,47 @@ Bench CPU time
      - Seconds, all runs
    * - wakeup, whole macro with d_cosim, 4 corners and 6 mismatch samples
      - 10
-     - 560
-     - 3797
+     - 540
+     - 3955
    * - settling, two wake-ups and two settled runs a corner
      - 4
-     - 747
-     - 2891
+     - 723
+     - 2443
    * - pnoise, search, noise decks, ISF and cross-check runs
      - 2
-     - 903
-     - 1794
+     - 960
+     - 1899
+   * - model, 24 driven runs, 8 transistor runs and the model a corner
+     - 4
+     - 478
+     - 1841
    * - tuning, 16 points in one session
      - 4
-     - 353
-     - 1393
+     - 253
+     - 973
    * - mismatch
      - 10
-     - 29
-     - 233
+     - 28
+     - 250
    * - startup, BOOST low and high
      - 4
-     - 50
-     - 199
+     - 58
+     - 216
    * - powerdown
      - 1
-     - 155
-     - 155
-   * - sequencer, Icarus
+     - 176
+     - 176
+   * - flow, OpenROAD on 2 cores
      - 1
-     - 15
-     - 15
+     - 115
+     - 115
+   * - sequencer, Icarus and the bench around the model
+     - 1
+     - 49
+     - 49
    * - negres
      - 1
      - 3
      - 3
 
-The spec check took 1384 s and the planted fault 240 s of the 29 minutes of the whole CI run, about 180 CPU-minutes in all.
-
-Plots
------
-
-.. image:: wakeup_envelope.png
-
-The wake-up envelope at typical, made by ``benches/plot_wakeup.py`` from the wakeup bench of the run at commit ec07780.
-
-.. image:: tuning.png
-
-Frequency against VTUNE for the eight codes at each corner, made by ``benches/plot_tuning.py`` from the tuning bench of the run at commit ec07780, extracted core.
+The spec check took 1498 s and the three planted faults of signoff/amecolpitts.toml 511 s, one after another, of the 38 minutes of the whole CI run, which is over the 30 minutes that CI aims at. pytest took 205 s and signoff/vco_core.toml under a minute. The fault of the bank alone reruns the tuning bench at every corner.

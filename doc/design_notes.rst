@@ -88,10 +88,13 @@ Frequency offset after READY on the extracted core
    On the drawn core the carrier settled 154 ppm off at ff_hot and mid VTUNE (settling bench), and 87 ppm off at ss_cold, for as long as the run lasted. Three causes were found by saving every node of a wake-up run and of the settled run and comparing them. The VTUNE pin's 1 kohm and 10 pF were still 0.5 mV high at READY from the charge that the varactor wells give up when the boost is released, and the carrier moves 77 ppm per mV there. The filter bypass opened at READY, 18 ns after the release at the earliest phase. And the bypass itself was too weak: at ss_cold its low-threshold halves had 0.2 to 0.3 V of drive, the legs' gate capacitance pushed the filtered node 12 mV above VBN after the release, and it came back with a 14 ns time constant, so 1.4 mV was frozen into the filter when the bypass opened. The sequencer now opens the bypass on the first rising edge after the release and raises READY on the next one, 37.5 ns after the release. The bypass halves are four times wider, with their dummies, and the dummies switch two and three inverters after BYPASS, once both halves are off, so that each takes its charge from the filtered node alone. The row then read 28 ppm at ss_cold, 45.5 at ss_hot, 61.8 at tt and 80.4 at ff_hot on the extracted core (settling bench at commit 01f7794), against 89.9 at ss_cold with the narrow bypass and 154 at ff_hot before the sequencer change. The wider bypass kicks the filter harder at tt and ff_hot, where the narrow one had read 21.8 and 60.7, so the worst corner moved rather than vanished. With the mid-VTUNE case then moved to the phase of the earliest READY from the phase sweep (EN 15.925 ns after a rising edge), the row reads 90.9 ppm at ff_hot, 63.9 at tt, 40.6 at ss_hot and 36.8 at ss_cold (settling bench alone, after commit ec07780).
 
 Model capacitance with the tank's common mode held
-   The first driven run held each tank node to VDD plus half the drive, so the tank's common mode could not move. At tt, code 0 and VTUNE 0.2 V it read the core at 1071.5 fF and put the steady carrier 1.07% above the transistors' 2.1352 GHz. In oscillation the common mode carries a second harmonic of 65 to 98 mV through the inductor's centre tap, and the pair sees it. The drive is now one floating source across the tank with the inductor in place, and each block is read through its own ammeters. The same point then read 1092.8 fF and 2.1368 GHz, 0.07% from the transistors.
+   The first driven run held each tank node to VDD plus half the drive, so the tank's common mode could not move. In single driven runs of the extracted core outside CI, at tt, code 0 and VTUNE 0.2 V it read the core at 1071.5 fF and put the steady carrier 1.07% above the transistors' 2.1352 GHz. In oscillation the common mode carries a second harmonic of 65 to 98 mV through the inductor's centre tap, and the pair sees it. The drive is now one floating source across the tank with the inductor in place, and each block is read through its own ammeters. The same point then read 1092.8 fF and 2.1368 GHz, 0.07% from the transistors.
 
 Model drive frequency
-   The core's capacitance moves with the drive frequency through that common-mode harmonic: 1076 fF at 2.30 GHz against 1071.5 fF at 2.135 GHz with the common mode held. The small-signal resonance sits 5 to 8% above the large-signal carrier (ratio 0.919 at ff_hot to 0.951 at ss_hot), so code 0 driven at its small-signal resonance read 0.4% high. The bench now drives a probe at that resonance, takes the ratio of the probe's steady carrier to it, and drives every run at its own small-signal resonance times the ratio.
+   The core's capacitance moves with the drive frequency through that common-mode harmonic: 1076 fF at 2.30 GHz against 1071.5 fF at 2.135 GHz with the common mode held. The small-signal resonance sits 5 to 8% above the large-signal carrier (ratio 0.919 at ff_hot to 0.951 at ss_hot in the model bench of the CI run at commit e887fa0), so code 0 driven at its small-signal resonance read 0.4% high at tt (model bench before the probe). The bench now drives a probe at that resonance, takes the ratio of the probe's steady carrier to it, and drives every run at its own small-signal resonance times the ratio.
 
 Model varactor across codes
-   With the varactor taken at code 3 alone, the model at VTUNE 1.6 V read 0.76% high at code 7 and 0.51% at code 0 at tt (model bench). The varactor's capacitance is averaged over the swing, and the steady amplitude grows from 1.20 V at code 0 to 1.57 V at code 7 at that VTUNE, so the varactor's step from 0.2 to 1.6 V shrinks from 140.0 to 132.3 fF. The varactor is now taken at codes 0 and 7 and interpolated in code, and the worst error is 0.21% at tt, 0.25% at ss_hot, 0.20% at ss_cold and 0.23% at ff_hot (model bench at commit b287fa1), at codes 4 and 5, where the amplitude is not linear in code.
+   With the varactor taken at code 3 alone, the model at VTUNE 1.6 V read 0.76% high at code 7 and 0.51% at code 0 at tt (model bench at that stage, signoff sim at tt). The varactor's capacitance is averaged over the swing, and the steady amplitude grows from 1.20 V at code 0 to 1.57 V at code 7 at that VTUNE, so the varactor's step from 0.2 to 1.6 V shrinks from 140.0 to 132.3 fF. The varactor is now taken at codes 0 and 7 and interpolated in code, and the worst error is 0.21% at tt, 0.25% at ss_hot, 0.20% at ss_cold and 0.23% at ff_hot (model bench in the CI run at commit e887fa0), at codes 4 and 5, where the amplitude is not linear in code.
+
+Tuning reversal at ss_hot
+   The model's frequency surface (make model-surface with the cards of the CI run at commit e887fa0) peaks near VTUNE 1.2 V at code 0 and 1.4 V at code 7 at ss_hot, and falls by about 0.75% to 1.6 V. One transistor run at code 7 and VTUNE 1.3 V read 2.6791 GHz against the model's 2.6780 GHz and the tuning bench's 2.6567 GHz at 1.6 V, so the fall is in the circuit. The varactor's gate sits at 2/3 of VDD, 1.08 V at 1.62 V, so at VTUNE 1.6 V its gate is about 0.5 V below the well, and the likely cause is the onset of inversion there. It was not examined further. The band rows read the ends of VTUNE and still hold, but a loop that needs a monotonic VCO must keep VTUNE below 1.2 V at that corner, where adjacent codes still overlap by 82 MHz in the model.

@@ -16,14 +16,15 @@ amecolpitts is a 2.4 GHz differential Colpitts VCO hard macro for SKY130 at 1.8 
 
 ## Results
 
-Every figure below comes from the last whole run, `bash .ci/run` on a clean clone at commit ec07780, which ended SIGNOFF OPEN for signoff/amecolpitts.toml (everything that failed is on the pending list) and SIGNOFF PASS for signoff/vco_core.toml, in 29 minutes of wall time on 8 cores. vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted by signoff with capacitance only; the tank inductor, envelope detector, latch, LO buffer and the sequencer's kit cells are simulated from their schematics. So every figure is "extracted core" in the sense of the Source column. Rows not yet built are listed in `signoff/pending`, which CI prints.
+Every figure below comes from `bash .ci/run` on a clean clone at commit e887fa0, which ended SIGNOFF PASS for signoff/amecolpitts.toml and signoff/vco_core.toml. vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted by signoff with capacitance only, and the tank inductor, envelope detector, latch, LO buffer and the sequencer's kit cells from their schematics. doc/datasheet.rst gives every corner, and signoff/pending, which CI prints, is empty.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
 | band_low, code 0 lowest frequency | at most 2.33 GHz | 2.2379 GHz | ff_hot | extracted core |
-| band_high, code 7 highest frequency | at least 2.55 GHz | 2.6566 GHz | ss_hot | extracted core |
-| band_overlap, adjacent codes | at least 0 MHz | 67.92 MHz | ss_hot | extracted core |
-| amplitude, steady differential peak | at least 300 mV | 893.6 mV | ss_cold | extracted core |
+| band_high, code 7 highest frequency | at least 2.55 GHz | 2.6567 GHz | ss_hot | extracted core |
+| band_overlap, adjacent codes | at least 0 MHz | 67.97 MHz | ss_hot | extracted core |
+| amplitude, steady differential peak | at least 300 mV | 893.7 mV | ss_cold | extracted core |
+| model_agreement, worst of 8 codes | at most 1% | 0.253% | ss_hot | model against extracted core |
 | wakeup, EN to within 10% | at most 150 ns | 45.25 ns | ss_cold | extracted core |
 | wakeup_mismatch, 6 samples | at most 150 ns | 36.77 ns | tt | extracted core |
 | wakeup_stretch | at most 80 ns, stretch | 34.05 ns | tt | extracted core |
@@ -37,8 +38,7 @@ Every figure below comes from the last whole run, `bash .ci/run` on a clean clon
 | phase_noise_stretch, estimate | at most -115 dBc/Hz, stretch | -111.76 dBc/Hz, missed | tt | extracted core |
 | mismatch_frequency, one sigma of 10 samples | none, stretch | 1.74 MHz | tt | extracted core |
 | mismatch_imbalance, 10 samples | none, stretch | -0.098 to -0.062% | tt | extracted core |
-| model_agreement | at most 1% | not built | | pending |
-| sequencer_bench, failed checks | 0 | 0 | | Icarus |
+| sequencer_bench, failed checks | 0 | 0 of 6691 | | Icarus and the model |
 | sequencer_reset, unknown outputs | 0 | 0 | | Icarus |
 | flow_violations, after detailed routing | 0 | 0 | | OpenROAD |
 | setup_slow, hold_slow, 5% derate | at least 0 ns | 8.758 ns, 0.868 ns | ss_100C_1v60 | OpenROAD |
@@ -57,19 +57,19 @@ The project's own rows, from the same run:
 | pair_voltage | at most 1.9 V | 1.762 V | ff_hot |
 | varactor_voltage | at most 1.9 V | 1.626 V | ff_hot |
 | switch_voltage, off units | at most 1.9 V | 1.739 V | ff_hot |
-| frequency_settling, 200 ns from READY | at most 100 ppm | 90.9 ppm (see below) | ff_hot |
+| frequency_settling, 200 ns from READY | at most 100 ppm | 90.9 ppm | ff_hot |
 | bias_release_settling | at most 5 ns | 0 ns | every corner |
 | cm_sensitivity_check | at most 2 dB | 0.24 dB | tt |
 | phase_noise_extracted, stretch | at most -111 dBc/Hz | -111.43 dBc/Hz | ss_hot |
 | powerdown_trip | at most 0.2 V | 0 V | ff_hot |
 
-READY now comes on the second rising edge of the reference after the release, because the tail filter's bypass opens on the first one and its kick must settle before READY (doc/design_notes.rst, Frequency offset after READY on the extracted core). That costs the ready_fast stretch row, 75 ns, by 31 ns. The phase noise is 86 to 88% tail flicker, converted through the carrier's common-mode sensitivity of 32 to 39 MHz/mA at the codes and VTUNE where the drawn core reaches 2.44 GHz, and the −115 dBc/Hz stretch at typical is missed by 3.2 dB.
+Four planted faults are caught: the buffer's power-down switch tied on (powerdown_current), the bank's largest unit drawn with quarter-area MIMs (band_low, 2.4143 GHz at ff_hot in a separate tuning run, and the model's band moves with it because its card is extracted from the same netlist), the sequencer's timeout one edge late (sequencer_bench), and a missing via on the pair (LVS of signoff/vco_core.toml).
 
-The frequency_settling figure is not from that run: after it, the settling bench's mid-VTUNE case was moved to the phase of the earliest READY that the phase sweep found (EN 15.925 ns after a rising edge, READY 84.4 ns after EN), and the bench alone was rerun with `signoff sim signoff/amecolpitts.toml settling` at the four corners on the extracted core: 63.9 ppm at tt, 40.6 at ss_hot, 36.8 at ss_cold and 90.9 at ff_hot. CI was not run again after that change; the ec07780 run read 80.4 ppm at ff_hot with the old phase.
+READY comes on the second rising edge of the reference after the release, because the tail filter's bypass opens on the first one and its kick must settle before READY (doc/design_notes.rst, Frequency offset after READY on the extracted core). That costs the ready_fast stretch row, 75 ns, by 31 ns. The phase noise is 86 to 88% tail flicker, converted through the carrier's common-mode sensitivity of 32 to 39 MHz/mA, and the -115 dBc/Hz stretch at typical is missed by 3.2 dB. At ss_hot the tuning gain changes sign above VTUNE 1.2 to 1.4 V (doc/datasheet.rst, Frequency against code and VTUNE).
 
-The three flow rows are not from that run either. They come from `signoff sim signoff/amecolpitts.toml flow --samples 0`, which took the sequencer through the stock OpenROAD flow on sky130hd in 75 s of wall time and read the routed layout's slack with one corner's Liberty loaded at a time.
+The whole CI run took 38 minutes on 8 cores, over the 30 that CI aims at: 25 minutes of spec check, 8.5 minutes of planted faults, which signoff runs one after another, and 3.4 minutes of pytest.
 
-Outside CI, `make phase-sweep` (doc/wakeup_phase_sweep.txt, commit 01f7794) found the latest READY at EN 19.05 ns after a rising edge of CLK_REF, where the wakeup bench now places EN, and `make crossings` (doc/crossings.txt, commit 01f7794) met every row at the four crossings of the ranges except the ready_fast stretch, with EN still 0.3 ns after a rising edge in its wakeup runs.
+Outside CI, `make phase-sweep` (doc/wakeup_phase_sweep.txt, commit 01f7794) found the latest READY at EN 19.05 ns after a rising edge of CLK_REF, where the wakeup bench now places EN, and `make crossings` (doc/crossings.txt, commit 01f7794) met every row at the four crossings of the ranges except the ready_fast stretch, with EN still 0.3 ns after a rising edge in its wakeup runs. `make model-wakeups` (doc/model_wakeups.txt) ran 320 seeded wake-ups of the sequencer around the model with every check met, and `make model-surface` (doc/model_surface.txt) recorded the model's frequency at every code over VTUNE at each corner.
 
 ## Commands
 
