@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,13 +12,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from analysis.measure import frequency, read_wrdata
-from model.extract import growth_rate, inductor, oscillation, stages, steady
+from analysis.runs import SPICEINIT, environment, render, simulate
+from model.extract import growth_rate, inductor, stages, steady
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa")
-TIMEOUT = 1200
 WORKERS = 2
 VERILOG_A = ROOT / "model" / "amecolpitts.va"
+BENCHES = ROOT / "benches"
 
 # the bank is taken at the low end of VTUNE, and the varactor at the lowest and highest codes, because its
 # swing-averaged capacitance falls as the amplitude grows with the code; the model is judged against the
@@ -50,48 +48,6 @@ TRANSISTOR_WINDOW = (22e-9, 32e-9)
 # the model grows from its noise floor and is read once its envelope has settled
 MODEL_STOP = 100e-9
 MODEL_WINDOW = (70e-9, 100e-9)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ValueError(f"{name} is not set")
-    return value
-
-
-def render(template, values):
-    text = (ROOT / "benches" / template).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = sorted(set(re.findall(r"@[A-Z_]+@", text)))
-    if left:
-        raise ValueError(f"{template}: no value for {' '.join(left)}")
-    return text
-
-
-def simulate(folder, text, output, spiceinit=SPICEINIT):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
-    (folder / "deck.sp").write_text(text)
-    if output:
-        (folder / output).unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise ValueError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ValueError(f"{folder.name}: ngspice took more than {TIMEOUT} s") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    for line in log.splitlines():
-        if re.search(r"\berror\b|timestep too small|aborted|interrupted|mismatched", line, re.IGNORECASE):
-            raise ValueError(f"{folder.name}: ngspice reported '{line.strip()}'")
-    if done.returncode != 0:
-        raise ValueError(f"{folder.name}: ngspice exited with {done.returncode}")
-    if output and not (folder / output).is_file():
-        raise ValueError(f"{folder.name}: ngspice wrote no {output}")
-    return folder / (output or "run.log")
 
 
 def printed(log, name):
@@ -190,7 +146,7 @@ def main():
         # drive frequencies from the small-signal resonance, and the envelope rates
         points = [(code, BANK_VTUNE) for code in CODES]
         points += [(code, vtune) for code in VARACTOR_CODES for vtune in VTUNES if vtune != BANK_VTUNE]
-        log = simulate(run_dir / "small_signal", render("model_ac.spt", {**common, "CASES": small_signal_cases(points)}),
+        log = simulate(run_dir / "small_signal", render(BENCHES / "model_ac.spt", {**common, "CASES": small_signal_cases(points)}),
                        None).read_text()
         f_small = [printed(log, f"fres_{index}") for index in range(len(points))]
         inductance, resistance = inductor(run_dir / "small_signal" / "run.log", 2.44e9)
@@ -199,12 +155,12 @@ def main():
         # so every other run is driven close to its own carrier
         def driven(folder, code, vtune, boost, drive, amplitudes):
             wave, ends = stage_wave(amplitudes)
-            text = render("model_driven.spt", {**common, "CODE": code, "VTUNE": vtune, "BOOST": boost,
+            text = render(BENCHES / "model_driven.spt", {**common, "CODE": code, "VTUNE": vtune, "BOOST": boost,
                                                 "DRIVE": f"{drive:.6g}", "STAGES": wave, "STOP": f"{ends[-1]:.4g}"})
             return stages(simulate(run_dir / folder, text, "driven.txt"), drive, ends)
 
         def transistor(code):
-            text = render("model_transistor.spt", {**common, "CODE": code, "VTUNE": COMPARE_VTUNE,
+            text = render(BENCHES / "model_transistor.spt", {**common, "CODE": code, "VTUNE": COMPARE_VTUNE,
                                                     "STOP": f"{TRANSISTOR_STOP:.4g}"})
             path = simulate(run_dir / f"transistor_{code}", text, "transistor.txt")
             return carrier(path, "v(tp)", "v(tn)", TRANSISTOR_WINDOW)

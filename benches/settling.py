@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,10 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from analysis.measure import crossings, frequency, read_wrdata
+from analysis.runs import environment, render, simulate
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa")
-TIMEOUT = 1800
 
 # name, VTUNE, EN time: just after the CLK_REF rising edge at 5 ns (READY 100 ns after EN at tt),
 # and 15.925 ns after it, the phase of the earliest READY in the phase sweep (doc/wakeup_phase_sweep.txt)
@@ -30,45 +27,6 @@ STEP = 5e-9
 # settled runs start at the active operating point and grow from the tank's noise
 SETTLED_STOP = 80e-9
 SETTLED_WINDOW = (50e-9, 80e-9)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ValueError(f"{name} is not set")
-    return value
-
-
-def render(template, values):
-    text = template.read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = sorted(set(re.findall(r"@[A-Z_]+@", text)))
-    if left:
-        raise ValueError(f"{template.name}: no value for {' '.join(left)}")
-    return text
-
-
-def simulate(folder, text, output):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / "deck.sp").write_text(text)
-    (folder / output).unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise ValueError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ValueError(f"{folder.name}: ngspice took more than {TIMEOUT} s") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    for line in log.splitlines():
-        if re.search(r"\berror\b|timestep too small|aborted|interrupted|mismatched", line, re.IGNORECASE):
-            raise ValueError(f"{folder.name}: ngspice reported '{line.strip()}'")
-    if done.returncode != 0:
-        raise ValueError(f"{folder.name}: ngspice exited with {done.returncode}")
-    return folder / output
 
 
 def filter_offset(log):
