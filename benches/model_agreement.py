@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import re
 import subprocess
 import sys
@@ -45,7 +44,7 @@ RAMP = 0.5e-9
 TRANSISTOR_STOP = 32e-9
 TRANSISTOR_WINDOW = (22e-9, 32e-9)
 
-# the model grows from its noise floor and is read once its envelope has settled
+# the model starts at its steady amplitude with the tails on, and its drift over the window is printed
 MODEL_STOP = 100e-9
 MODEL_WINDOW = (70e-9, 100e-9)
 
@@ -200,9 +199,9 @@ def main():
                            "sigma_on": growth_rate(g_on + g_tank, small),
                            "sigma_boost": growth_rate(g_boost + g_tank, small),
                            "sigma_off": growth_rate(g_off + g_tank, small),
-                           "v_cm": float(os.environ.get("SIGNOFF_VDD", "1.8")), "v_logic": vddd / 2})
+                           "v_cm": float(environment("SIGNOFF_VDD")), "v_logic": vddd / 2})
         card = run_dir / "model_card.inc"
-        card.write_text(f"* extracted by benches/model_agreement.py at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}\n"
+        card.write_text(f"* extracted by benches/model_agreement.py at {environment('SIGNOFF_CORNER')}\n"
                         + model_card("vco_card", parameters))
 
         # the model at each code, and its error against the transistors
