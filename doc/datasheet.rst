@@ -223,7 +223,7 @@ The sequencer's rows:
      - at least 0
      - OpenROAD
 
-The sequencer synthesises to 30 cells (357 um2) and is placed and routed in a 38.5 um square. Its 40 MHz clock uses both edges, EN is an asynchronous reset whose release cannot meet a clock edge, and TRIP is sampled on the falling edge after a strobe (flow/sequencer.sdc). The slack is read on the routed layout with one corner's Liberty at a time, with the flow's nominal RC at both.
+The sequencer synthesises to 30 cells (357 um2) and is placed and routed in a 38.5 um square. Its 40 MHz clock uses both edges, EN is an asynchronous reset whose release cannot meet a clock edge, and TRIP is sampled on the falling edge after a strobe (flow/sequencer.sdc). The slack is read on the routed layout with one corner's Liberty at a time, with the flow's nominal RC at both, and the fast Liberty is at 1.95 V against ff_hot's 1.98 V. One path is not timed: when STROBE_EN falls after a falling edge, the latch clears and TRIP falls, which STA cannot follow through the analog latch. On the routed layout at the fast corner STROBE_EN falls 0.70 ns after the falling edge at the port while the capturing flops' clock arrives at about 0.2 ns, which leaves about 0.4 ns before the latch's own delay. That margin was worked out by hand from the flow's reports and is not checked by the flow script.
 
 Frequency against code and VTUNE
 --------------------------------
