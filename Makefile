@@ -34,7 +34,7 @@ layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/vco_core.gds -rd png=doc/vco_core_layout.png
 
 # whole macro wake-up at typical, figures and envelope plot
-wakeup: rtl
+wakeup: rtl layout
 	$(SIGNOFF) sim signoff/amecolpitts.toml wakeup --corner tt --samples 0
 	$(PYTHON) benches/plot_wakeup.py build/signoff/amecolpitts.sim.wakeup/spec/wakeup/tt/wakeup.txt build/wakeup_envelope.png
 
