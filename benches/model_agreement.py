@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from analysis.gain import tuning_gain
 from analysis.measure import frequency, read_wrdata
 from analysis.runs import SPICEINIT, environment, render, simulate
 from model.extract import growth_rate, inductor, stages, steady
@@ -27,6 +28,11 @@ VTUNES = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 BANK_VTUNE = 0.2
 VARACTOR_CODES = (0, 7)
 COMPARE_VTUNE = 1.6
+
+# tuning gain at the varactor codes in 0.1 V steps from the same driven runs, and one free-running step at
+# the top of code 0's range to confirm them
+GAIN_VTUNES = tuple(round(0.2 + 0.1 * step, 1) for step in range(15))
+GAIN_CHECK = (0, 1.5)
 
 # envelope rates and steady amplitudes at the wake-up bench's code and VTUNE
 ENVELOPE_CODE = 0
@@ -144,7 +150,7 @@ def main():
 
         # drive frequencies from the small-signal resonance, and the envelope rates
         points = [(code, BANK_VTUNE) for code in CODES]
-        points += [(code, vtune) for code in VARACTOR_CODES for vtune in VTUNES if vtune != BANK_VTUNE]
+        points += [(code, vtune) for code in VARACTOR_CODES for vtune in GAIN_VTUNES if vtune != BANK_VTUNE]
         log = simulate(run_dir / "small_signal", render(BENCHES / "model_ac.spt", {**common, "CASES": small_signal_cases(points)}),
                        None).read_text()
         f_small = [printed(log, f"fres_{index}") for index in range(len(points))]
@@ -158,10 +164,10 @@ def main():
                                                 "DRIVE": f"{drive:.6g}", "STAGES": wave, "STOP": f"{ends[-1]:.4g}"})
             return stages(simulate(run_dir / folder, text, "driven.txt"), drive, ends)
 
-        def transistor(code):
-            text = render(BENCHES / "model_transistor.spt", {**common, "CODE": code, "VTUNE": COMPARE_VTUNE,
+        def transistor(code, vtune=COMPARE_VTUNE, folder=None):
+            text = render(BENCHES / "model_transistor.spt", {**common, "CODE": code, "VTUNE": vtune,
                                                     "STOP": f"{TRANSISTOR_STOP:.4g}"})
-            path = simulate(run_dir / f"transistor_{code}", text, "transistor.txt")
+            path = simulate(run_dir / (folder or f"transistor_{code}"), text, "transistor.txt")
             return carrier(path, "v(tp)", "v(tn)", TRANSISTOR_WINDOW)
 
         # the core's capacitance moves with the drive frequency through the common-mode second harmonic, so
@@ -169,6 +175,7 @@ def main():
         # driven at its small-signal resonance scaled by that ratio
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             transistors = [pool.submit(transistor, code) for code in CODES]
+            check = pool.submit(transistor, GAIN_CHECK[0], GAIN_CHECK[1], "transistor_gain")
             probe = steady(driven("driven_probe", 0, BANK_VTUNE, 0, f_small[0], STAGES), inductance, resistance,
                            f_small[0])
             ratio = probe.frequency / f_small[0]
@@ -181,6 +188,7 @@ def main():
                      for index, (key, job) in enumerate(jobs.items())}
             boost_point = steady(boosted.result(), inductance, resistance, found[(0, BANK_VTUNE)].frequency)
             measured = [job.result() for job in transistors]
+            f_check, check_drift = check.result()
 
         # parameters
         base = found[(0, BANK_VTUNE)]
@@ -216,7 +224,7 @@ def main():
             f_model, residual = carrier(model_path, f"v(tp{code})", f"v(tn{code})", MODEL_WINDOW)
             error = f_model / f_transistor - 1
             worst = max(worst, abs(error))
-            model_drift, transistor_drift = max(model_drift, abs(residual)), max(transistor_drift, abs(drift))
+            model_drift, transistor_drift = max(model_drift, abs(residual)), max(transistor_drift, abs(drift), abs(check_drift))
             print(f"code {code} vtune {COMPARE_VTUNE}: transistors {f_transistor / 1e9:.5f} GHz "
                   f"(drift {drift * 1e6:.0f} ppm), model {f_model / 1e9:.5f} GHz, error {error * 100:+.3f}%")
         for (code, vtune), point in found.items():
@@ -224,9 +232,29 @@ def main():
                   f"core {point.c_core * 1e15:.2f} fF, load {point.c_load * 1e15:.2f} fF, "
                   f"tank {point.frequency / 1e9:.5f} GHz")
         print(f"driven with boost: amplitude {boost_point.amplitude:.3f} V")
+
+        # gain per 0.1 V step of the driven carriers, the worst code for each figure
+        smallest, spread = np.inf, 0.0
+        for code in VARACTOR_CODES:
+            carriers = [found[(code, vtune)].frequency for vtune in GAIN_VTUNES]
+            gains = np.diff(carriers) / np.diff(GAIN_VTUNES)
+            low, ratio, step = tuning_gain(GAIN_VTUNES, carriers)
+            smallest, spread = min(smallest, low), max(spread, ratio)
+            print(f"gain code {code}: " + " ".join(f"{gain / 1e6:.1f}" for gain in gains)
+                  + f" MHz/V, smallest {low / 1e6:.1f} from {GAIN_VTUNES[step]} V, spread {ratio:.2f}")
+        code, vtune = GAIN_CHECK
+        f_top = measured[CODES.index(code)][0]
+        f_driven = (found[(code, COMPARE_VTUNE)].frequency - found[(code, vtune)].frequency) / (COMPARE_VTUNE - vtune)
+        f_free = (f_top - f_check) / (COMPARE_VTUNE - vtune)
+        print(f"gain check code {code} from {vtune} to {COMPARE_VTUNE} V: free-running {f_free / 1e6:.2f} MHz/V "
+              f"({f_check / 1e9:.5f} GHz at {vtune} V, drift {check_drift * 1e6:.0f} ppm), driven {f_driven / 1e6:.2f} MHz/V")
         print(f"small-signal to large-signal carrier ratio {ratio:.4f}")
         print("card: " + " ".join(f"{key}={value:.5g}" for key, value in parameters.items()))
         print(f"f_error_pct = {worst * 100:.3f}")
+        print(f"gain_min_mhz_per_v = {smallest / 1e6:.2f}")
+        print(f"gain_spread = {spread:.2f}")
+        print(f"gain_check_free_mhz_per_v = {f_free / 1e6:.2f}")
+        print(f"gain_check_driven_mhz_per_v = {f_driven / 1e6:.2f}")
         # residuals beside the figure: each run's carrier drift between the halves of its window
         print(f"transistor_drift_ppm = {transistor_drift * 1e6:.1f}")
         print(f"model_drift_ppm = {model_drift * 1e6:.1f}")
