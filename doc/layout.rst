@@ -84,11 +84,36 @@ Magic writes the rpm layer of a bent resistor wrong when it writes the same gene
 Sizes
 -----
 
-The device sizes stand in the tables ``CORE``, ``TAIL`` and ``BANK`` at the top of the script, one line a device with its schematic name, kind, width, length, fingers (or the fingers of the bent cell for a resistor, or parallel units for a capacitor) and nets. The kinds are ``nfet``, ``pfet``, ``nfet_lvt``, ``pfet_lvt``, ``mim`` and ``res``. The pair's split into units is set by ``PAIR_UNITS`` and ``PAIR_FINGERS``. A size change is an edit of these numbers, and the rows, the pair pitch and the bank slots follow the generated cells. A row that grows wider than the block stops the script with its width, and then a device is moved to another row in ``TAIL_ROWS`` or ``BANK_ROWS``. The n12 capacitor ``c12`` alone is 42 um wide, so the code logic has a bank row of its own.
+Every device is read from the schematics of the three blocks (``circuits/colpitts_core.spice``, ``circuits/tail_mirror.spice`` and ``circuits/cap_bank.spice``) by ``layout/schematic.py``, which parses the body of one subcircuit. Each instance of a kit transistor, of ``sky130_fd_pr__res_high_po`` or of ``sky130_fd_pr__cap_mim_m3_1`` gives one device with its kind, width, length, fingers (``nf``) and nets. The kinds are ``nfet``, ``pfet``, ``nfet_lvt``, ``pfet_lvt``, ``res`` and ``mim``. A device is named as its instance without the leading x, and a transistor without its m\_ as well (xm_pbn is pbn, xr_dly is r_dly). Instances whose names differ in their last letter alone and that have the same model, size and nets are one device of several units, so xc2_pa and xc2_pb are c2_p with two units. Lower-case nets are local to their block, and upper-case nets are ports of vco_core.
+
+A size change is made in the schematic alone, and the rows, the pair pitch and the bank slots follow the generated cells. A bank switch s1 of 48 um instead of 44 um, changed in ``circuits/cap_bank.spice`` only, passed DRC and LVS. The script holds only the choices that a schematic does not make.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Contents
+   * - ``BENDS``
+     - the fingers of each bent resistor, by block and device. A resistor that is not listed is drawn straight.
+   * - ``PAIR_UNITS``, ``PAIR_FINGERS``
+     - the pair's split into units and the fingers of each unit
+   * - ``TAIL_ROWS``, ``BANK_ROWS``
+     - the devices of each placement row, from the left
+
+The script stops with a message, and writes no GDS, in each of these cases:
+
+- a line of a subcircuit body that is not an instance of those models, has the wrong number of terminals, or has a missing, unknown or non-numeric parameter
+- a device of a schematic that the layout places nowhere, or a device that the layout places and the schematic does not hold
+- a resistor in ``BENDS`` that the schematic does not hold
+- parallel units of a transistor or a resistor
+- P and N halves of different sizes where both are drawn from one generated cell (the pair, C1, C2 and the two tail mirrors)
+- a bank row with more unit capacitors than the row below it
+
+A row that grows wider than the block stops the script with its width, and then a device is moved to another row in ``TAIL_ROWS`` or ``BANK_ROWS``. The n12 capacitor ``c12`` alone is 42 um wide, so the code logic has a bank row of its own.
 
 The extracted netlist holds one transistor for every finger, and every bench simulates it. The pair, the varactors and the bank switches carry the carrier and keep their fingers. Devices with a static or bias gate use few, wide fingers instead, and the devices of one mirror share a finger width (8 um from the reference diode to the pre-mirror, 10 um from pd to pn and pc, 30 um from the vbn diode to the nominal legs). The coupling capacitors are 31.5 um a side, above the generator's default limit of 30 um, so the script raises that limit, and both DRC decks accept the larger plate.
 
-The trim capacitors ``c_tp`` and ``c_tn`` are sized in ``BANK`` alone. Each is placed flush with the outer column of units, so its m4 jumper from that column holds at any size, and the coupling capacitors move up if a trim grows above the array. Square trims of 2, 7 and 17.8 um passed DRC and LVS against a schematic changed to match. A trim wider than 17.8 um stops the script with the room that is left.
+The trim capacitors ``c_tp`` and ``c_tn`` are each placed flush with the outer column of units, so the m4 jumper from that column holds at any size, and the coupling capacitors move up if a trim grows above the array. Square trims of 2, 7 and 17.8 um passed DRC and LVS. A trim wider than 17.8 um stops the script with the room that is left.
 
 Commands and checks
 -------------------
@@ -104,7 +129,7 @@ Commands and checks
      - 3 to 5 s, of which the generators take about 2 s
    * - ``signoff run signoff/vco_core.toml``
      - Magic and KLayout DRC, netgen LVS, extraction, the negres bench and the planted fault
-     - 23 s
+     - 16 s
    * - ``signoff extract signoff/vco_core.toml vco_core``
      - ``build/extracted/vco_core.spice``
      - 6 s

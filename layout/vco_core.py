@@ -6,144 +6,14 @@ from pathlib import Path
 
 import gdstk
 
-# devices: name, kind, w (total, um), l (um), fingers or units, then the nets as in the schematic
-# lower-case nets are local to the block, upper-case ones are ports of vco_core
-CORE = """
-m_p     nfet      60    0.15  12  TANK_P TANK_N SRC_P VSS
-m_n     nfet      60    0.15  12  TANK_N TANK_P SRC_N VSS
-c1_p    mim       17.5  17.5  1   TANK_P SRC_P
-c1_n    mim       17.5  17.5  1   TANK_N SRC_N
-c2_p    mim       24.8  24.8  2   SRC_P VSS
-c2_n    mim       24.8  24.8  2   SRC_N VSS
-"""
+from schematic import MOS, SchematicError, read_subcircuit
 
-TAIL = """
-pbn     nfet      0.42  0.15  1   pwr_b PWR VSS VSS
-pbp     pfet      0.84  0.15  1   pwr_b PWR VDD VDD
-bbn     nfet      0.42  0.15  1   boost_b BOOST VSS VSS
-bbp     pfet      0.84  0.15  1   boost_b BOOST VDD VDD
-ybn     nfet      1     0.15  1   bypass_b BYPASS VSS VSS
-ybp     pfet      2     0.15  1   bypass_b BYPASS VDD VDD
-yln     nfet      1     0.15  1   byp_late bypass_b VSS VSS
-ylp     pfet      2     0.15  1   byp_late bypass_b VDD VDD
-ymn     nfet      1     0.15  1   byp_late_b byp_late VSS VSS
-ymp     pfet      2     0.15  1   byp_late_b byp_late VDD VDD
-r_dly   res       0.35  27    6   PWR dly VSS
-c_dly   mim       7     7     1   dly VSS
-d1n     nfet      0.42  0.15  1   dly_b dly VSS VSS
-d1p     pfet      0.84  0.15  1   dly_b dly VDD VDD
-d2n     nfet      0.42  0.15  1   pwr_late dly_b VSS VSS
-d2p     pfet      0.84  0.15  1   pwr_late dly_b VDD VDD
-w1p     pfet      1.68  0.15  1   dump_a pwr_b VDD VDD
-w2p     pfet      1.68  0.15  1   dump pwr_late dump_a VDD
-w1n     nfet      0.42  0.15  1   dump pwr_b VSS VSS
-w2n     nfet      0.42  0.15  1   dump pwr_late VSS VSS
-dbn     nfet      0.42  0.15  1   dump_b dump VSS VSS
-dbp     pfet      0.84  0.15  1   dump_b dump VDD VDD
-dsw     nfet      10    0.15  2   IREF dump dummy VSS
-dswp    pfet      10    0.15  2   IREF dump_b dummy VDD
-dummy   nfet      16    0.5   2   dummy dummy VSS VSS
-rs      nfet      10    0.15  2   IREF pwr_late ref VSS
-ref     nfet      8     0.5   1   ref ref VSS VSS
-refoff  nfet      0.42  0.15  1   ref pwr_b VSS VSS
-pre     nfet      80    0.5   10  pd ref VSS VSS
-pd      pfet      20    0.25  2   pd pd VDD VDD
-pdoff   pfet      0.84  0.15  1   pd PWR VDD VDD
-pn      pfet      90    0.25  9   VBN pd VDD VDD
-pc      pfet      60    0.25  6   VBC pd VDD VDD
-bn      nfet      90    1     3   dvb VBN VSS VSS
-bnc     nfet      18    0.15  1   VBN VBC dvb VSS
-bnoff   nfet      0.42  0.15  1   VBN pwr_b VSS VSS
-bc      nfet      8     1.5   1   VBC VBC VSS VSS
-bcoff   nfet      0.42  0.15  1   VBC pwr_b VSS VSS
-r_flt   res       0.35  1077  48  VBN vbf VSS
-r_flc   res       0.35  538   24  VBC vcf VSS
-cap     nfet      10    12    1   VSS vcf VSS VSS
-ysn     nfet_lvt  16    0.15  2   VBN BYPASS vbf VSS
-ysp     pfet_lvt  32    0.35  4   VBN bypass_b vbf VDD
-ydn1    nfet_lvt  8     0.15  2   vbf byp_late_b vbf VSS
-ydp1    pfet_lvt  16    0.35  2   vbf byp_late vbf VDD
-ydn2    nfet_lvt  8     0.15  2   VBN byp_late_b VBN VSS
-ydp2    pfet_lvt  16    0.35  2   VBN byp_late VBN VDD
-csn     nfet      4     0.15  1   VBC BYPASS vcf VSS
-csp     pfet      16    0.15  2   VBC bypass_b vcf VDD
-cdn1    nfet      2     0.15  1   vcf byp_late_b vcf VSS
-cdp1    pfet      8     0.15  2   vcf byp_late vcf VDD
-cdn2    nfet      2     0.15  1   VBC byp_late_b VBC VSS
-cdp2    pfet      8     0.15  2   VBC byp_late VBC VDD
-gnn     nfet      10    0.15  1   cgn PWR vcf VSS
-gnp     pfet      20    0.15  2   cgn pwr_b vcf VDD
-gno     nfet      1     0.15  1   cgn pwr_b VSS VSS
-gbn     nfet      4     0.15  1   cgb BOOST VBC VSS
-gbp     pfet      8     0.15  1   cgb boost_b VBC VDD
-gbo     nfet      1     0.15  1   cgb boost_b VSS VSS
-mnp     nfet      300   1     10  dnp vbf VSS VSS
-cnp     nfet      60    0.15  6   SRC_P cgn dnp VSS
-mnn     nfet      300   1     10  dnn vbf VSS VSS
-cnn     nfet      60    0.15  6   SRC_N cgn dnn VSS
-mbp     nfet      20    1     2   dbp VBN VSS VSS
-cbp     nfet      4     0.15  1   SRC_P cgb dbp VSS
-mbn     nfet      20    1     2   dbn VBN VSS VSS
-cbn     nfet      4     0.15  1   SRC_N cgb dbn VSS
-"""
-
-BANK = """
-pbn     nfet      8     0.15  2   pwr_b PWR VSS VSS
-pbp     pfet      16    0.15  4   pwr_b PWR VDD VDD
-pdn     nfet      1     0.15  1   pwr_d pwr_b VSS VSS
-pdp     pfet      2     0.15  1   pwr_d pwr_b VDD VDD
-r_h1    res       0.35  369.4 16  VDD h1 VSS
-r_h2    res       0.35  369.4 16  h1 n12 VSS
-r_h3    res       0.35  345.5 16  n12 n09 VSS
-r_h4    res       0.35  356.6 16  n09 h4 VSS
-r_h5    res       0.35  356.6 16  h4 h5 VSS
-r_h6    res       0.35  356.6 16  h5 VSS VSS
-d12t    pfet      160   0.5   8   d12t pwr_b VDD VDD
-r_d12a  res       1.41  3.25  1   d12t n12 VSS
-r_d12b  res       1.41  3.25  1   n12 d12m VSS
-r_d12c  res       1.41  3.25  1   d12m d12b VSS
-d12b    nfet      20    0.15  2   d12b pwr_d VSS VSS
-c12     nfet      30    20    2   VSS n12 VSS VSS
-d09t    pfet      40    0.5   4   d09t pwr_b VDD VDD
-r_d09a  res       0.35  5.4   1   d09t n09 VSS
-r_d09b  res       0.35  5.4   1   n09 d09b VSS
-d09b    nfet      5     0.15  1   d09b pwr_d VSS VSS
-i0n     nfet      0.42  0.15  1   on0 CODE0 VSS VSS
-i0p     pfet      0.84  0.15  1   on0 CODE0 VDD VDD
-i1n     nfet      0.42  0.15  1   on1 CODE1 VSS VSS
-i1p     pfet      0.84  0.15  1   on1 CODE1 VDD VDD
-i2n     nfet      0.42  0.15  1   on2 CODE2 VSS VSS
-i2p     pfet      0.84  0.15  1   on2 CODE2 VDD VDD
-b0n     nfet      0.42  0.15  1   bias0 on0 VSS VSS
-b0p     pfet      0.84  0.15  1   bias0 on0 n09 VDD
-b1n     nfet      0.42  0.15  1   bias1 on1 VSS VSS
-b1p     pfet      0.84  0.15  1   bias1 on1 n09 VDD
-b2n     nfet      0.42  0.15  1   bias2 on2 VSS VSS
-b2p     pfet      0.84  0.15  1   bias2 on2 n09 VDD
-c_u0p   mim       7.08  7.08  1   TANK_P s0p
-c_u0n   mim       7.08  7.08  1   TANK_N s0n
-s0      nfet      22    0.15  4   s0p on0 s0n VSS
-r_u0p   res       0.35  54    4   s0p bias0 VSS
-r_u0n   res       0.35  54    4   s0n bias0 VSS
-c_u1p   mim       7.08  7.08  2   TANK_P s1p
-c_u1n   mim       7.08  7.08  2   TANK_N s1n
-s1      nfet      44    0.15  8   s1p on1 s1n VSS
-r_u1p   res       0.35  54    4   s1p bias1 VSS
-r_u1n   res       0.35  54    4   s1n bias1 VSS
-c_u2p   mim       7.08  7.08  4   TANK_P s2p
-c_u2n   mim       7.08  7.08  4   TANK_N s2n
-s2      nfet      88.5  0.15  16  s2p on2 s2n VSS
-r_u2p   res       0.35  54    4   s2p bias2 VSS
-r_u2n   res       0.35  54    4   s2n bias2 VSS
-c_vp    mim       31.5  31.5  1   TANK_P gp
-c_vn    mim       31.5  31.5  1   TANK_N gn
-vp      pfet      354   0.3   30  VTUNE gp VTUNE VTUNE
-vn      pfet      354   0.3   30  VTUNE gn VTUNE VTUNE
-r_gp    res       0.35  0.9   1   gp n12 VSS
-r_gn    res       0.35  0.9   1   gn n12 VSS
-c_tp    mim       5.6   5.6   1   TANK_P VSS
-c_tn    mim       5.6   5.6   1   TANK_N VSS
-"""
+# fingers of each bent resistor, by block and device, and straight where a resistor is not listed
+BENDS = {
+    "tail": {"r_dly": 6, "r_flt": 48, "r_flc": 24},
+    "bank": {"r_h1": 16, "r_h2": 16, "r_h3": 16, "r_h4": 16, "r_h5": 16, "r_h6": 16,
+             "r_u0p": 4, "r_u0n": 4, "r_u1p": 4, "r_u1n": 4, "r_u2p": 4, "r_u2n": 4},
+}
 
 # the pair is drawn as units of equal fingers in a checkerboard
 PAIR_UNITS = 4
@@ -154,16 +24,56 @@ BUILD = ROOT / "build" / "layout"
 GRID = 0.005
 
 
-def parse(block, text):
-    devices = {}
-    for line in text.strip().splitlines():
-        name, kind, w, l, count, *nets = line.split()
-        nets = [net if net.isupper() else f"{block}.{net}" for net in nets]
-        devices[name] = dict(name=f"{block}_{name}", kind=kind, w=float(w), l=float(l), count=int(count), nets=nets)
+class Block(dict):
+    """Devices of one schematic, by name, as the drawing uses them."""
+
+    def __init__(self, name, path):
+        super().__init__()
+        self.name, self.path = name, path
+
+    def __missing__(self, key):
+        sys.exit(f"the layout places {key} of {self.name}, and {self.path.relative_to(ROOT)} has no such device")
+
+
+def block(name, subcircuit):
+    """A block's devices, where count is the fingers of a transistor, the bends of a resistor or the units of a
+    capacitor. Lower-case nets are local to the block and get its name, upper-case ones are ports of vco_core."""
+    path = ROOT / "circuits" / f"{subcircuit}.spice"
+    try:
+        found = read_subcircuit(path, subcircuit)
+    except SchematicError as error:
+        sys.exit(f"cannot read the schematic: {error}")
+    bends = BENDS.get(name, {})
+    for key in bends:
+        if key not in found or found[key].kind != "res":
+            sys.exit(f"BENDS names {key} of {name}, and {path.relative_to(ROOT)} has no such resistor")
+
+    devices = Block(name, path)
+    for device in found.values():
+        if device.units > 1 and device.kind != "mim":
+            sys.exit(f"{', '.join(device.instances)} in {path.relative_to(ROOT)} are parallel units, and only "
+                     "capacitors are drawn as units")
+        count = {"mim": device.units, "res": bends.get(device.name, 1)}.get(device.kind, device.fingers)
+        nets = [net if net.isupper() else f"{name}.{net}" for net in device.nets]
+        devices[device.name] = dict(name=f"{name}_{device.name}", kind=device.kind, w=device.w, l=device.l,
+                                    count=count, nets=nets, instances=device.instances)
     return devices
 
 
-core, tail, bank = parse("core", CORE), parse("tail", TAIL), parse("bank", BANK)
+core, tail, bank = block("core", "colpitts_core"), block("tail", "tail_mirror"), block("bank", "cap_bank")
+
+
+def check_shared():
+    """P and N halves that the drawing builds from one generated cell."""
+    for devices, first, second in ((core, "p", "n"), (core, "c1_p", "c1_n"), (core, "c2_p", "c2_n"),
+                                   (tail, "mnp", "mnn"), (tail, "mbp", "mbn")):
+        one, other = devices[first], devices[second]
+        if [one[key] for key in ("kind", "w", "l", "count")] != [other[key] for key in ("kind", "w", "l", "count")]:
+            sys.exit(f"{first} and {second} of {devices.name} are drawn from one cell, and the schematic sizes them "
+                     "differently")
+
+
+check_shared()
 
 
 # device cells from Magic's generators
@@ -171,7 +81,6 @@ core, tail, bank = parse("core", CORE), parse("tail", TAIL), parse("bank", BANK)
 KIT = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
        "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt", "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
        "mim": "sky130_fd_pr__cap_mim_m3_1", "res": "sky130_fd_pr__res_high_po_{:.2f}"}
-MOS = ("nfet", "pfet", "nfet_lvt", "pfet_lvt")
 
 
 def snap(value):
@@ -283,6 +192,11 @@ class Layout:
         self.wires = []      # (layer, net, Box) drawn here
         self.terminals = []  # (layer, net, Box) inside device cells
         self.labels = []
+        self.placed = set()
+
+    def place(self, device):
+        self.placed.add(device["name"])
+        return device
 
     def box(self, layer, net, x0, y0, x1, y1):
         shape = Box(snap(x0), snap(y0), snap(x1), snap(y1))
@@ -641,7 +555,7 @@ def colpitts(layout, cells, y):
     edges = [-2 * pitch_x - end] + [(index - 2) * pitch_x for index in range(5)] + [2 * pitch_x + end]
     left = edges[0]
     kinds = {(1, 1): "A", (2, 1): "B", (3, 1): "A", (4, 1): "B", (1, 0): "B", (2, 0): "A", (3, 0): "B", (4, 0): "A"}
-    nets = {"A": ("TANK_P", "TANK_N", "SRC_P"), "B": ("TANK_N", "TANK_P", "SRC_N"), "D": ("VSS", "VSS", "VSS")}
+    nets = {"A": layout.place(core["p"])["nets"][:3], "B": layout.place(core["n"])["nets"][:3], "D": ("VSS", "VSS", "VSS")}
     straps = {}
     for column in range(6):
         for row in range(2):
@@ -691,21 +605,24 @@ def colpitts(layout, cells, y):
     found = {}
     for side in (1, -1):
         suffix = "P" if side == 1 else "N"
-        tank, source = f"TANK_{suffix}", f"SRC_{suffix}"
+        first, second = layout.place(core[f"c1_{suffix.lower()}"]), layout.place(core[f"c2_{suffix.lower()}"])
+        tank, source = first["nets"]
         c1 = Mim(layout, cells["c1"], mirror=side == 1)
-        c2 = [Mim(layout, cells["c2"], mirror=side == 1) for _ in range(2)]
+        c2 = [Mim(layout, cells["c2"], mirror=side == 1) for _ in range(second["count"])]
         c2_top = source_level["SRC_P"] + 2.2
         x = edge - c2[0].box.width if side == 1 else -edge
         c2[0].put(x, c2_top - c2[0].box.height)
-        c2[1].put(x, c2[0].box.y0 - 1.6 - c2[1].box.height)
+        for lower, upper in zip(c2[1:], c2):
+            lower.put(x, upper.box.y0 - 1.6 - lower.box.height)
         c1.put(c2[0].box.x0 + 4 if side == 1 else c2[0].box.x1 - 4 - c1.box.width, c2_top + 1.6)
         for device in [c1] + c2:
             device.draw()
         c1.connect(tank, source)
         for device in c2:
-            device.connect(source, "VSS")
+            device.connect(*second["nets"])
         layout.box("m4", source, c1.strip.x0, c2[0].top.y1 - 0.5, c1.strip.x1, c1.strip.y0 + 0.5)
-        layout.box("m4", source, c2[0].top.cx - 2, c2[1].top.y1 - 0.5, c2[0].top.cx + 2, c2[0].top.y0 + 0.5)
+        for lower, upper in zip(c2[1:], c2):
+            layout.box("m4", source, upper.top.cx - 2, lower.top.y1 - 0.5, upper.top.cx + 2, upper.top.y0 + 0.5)
         far = reach[tank]
         layout.hline("m4", tank, tank_level[tank], *sorted([c1.top.cx, max(far) + 0.3 if side == 1 else min(far) - 0.3]), 1.0)
         far = reach[source]
@@ -715,12 +632,12 @@ def colpitts(layout, cells, y):
         found[suffix] = c1
     layout.hline("m4", "VSS", y - 4.4, left + 0.6, -left - 0.6, 0.6)
     found["levels"] = dict(source_level, VSS=snap(y - 4.4))
-    found["bottom"] = c2[1].box.y0
+    found["bottom"] = c2[-1].box.y0
     found["lane"] = snap(-(left + edge) / 2)
     return found
 
 
-# cells to generate, and macros from the tables
+# cells to generate, and macros from the schematics
 
 def body_of(device):
     return device["nets"][3] if device["kind"].startswith("pfet") or device["count"] >= 2 else None
@@ -734,21 +651,21 @@ def options(device):
 
 
 def wanted_cells():
-    unit = dict(core["m_p"], w=core["m_p"]["w"] / PAIR_UNITS, count=PAIR_FINGERS)
+    unit = dict(core["p"], w=core["p"]["w"] / PAIR_UNITS, count=PAIR_FINGERS)
     cells = {"pair_unit": generator(unit, viagl=100, viagr=100),
              "pair_dummy": generator(dict(unit, w=unit["w"] / PAIR_FINGERS, count=1), viagl=100, viagr=100),
              "c1": generator(core["c1_p"]), "c2": generator(core["c2_p"]),
              "tail_mn": generator(tail["mnp"], fingers=2 * tail["mnp"]["count"], viagl=100),
              "tail_mb": generator(tail["mbp"], m=2, viagl=100)}
-    for block in (tail, bank):
-        for name, device in block.items():
+    for devices in (tail, bank):
+        for name, device in devices.items():
             if name not in ("mnp", "mnn", "mbp", "mbn"):
                 cells[device["name"]] = generator(device, **(options(device) if device["kind"] in MOS else {}))
     return cells
 
 
 def macro(layout, cells, device, mirror=False):
-    nets, cell = device["nets"], cells[device["name"]]
+    nets, cell = layout.place(device)["nets"], cells[device["name"]]
     if device["kind"] == "res":
         return ResistorMacro(layout, cell, nets[0], nets[1], mirror)
     if device["kind"] == "mim":
@@ -779,7 +696,7 @@ def tail_stack(layout, cells, x, y, width):
         stack.row([macro(layout, cells, tail[name]) for name in names.split()], gap=0.6, first=["tail.dly"])
     mirrors = {}
     for name, first, second in (("tail_mb", "mbp", "mbn"), ("tail_mn", "mnp", "mnn")):
-        one, other = tail[first], tail[second]
+        one, other = layout.place(tail[first]), layout.place(tail[second])
         mirrors[name] = MosMacro(layout, cells[name], interleaved(one["nets"][0], other["nets"][0]), one["nets"][1], "VSS")
 
     # boost mirror on the centre line, so dbp and dbn take spines on their own sides
@@ -826,12 +743,12 @@ def jumper(layout, net, lower, upper):
 def bank_array(layout, cells, y):
     """Returns the risers for the stack above, the tabs of the lowest capacitors and the top of the array.
     Capacitors above the lowest row reach it through m4 jumpers."""
-    risers, slots, below = [], {}, {}
+    risers, slots, below, columns = [], {}, {}, {-1: [], 1: []}
     unit_box = Mim(layout, cells[bank["c_u0p"]["name"]]).box
     slot, rise = unit_box.width + 1.82, unit_box.height + 2.08
-    for level, (switch, unit, count) in enumerate((("s2", "c_u2", 4), ("s1", "c_u1", 2), ("s0", "c_u0", 1))):
+    for level, (switch, unit) in enumerate((("s2", "c_u2"), ("s1", "c_u1"), ("s0", "c_u0"))):
         center = y + rise * level + rise / 2
-        device = bank[switch]
+        device = layout.place(bank[switch])
         drain, gate, source, body = device["nets"]
         part = MosMacro(layout, cells[device["name"]], [source, drain], gate, body)
         part.device.put(0, 0)
@@ -847,19 +764,25 @@ def bank_array(layout, cells, y):
             if net != "VSS" or level == 0:
                 risers.append((net, riser_x(net.split(".")[-1]), lowest - STRAP / 2))
         for side, suffix in ((-1, "p"), (1, "n")):
-            node = f"bank.{switch}{suffix}"
+            capacitor = layout.place(bank[f"{unit}{suffix}"])
+            tank, node = capacitor["nets"]
+            count = capacitor["count"]
+            if columns[side] and count > columns[side][-1]:
+                sys.exit(f"{unit}{suffix} has {count} capacitors over a row of {columns[side][-1]}, and every row of "
+                         "the bank must be as wide as the one above it")
+            columns[side].append(count)
             band = min((level_y for net, level_y in straps if net == node), key=lambda level_y: abs(level_y - center))
             mims = []
             for index in range(count):
-                mim = Mim(layout, cells[bank[f"{unit}{suffix}"]["name"]], mirror=side == 1)
+                mim = Mim(layout, cells[capacitor["name"]], mirror=side == 1)
                 edge = side * (CORRIDOR + index * slot)
                 mim.put(edge - mim.box.width if side < 0 else edge, center - mim.box.height / 2)
                 mim.draw()
                 mims.append(mim)
                 if level == 0:
-                    slots[(side, index)] = [tab(layout, f"TANK_{suffix.upper()}", mim)]
+                    slots[(side, index)] = [tab(layout, tank, mim)]
                 else:
-                    jumper(layout, f"TANK_{suffix.upper()}", below[(side, index)], mim)
+                    jumper(layout, tank, below[(side, index)], mim)
                 below[(side, index)] = mim
             inner = mims[0].bottom
             near = inner.x1 - 0.8 if side < 0 else inner.x0 + 0.8
@@ -870,27 +793,30 @@ def bank_array(layout, cells, y):
     top = y + 3 * rise
 
     for side, suffix in ((-1, "p"), (1, "n")):
-        tank = f"TANK_{suffix.upper()}"
+        trim_cap, coupling_cap = layout.place(bank[f"c_t{suffix}"]), layout.place(bank[f"c_v{suffix}"])
+        tank = trim_cap["nets"][0]
 
         # trim flush with the outer column, so that a smaller trim keeps its jumper from that column
-        trim = Mim(layout, cells[bank[f"c_t{suffix}"]["name"]], mirror=side < 0)
-        edge = max(abs(below[(side, 3)].box.x0), abs(below[(side, 3)].box.x1))
-        room = edge - max(abs(below[(side, 1)].box.x0), abs(below[(side, 1)].box.x1)) - 1.82
+        outer, inner = below[(side, columns[side][0] - 1)], below[(side, columns[side][1] - 1)]
+        trim = Mim(layout, cells[trim_cap["name"]], mirror=side < 0)
+        edge = max(abs(outer.box.x0), abs(outer.box.x1))
+        room = edge - max(abs(inner.box.x0), abs(inner.box.x1)) - 1.82
         if trim.box.width > room:
             sys.exit(f"the trim capacitor is {trim.box.width:.2f} um wide, and the bank has {room:.2f} um for it")
         trim.put(-edge if side < 0 else edge - trim.box.width, y + rise + 1.0)
         trim.draw()
-        jumper(layout, tank, below[(side, 3)], trim)
+        jumper(layout, tank, outer, trim)
         layout.hline("m4", "VSS", trim.strip.cy, *sorted([trim.strip.cx, side * (SPINES["VSS"] + 0.4)]), 1.0)
-        coupling = Mim(layout, cells[bank[f"c_v{suffix}"]["name"]], mirror=side > 0)
+        coupling = Mim(layout, cells[coupling_cap["name"]], mirror=side > 0)
         coupling.put(-CORRIDOR - coupling.box.width if side < 0 else CORRIDOR, max(top, trim.box.y1) + 1.5)
         coupling.draw()
-        jumper(layout, tank, below[(side, 0)], coupling)
-        gate = f"bank.g{suffix}"
+        jumper(layout, coupling_cap["nets"][0], below[(side, 0)], coupling)
+        gate = coupling_cap["nets"][1]
         level_y = coupling.bottom.cy
         near = coupling.bottom.x1 - 0.8 if side < 0 else coupling.bottom.x0 + 0.8
-        layout.box("m3", gate, near, level_y - 1, riser_x(f"g{suffix}") - side * 0.2, level_y + 1)
-        risers.append((gate, riser_x(f"g{suffix}"), level_y - 1))
+        riser = riser_x(gate.split(".")[-1])
+        layout.box("m3", gate, near, level_y - 1, riser - side * 0.2, level_y + 1)
+        risers.append((gate, riser, level_y - 1))
     return risers, slots, coupling.box.y1
 
 
@@ -985,6 +911,12 @@ def draw(cells):
         layout.label("m3", net, x, levels[net])
     layout.label("m5", "TANK_P", tabs[0].cx, bus)
     layout.label("m5", "TANK_N", tabs[1].cx, bus)
+
+    for devices in (core, tail, bank):
+        unplaced = [instance for device in devices.values() if device["name"] not in layout.placed
+                    for instance in device["instances"]]
+        if unplaced:
+            sys.exit(f"{devices.path.relative_to(ROOT)} holds {', '.join(unplaced)}, which the layout places nowhere")
     return layout
 
 
