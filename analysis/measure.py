@@ -165,3 +165,37 @@ def peak(t, v, t_from, t_to):
     if not t_to >= t_from or not np.any(inside):
         raise ValueError(f"no sample between {t_from:g} and {t_to:g} s")
     return float(np.max(np.abs(v[inside])))
+
+
+def bias_settle(t, nodes, t_start, final_from, final_to, band=0.02):
+    if not nodes:
+        raise ValueError("no bias node given")
+    t = np.asarray(t, dtype=float)
+    _window(t, final_from, final_to)
+    if not t[0] <= t_start < final_from:
+        raise ValueError(f"the start at {t_start:g} s is not before the final window")
+
+    times = {}
+    for name, v in nodes.items():
+        t, v = _pair(t, v)
+        final = average(t, v, final_from, final_to)
+        if final == 0:
+            raise ValueError(f"{name} settles at 0 V, so it has no relative band")
+        inside = (t >= t_start) & (t <= final_to)
+        ts, vs = t[inside], v[inside]
+        outside = np.nonzero(np.abs(vs - final) > band * abs(final))[0]
+        if not len(outside):
+            times[name] = 0.0
+            continue
+        last = int(outside[-1])
+        if last == len(vs) - 1:
+            raise ValueError(f"{name} is outside its band at the end of the final window")
+
+        # last entry into the band, interpolated between samples
+        bound = final + np.sign(vs[last] - final) * band * abs(final)
+        fraction = (bound - vs[last]) / (vs[last + 1] - vs[last])
+        moment = ts[last] + min(max(fraction, 0.0), 1.0) * (ts[last + 1] - ts[last])
+        times[name] = float(moment - t_start)
+
+    worst = max(times, key=times.get)
+    return times[worst], worst, times

@@ -18,8 +18,8 @@ ven en_in 0 pwl(0 0 {t_en1} 0 {t_en1+0.3n} {vddd} {t_off} {vddd} {t_off+0.3n} 0 
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(xdut.clk_g) v(xdut.tank_p) v(xdut.tank_n) v(lop) v(lon) v(en) v(ready) v(xdut.trip) v(xdut.boost) v(xdut.bypass) v(xdut.strobe_en) v(xdut.vbn) v(xdut.det) v(xdut.dref) i(vpin_vdd) i(vpin_vddd) i(vpin_iref) v(vdd) v(vddd)
+save v(xdut.clk_g) v(xdut.tank_p) v(xdut.tank_n) v(lop) v(lon) v(en) v(ready) v(xdut.trip) v(xdut.boost) v(xdut.bypass) v(xdut.strobe_en) v(xdut.vbn) v(xdut.vbc) v(xdut.xvco.xtail.vbf) v(xdut.det) v(xdut.dref) i(vpin_vdd) i(vpin_vddd) i(vpin_iref) v(vdd) v(vddd)
 run
-wrdata wakeup.txt v(xdut.clk_g) v(xdut.tank_p) v(xdut.tank_n) v(lop) v(lon) v(en) v(ready) v(xdut.trip) v(xdut.boost) v(xdut.bypass) v(xdut.strobe_en) v(xdut.vbn) v(xdut.det) v(xdut.dref) i(vpin_vdd) i(vpin_vddd) i(vpin_iref) v(vdd) v(vddd)
+wrdata wakeup.txt v(xdut.clk_g) v(xdut.tank_p) v(xdut.tank_n) v(lop) v(lon) v(en) v(ready) v(xdut.trip) v(xdut.boost) v(xdut.bypass) v(xdut.strobe_en) v(xdut.vbn) v(xdut.vbc) v(xdut.xvco.xtail.vbf) v(xdut.det) v(xdut.dref) i(vpin_vdd) i(vpin_vddd) i(vpin_iref) v(vdd) v(vddd)
 .endc
 .end

@@ -7,6 +7,7 @@ import pytest
 
 from analysis.measure import (
     average,
+    bias_settle,
     crossings,
     envelope,
     frequency,
@@ -188,6 +189,57 @@ def test_settle_time_rejects():
         settle_time([], [], 0.0)
     with pytest.raises(ValueError, match="never leaves"):
         settle_time(t_env, np.ones_like(t_env), 0.0)
+
+
+# bias settling of several nodes
+
+def bias_ramps(t, start, tau_first, tau_second):
+    rise = lambda tau: np.where(t > start, 1 - np.exp(-(t - start) / tau), 0.0)
+    return {"vbn": 0.8 * rise(tau_first), "vbc": 1.2 * rise(tau_second)}
+
+
+@pytest.mark.parametrize("tau_vbn, tau_vbc, worst", [(1e-9, 3e-9, "vbc"), (3e-9, 1e-9, "vbn")])
+def test_bias_settle_names_the_slowest_node(tau_vbn, tau_vbc, worst):
+    t = np.linspace(0, 60e-9, 6001)
+    nodes = bias_ramps(t, 1e-9, tau_vbn, tau_vbc)
+    settle, name, times = bias_settle(t, nodes, 1e-9, 55e-9, 60e-9)
+    assert name == worst
+    assert settle == pytest.approx(3e-9 * math.log(50), rel=1e-3)
+    assert min(times.values()) == pytest.approx(1e-9 * math.log(50), rel=1e-3)
+
+
+def test_bias_settle_of_overshoot_and_undershoot():
+    # 10% off at the start, so inside 2% after tau ln 5 from either side
+    t = np.linspace(0, 40e-9, 401)
+    decay = np.exp(-t / 2e-9)
+    nodes = {"high": 0.7 * (1 + 0.1 * decay), "low": 1.1 * (1 - 0.1 * decay)}
+    settle, name, times = bias_settle(t, nodes, 0.0, 35e-9, 40e-9)
+    assert times["high"] == pytest.approx(2e-9 * math.log(5), rel=1e-3)
+    assert times["low"] == pytest.approx(2e-9 * math.log(5), rel=1e-3)
+    assert settle == pytest.approx(2e-9 * math.log(5), rel=1e-3)
+
+
+def test_bias_settle_of_node_inside_band():
+    t = np.linspace(0, 20e-9, 201)
+    settle, name, _ = bias_settle(t, {"vbn": 0.8 + 0.01 * np.sin(t * 1e9)}, 0.0, 15e-9, 20e-9)
+    assert (settle, name) == (0.0, "vbn")
+
+
+def test_bias_settle_rejects():
+    t = np.linspace(0, 60e-9, 601)
+    ramp = bias_ramps(t, 1e-9, 1e-9, 3e-9)["vbn"]
+    with pytest.raises(ValueError, match="no bias node"):
+        bias_settle(t, {}, 0.0, 55e-9, 60e-9)
+    with pytest.raises(ValueError, match="end of the final window"):
+        bias_settle(t, {"vbn": np.where(t > 59.5e-9, 1.0, ramp)}, 0.0, 55e-9, 60e-9)
+    with pytest.raises(ValueError, match="not inside the data"):
+        bias_settle(t, {"vbn": ramp}, 0.0, 55e-9, 70e-9)
+    with pytest.raises(ValueError, match="not before the final window"):
+        bias_settle(t, {"vbn": ramp}, 56e-9, 55e-9, 60e-9)
+    with pytest.raises(ValueError, match="0 V"):
+        bias_settle(t, {"vbn": np.zeros_like(t)}, 0.0, 55e-9, 60e-9)
+    with pytest.raises(ValueError, match="equal length"):
+        bias_settle(t, {"vbn": ramp[:-1]}, 0.0, 55e-9, 60e-9)
 
 
 # overlap of adjacent codes
