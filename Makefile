@@ -44,7 +44,17 @@ pytest: build
 signoff: build layout
 	@for config in $(RUNS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
-test: pytest signoff
+# pytest runs on a copy of the sources beside the sign-off, because both rebuild the sequencer and the model
+# under build/, which the sign-off's decks read while they run
+test: build layout
+	@rm -rf build/pytest && mkdir -p build/pytest
+	@tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/pytest
+	@status=0; \
+	($(MAKE) -s -C build/pytest pytest > build/pytest.log 2>&1) & tests=$$!; \
+	for config in $(RUNS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; \
+	wait $$tests || status=1; \
+	echo "pytest on a copy of the sources:"; cat build/pytest.log; \
+	exit $$status
 
 # EN at 8 phases of CLK_REF at typical, results into doc/wakeup_phase_sweep.txt
 phase-sweep: rtl layout
