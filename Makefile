@@ -69,12 +69,12 @@ model-wakeups: rtl
 	$(PYTHON) tests/sequencer/model_bench.py --set long --record doc/model_wakeups.txt
 
 # the model over codes and VTUNE at each corner's card, from a run of the model bench unless MODEL_CARDS="tt=FILE ..." names them,
-# transistor points from a CSV in TRANSISTORS, results into doc/model_surface.txt and doc/model_surface.png
+# transistor points from the CSV files in TRANSISTORS (the model bench writes driven_points.csv), results into doc/model_surface.txt and doc/model_surface.png
 model-surface: model
 ifeq ($(MODEL_CARDS),)
 	$(SIGNOFF) sim signoff/amecolpitts.toml model --samples 0
 endif
-	$(PYTHON) model/surface.py $(foreach card,$(MODEL_CARDS),--card $(card)) $(if $(TRANSISTORS),--transistors $(TRANSISTORS))
+	$(PYTHON) model/surface.py $(foreach card,$(MODEL_CARDS),--card $(card)) $(foreach points,$(TRANSISTORS),--transistors $(points))
 
 clean:
 	rm -rf build

@@ -242,6 +242,11 @@ def main():
             smallest, spread = min(smallest, low), max(spread, ratio)
             print(f"gain code {code}: " + " ".join(f"{gain / 1e6:.1f}" for gain in gains)
                   + f" MHz/V, smallest {low / 1e6:.1f} from {GAIN_VTUNES[step]} V, spread {ratio:.2f}")
+        corner = environment("SIGNOFF_CORNER")
+        rows = [f"{corner},{code},{vtune},{found[(code, vtune)].frequency / 1e9:.6f}"
+                for code in VARACTOR_CODES for vtune in GAIN_VTUNES]
+        (run_dir / "driven_points.csv").write_text("# driven transistor carriers of benches/model_agreement.py\n"
+                                                   "corner,code,vtune,f_ghz\n" + "\n".join(rows) + "\n")
         code, vtune = GAIN_CHECK
         f_top = measured[CODES.index(code)][0]
         f_driven = (found[(code, COMPARE_VTUNE)].frequency - found[(code, vtune)].frequency) / (COMPARE_VTUNE - vtune)

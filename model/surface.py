@@ -131,7 +131,7 @@ def write_plot(path, results, transistors):
         axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("frequency (GHz)")
     if transistors:
-        axes[0][-1].plot([], [], "o", ms=3, color="k", label="tuning bench")
+        axes[0][-1].plot([], [], "o", ms=3, color="k", label="transistors")
     figure.legend(*axes[0][-1].get_legend_handles_labels(), fontsize=7, loc="center right")
     figure.tight_layout(rect=(0, 0, 1 - 1.1 / (3.2 * len(results) + 1.6), 1))
     figure.savefig(path, dpi=100)
@@ -142,7 +142,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--card", action="append", default=[], metavar="CORNER=PATH",
                         help="a corner's .model card; by default every corner's card from the model bench")
-    parser.add_argument("--transistors", help="CSV of corner, code, vtune, f_ghz from the tuning bench, # for comments")
+    parser.add_argument("--transistors", action="append", default=[],
+                        help="CSV of corner, code, vtune, f_ghz of transistor runs, # for comments; may repeat")
     parser.add_argument("--table", default="doc/model_surface.txt")
     parser.add_argument("--plot", default="doc/model_surface.png")
     args = parser.parse_args()
@@ -156,7 +157,9 @@ def main():
     if not OSDI.is_file():
         print(f"model surface: {OSDI} is missing, run make model")
         return 1
-    transistors = read_transistors(args.transistors) if args.transistors else {}
+    transistors = {}
+    for path in args.transistors:
+        transistors.update(read_transistors(path))
 
     results = {}
     for corner, path in cards.items():
