@@ -28,6 +28,11 @@ def cycle_mean(time, tank, value, start, stop):
     return average(time, value, edges[0], edges[-1])
 
 
+def oxide_peak(time, gate, well, start, stop):
+    # the varactor's source and drain sit at VSS, so the oxide sees the gate to the well and the gate itself
+    return max(peak(time, gate - well, start, stop), peak(time, gate, start, stop))
+
+
 def inner_names(path):
     # inner nodes of the core, as the schematic names them (xv.xbank.gp) or the extraction (xv.xbank_gp)
     header = Path(path).read_text().split("\n", 1)[0].split() if Path(path).is_file() else []
@@ -50,7 +55,7 @@ def measure(path, code):
     # device voltages in the steady window
     pair = max(peak(time, wave["v(tn)"] - wave["v(sp)"], *WINDOW), peak(time, wave["v(tp)"] - wave["v(sn)"], *WINDOW),
                peak(time, tank, *WINDOW))
-    varactor = max(peak(time, wave[f"v(xv.xbank.g{side})"] - wave["v(vt)"], *WINDOW) for side in "pn")
+    varactor = max(oxide_peak(time, wave[f"v(xv.xbank.g{side})"], wave["v(vt)"], *WINDOW) for side in "pn")
     switch = 0.0
     for unit in off_units(code):
         gate = wave[f"v(xv.xbank.on{unit})"]

@@ -2,33 +2,36 @@
 .subckt cap_bank TANK_P TANK_N CODE0 CODE1 CODE2 VTUNE PWR VDD VSS
 
 * power control
-* pwr_b drives the drive dividers' long pfets, pwr_d their nfets after them, so the dividers never pull n12 down alone
+* pwr_b drives the long pfets of the gate reference and n09 divider, pwr_d their nfets after them, so neither
+* ever pulls its node down alone
 xm_pbn pwr_b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm_pbp pwr_b PWR VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xm_pdn pwr_d pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm_pdp pwr_d pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hold divider, always on, so n12 (2/3 vdd, varactor gates) and n09 (vdd/2, off switches) keep their level
+* hold divider, always on, so vgate (varactor gates) and n09 (vdd/2, off switches) keep their level
 * through power-down and no slow node has to come back at wake-up, about 2 Mohm draws 0.9 uA
-* its taps sit at 0.657 and 0.497 of VDD, where the drive dividers land with their switches
-xr_h1 VDD h1 VSS sky130_fd_pr__res_high_po w=0.35 l=369.4
-xr_h2 h1 n12 VSS sky130_fd_pr__res_high_po w=0.35 l=369.4
-xr_h3 n12 n09 VSS sky130_fd_pr__res_high_po w=0.35 l=345.5
+* vgate's tap sits at 0.55 of VDD, near the gate reference at typical, and n09's at 0.497, where its drive
+* divider lands with its switches
+xr_h1 VDD h1 VSS sky130_fd_pr__res_high_po w=0.35 l=484.65
+xr_h2 h1 vgate VSS sky130_fd_pr__res_high_po w=0.35 l=484.65
+xr_h3 vgate n09 VSS sky130_fd_pr__res_high_po w=0.35 l=115
 xr_h4 n09 h4 VSS sky130_fd_pr__res_high_po w=0.35 l=356.6
 xr_h5 h4 h5 VSS sky130_fd_pr__res_high_po w=0.35 l=356.6
 xr_h6 h5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=356.6
 
-* drive dividers while PWR is high, in the hold divider's ratios, so switching them on moves neither node
-* the pfets are long so that their leakage in power-down at ff_hot does not lift the hold divider, and the hold
-* divider's top is trimmed to the drive divider's ratio with its switches
-* n12 is driven from 0.7 kohm, so the varactor gates settle with about 10 ns in common mode
-xm_d12t d12t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=8 ad=23.2 as=29 pd=164.64 ps=205.8
-xr_d12a d12t n12 VSS sky130_fd_pr__res_high_po w=1.41 l=3.25
-xr_d12b n12 d12m VSS sky130_fd_pr__res_high_po w=1.41 l=3.25
-xr_d12c d12m d12b VSS sky130_fd_pr__res_high_po w=1.41 l=3.25
-xm_d12b d12b pwr_d VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=3.3 as=6.2 pd=20.66 ps=41.24
-* 5 pF on n12 shares the gates' common-mode kick, and with the gate resistors it is gone within 25 ns
-xm_c12 VSS n12 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+* gate reference while PWR is high, a wide pfet diode fed from VDD through 4.4 kohm
+* its source sits one |vtp| above VSS, so 20 mV of VDD moves it by about 1.5 mV, where a divider moves it by 11
+* the diode runs near weak inversion at 170 uA, so it is stiff (about 300 ohm) and its thermal noise is low
+* w 800 because a narrower diode is less stiff, and its level falls 0.23 V from ss_cold to ss_hot
+xm_grt grt pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xr_grf grt vgate VSS sky130_fd_pr__res_high_po w=1.41 l=19.6
+xm_grd vgate grd grd vgate sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=80 ad=116 as=117.45 pd=823.2 ps=833.49
+xm_grb grd pwr_d VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=3.3 as=6.2 pd=20.66 ps=41.24
+* 5 pF on vgate shares the gates' common-mode kick at the carrier's start
+xm_c12 VSS vgate VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=20 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+
+* n09 drive divider while PWR is high, in the hold divider's ratio, so switching it on moves n09 by little
 * n09 only biases the off switches' channels through 50 kohm, so 2.5 kohm is stiff enough
 xm_d09t d09t pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xr_d09a d09t n09 VSS sky130_fd_pr__res_high_po w=0.35 l=5.4
@@ -82,23 +85,23 @@ xm_s2 s2p on2 s2n VSS sky130_fd_pr__nfet_01v8 w=88.5 l=0.15 nf=16 ad=12.8 as=14.
 xr_u2p s2p bias2 VSS sky130_fd_pr__res_high_po w=0.35 l=54
 xr_u2n s2n bias2 VSS sky130_fd_pr__res_high_po w=0.35 l=54
 
-* varactors, wells and channels at VTUNE, gates ac-coupled
-* gate at 2/3 vdd keeps the device in accumulation to depletion, so capacitance falls with VTUNE
-* the oxide reaches 1.84 V at typical and 2.04 V at ff_hot, where 2/3 of 1.98 V is too high a gate bias
-* size.py asks 27 um2 at l 0.5 for 1.6 steps with no coupling mim, the series 1.7 pF and l 0.3 need w 300
+* varactors, wells at VTUNE, p+ source and drain at VSS, gates ac-coupled
+* the channel cannot invert, because its holes would come from p+ at VSS while the gate never falls below VSS,
+* so capacitance falls from accumulation through depletion as VTUNE rises and never turns back
+* gates at 0.86 to 1.09 V put the steepest step at VTUNE 0.4 to 0.9 V, and the oxide peaks at 1.6 V
 * l 0.3 because the accumulation loss grows as l squared, q 6 at l 0.3 against 3.4 at l 0.5
 * coupling mim of 1.7 pF, twice the varactor maximum
 xc_vp TANK_P gp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xc_vn TANK_N gn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xm_vp VTUNE gp VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=354 l=0.3 nf=30 ad=102.7 as=106.2 pd=417.8 ps=432
-xm_vn VTUNE gn VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=354 l=0.3 nf=30 ad=102.7 as=106.2 pd=417.8 ps=432
-* 1.9 kohm gate resistors on a decoupled n12, because the carrier's start shifts the gates' mean by about 10 mV
+xm_vp VSS gp VSS VTUNE sky130_fd_pr__pfet_01v8 w=354 l=0.3 nf=30 ad=102.7 as=106.2 pd=417.8 ps=432
+xm_vn VSS gn VSS VTUNE sky130_fd_pr__pfet_01v8 w=354 l=0.3 nf=30 ad=102.7 as=106.2 pd=417.8 ps=432
+* 1.9 kohm gate resistors on a decoupled vgate, because the carrier's start shifts the gates' mean by mV
 * through the varactor's nonlinear capacitance, and they must return within the earliest READY, 25 ns later
 * they cost about 8% of tank q
-xr_gp gp n12 VSS sky130_fd_pr__res_high_po w=0.35 l=0.9
-xr_gn gn n12 VSS sky130_fd_pr__res_high_po w=0.35 l=0.9
+xr_gp gp vgate VSS sky130_fd_pr__res_high_po w=0.35 l=0.9
+xr_gn gn vgate VSS sky130_fd_pr__res_high_po w=0.35 l=0.9
 
-* fixed trim, 70 fF a half, centres the extracted band between the slow and fast corners
-xc_tp TANK_P VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
-xc_tn TANK_N VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+* fixed trim, 160 fF a half, centres the extracted band between the slow and fast corners
+xc_tp TANK_P VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xc_tn TANK_N VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 .ends cap_bank
