@@ -832,7 +832,8 @@ def tank_bus(layout, slots, level):
 
 BANK_ROWS = [
     "r_h1 r_h2 r_h3 r_h4 r_h5 r_h6",
-    "pbn pbp pdn pdp d12t r_d12a r_d12b r_d12c d12b c12 d09t r_d09a r_d09b d09b",
+    "pbn pbp pdn pdp grt r_grf grb c12 d09t r_d09a r_d09b d09b",
+    "grd",
     "i0n i0p i1n i1p i2n i2p b0n b0p b1n b1p b2n b2p",
 ]
 
