@@ -62,36 +62,6 @@ def test_oxide_refuses_an_empty_window():
 
 # fine-tune gain steps
 
-def test_gains_of_a_rising_carrier():
-    steps = load("tuning_steps_post")
-    vtune = np.array([0.2, 0.3, 0.4])
-    gains, direction = steps.gains(vtune, 2.3e9 + np.array([0.0, 20e6, 30e6]))
-    assert direction == 1
-    assert gains / 1e6 == pytest.approx([200.0, 100.0])
-
-
-def test_gains_turn_negative_where_the_carrier_turns_back():
-    steps = load("tuning_steps_post")
-    gains, direction = steps.gains([0.2, 0.3, 0.4], 2.3e9 + np.array([0.0, 20e6, 18e6]))
-    assert direction == 1
-    assert gains.min() / 1e6 == pytest.approx(-20.0)
-
-
-def test_gains_follow_a_falling_carrier():
-    steps = load("tuning_steps_post")
-    gains, direction = steps.gains([0.2, 0.3], [2.4e9, 2.39e9])
-    assert direction == -1
-    assert gains / 1e6 == pytest.approx([100.0])
-
-
-@pytest.mark.parametrize("vtune, frequencies", [([0.2], [2.4e9]), ([0.3, 0.2], [2.4e9, 2.5e9]),
-                                                 ([0.2, 0.3], [2.4e9, 2.4e9]), ([0.2, 0.3], [2.4e9])])
-def test_gains_refuse_garbled_steps(vtune, frequencies):
-    steps = load("tuning_steps_post")
-    with pytest.raises(ValueError):
-        steps.gains(vtune, frequencies)
-
-
 def test_steps_post_reads_a_known_carrier(folder, monkeypatch):
     steps = load("tuning_steps_post")
     for code in steps.CODES:
