@@ -98,3 +98,11 @@ Model varactor across codes
 
 Tuning reversal at ss_hot
    The model's frequency surface (make model-surface with the cards of the CI run at commit e887fa0) peaks near VTUNE 1.2 V at code 0 and 1.4 V at code 7 at ss_hot, and falls by about 0.75% to 1.6 V. One transistor run at code 7 and VTUNE 1.3 V read 2.6791 GHz against the model's 2.6780 GHz and the tuning bench's 2.6567 GHz at 1.6 V, so the fall is in the circuit. The varactor's gate sits at 2/3 of VDD, 1.08 V at 1.62 V, so at VTUNE 1.6 V its gate is about 0.5 V below the well, and the likely cause is the onset of inversion there. It was not examined further. The band rows read the ends of VTUNE and still hold, but a loop that needs a monotonic VCO must keep VTUNE below 1.2 V at that corner, where adjacent codes still overlap by 82 MHz in the model.
+
+   The varactor now has its well at VTUNE and its p+ source and drain at VSS, so the channel has no source of holes while the gate stays above VSS, and the capacitance falls from accumulation through depletion as VTUNE rises and never turns back. On the extracted core the smallest gain of codes 0 and 7 in 0.1 V steps is 31.85 MHz/V at ss_hot and 37.53 MHz/V at ss_cold (model bench, signoff sim at commit 143dac2), and one free-running step at code 0 from 1.5 to 1.6 V reads 32.09 and 56.71 MHz/V against the driven runs' 31.85 and 55.63.
+
+Varactor gate reference
+   A divider at 2/3 of VDD moved the 2.44 GHz carrier by -177 MHz per volt of VDD. The gate bias (vgate) now comes from a wide pfet diode fed from VDD through 4.4 kohm, which moves 7 to 9% of a VDD step, and supply pushing at code 4 falls to between -27 and +11 MHz/V at the four corners (pushing bench on the schematic). A first diode at w 200 l 0.5 sat at 0.95 V at ss_hot and put the steepest step at VTUNE 0.4 to 0.5 V, so the top of the range fell to 45 MHz/V, and one at l 1 w 400 moved the same fault to ss_cold. The diode's level rises 0.23 V from ss_hot to ss_cold while the varactor's step moves about 0.15 V the other way, so the gain's peak walks across the range with the corner. The w 800 l 0.5 diode balances the two slow corners, and the gain's spread within a code is 4.8 to 5.3 at the slow corners on the extracted core, against the stretch of 4. The hold divider's tap moved from 0.657 to 0.55 of VDD, so the step from the held level onto the diode's at wake-up is at most about 0.2 V.
+
+Gate kick at the carrier's start
+   The gates' mean falls about 7 mV when the carrier starts, through the varactor's nonlinear capacitance, and returns through the gate resistors and vgate with about 11 ns. The free-running gain steps therefore drift 46 to 78 ppm between the halves of their 22 to 32 ns window at the steepest steps, and each step prints its drift. The signed-off varactor showed the same (84 ppm at ss_hot).
