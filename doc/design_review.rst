@@ -166,3 +166,78 @@ Review of the first circuit
      - low
      - STROBE_EN rises on the first falling edge. READY now comes one edge later than in the plan, 100.2 ns after EN at the worst phase and corner, because the filter bypass needs an edge of its own (C9); the datasheet gives READY at the worst phase, and ready_fast stays a missed stretch row.
      - Rows ready_time and ready_fast.
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was read with its layout, extracted netlist, benches and wake-up waveforms, and short runs of the extracted core were made beside CI. The plan beyond the specification was then read for the way its new targets interact with each other and with the existing rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C13
+     - The fine-tune gain changes sign at the top of VTUNE, most at ss_hot (code 0 peaks at 2.1866 GHz at 1.3 V and falls to 2.1673 GHz at 1.6 V), and runs from 2 to 266 MHz/V within code 7 at tt.
+     - high
+     - Varactor well at VTUNE and p+ source and drain at VSS, so the channel cannot invert, with the gate biased by a pfet diode that centres the accumulation-to-depletion step in the range, and the fixed trim redone to 160 fF a half.
+     - Row tuning_monotonic (codes 0 and 7 in 0.1 V steps from the model bench's driven runs, one free-running step a corner beside them) and the stretch row tuning_spread. make tuning-steps records free-running steps at every corner.
+   * - C14
+     - The wake-up is the bias's start-up: VBN within 2% 27 to 34 ns after EN, the envelope 4 to 5 ns later, and boost buys 0.3 to 0.4 ns.
+     - high
+     - PENDING
+     - Rows bias_start and bias_start_mismatch (t_bias_ns of the wakeup bench, VBN, VBC and the legs' filtered gate within 2%), the stretch row wakeup_quick, and the datasheet's boost table.
+   * - C15
+     - The tail's flicker, converted by the varactor's common-mode sensitivity at the 2.44 GHz point, is 86 to 88% of the phase-noise estimate.
+     - medium
+     - PENDING
+     - The stretch rows phase_noise_stretch (tt) and phase_noise_hot_stretch (ss_hot, -114 dBc/Hz), with the pnoise bench printing the common-mode sensitivity at VTUNE 0.2, 0.9 and 1.6 V and the estimate's shares.
+   * - C16
+     - CI takes 36 to 45 minutes against the 30 that it aims at.
+     - medium
+     - PENDING
+     - CI's wall time on a clean clone, and the datasheet's CPU table.
+   * - C17
+     - layout/vco_core.py typed every device of the three schematics again.
+     - low
+     - The layout reads its devices and nets from circuits/colpitts_core.spice, tail_mirror.spice and cap_bank.spice through layout/schematic.py, and stops on a device placed nowhere or missing from the schematic. The new varactor and gate reference were drawn by adding one placement row.
+     - LVS of signoff/vco_core.toml, and tests/test_schematic.py.
+   * - C18
+     - A varactor well at VDD cannot tune the bottom of VTUNE and puts 2.0 to 2.4 V across the oxide at ff_hot.
+     - high
+     - The well is at VTUNE with the p+ source and drain at VSS (C13).
+     - Rows tuning_monotonic and varactor_voltage, which reads the worse of gate to well and gate to source and drain.
+   * - C19
+     - Holding VBN through power-down turns the LO buffer's tail on, about 4 mW at ff_hot.
+     - high
+     - PENDING
+     - Row powerdown_current at ff_hot.
+   * - C20
+     - The drawn macro's LVS cannot match circuits/amecolpitts.spice, which holds the inductor, and moving the clock gates into the flow's block would empty the power-down check.
+     - high
+     - A drawn-macro subcircuit with TANK_P and TANK_N as ports, the inductor outside it, and the gating cells kept as transistor-level kit cells in every simulated netlist.
+     - Not built: it belongs to the drawn macro, which follows the drawn detector, latch and buffer.
+   * - C21
+     - A quadrature mode at today's currents draws about 24 mW at tt, and a phase-error row cannot tell which of the two modes started.
+     - medium
+     - Currents revisited before the second core, a coupling with a designed phase shift, and a row on the sign of the I-Q phase over seeds, EN phases and a kick towards the wrong mode.
+     - Not built: it belongs to the quadrature mode.
+   * - C22
+     - The new gain sweep, drawn blocks and extracted macro add CPU time while the wake-up runs cannot shorten, because two READYs set by the clock must fit in them.
+     - medium
+     - The gain row comes from the model bench's driven runs (about 60 CPU-seconds a corner more) with one free-running step a corner. PENDING
+     - CI's wall time, and the datasheet's CPU table.
+   * - C23
+     - The varactor's gate bias is 2/3 of VDD, so 10 mV of supply ripple moves the 2.44 GHz carrier by 1.8 MHz.
+     - medium
+     - The gate bias comes from a pfet diode, whose level moves 7 to 9% of a VDD step.
+     - Stretch row supply_pushing (pushing bench, code 4 at VTUNE 0.2, 0.9 and 1.6 V, VDD 20 mV either side, VDDD held).
+   * - C24
+     - make wakeup failed on a fresh clone, because it did not build the layout that its extracted core needs.
+     - medium
+     - The target builds the layout.
+     - .ci/run runs make wakeup in a fresh clone of the checkout beside the tests.
