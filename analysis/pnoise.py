@@ -1,9 +1,12 @@
 import argparse
 import math
+import os
 import re
 import shutil
 import subprocess
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -21,9 +24,77 @@ LABEL = "estimate from the impulse sensitivity function (ngspice has no periodic
 # opposite phases follow each other, so that the amplitude steps of a lossless tank cancel in pairs
 ORDER = [k for pair in zip(range(PHASES // 2), range(PHASES // 2, PHASES)) for k in pair]
 
+# every ngspice run of the process takes one of these, whichever thread starts it
+SLOTS = threading.BoundedSemaphore(2)
+
 
 class RunError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Usage:
+    name: str
+    cpu: float
+    wall: float
+
+
+class Ledger:
+    def __init__(self):
+        self.runs = []
+        self._lock = threading.Lock()
+
+    def add(self, usage):
+        with self._lock:
+            self.runs.append(usage)
+
+    def parts(self, rules):
+        # each run goes to the first part whose pattern matches its name
+        totals = {part: [0, 0.0, 0.0] for part, _ in rules}
+        for usage in self.runs:
+            part = next((part for part, pattern in rules if re.fullmatch(pattern, usage.name)), None)
+            if part is None:
+                raise ValueError(f"run {usage.name} belongs to no part")
+            totals[part][0] += 1
+            totals[part][1] += usage.cpu
+            totals[part][2] += usage.wall
+        return {part: tuple(value) for part, value in totals.items()}
+
+
+def run_ngspice(command, folder, name, timeout, ledger=None):
+    folder = Path(folder)
+    outputs = [folder / "ngspice.stdout", folder / "ngspice.stderr"]
+    expired = threading.Event()
+    with SLOTS:
+        start = time.monotonic()
+        with open(outputs[0], "w") as out, open(outputs[1], "w") as err:
+            try:
+                process = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=out, stderr=err)
+            except FileNotFoundError:
+                raise RunError(f"{name}: {command[0]} is not installed") from None
+
+            def stop():
+                expired.set()
+                process.kill()
+
+            # waited on directly, so that the run's own CPU time is known
+            timer = threading.Timer(timeout, stop)
+            timer.start()
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            finally:
+                timer.cancel()
+            process.returncode = os.waitstatus_to_exitcode(status)
+        wall = time.monotonic() - start
+    log = "".join(path.read_text(errors="replace") for path in outputs)
+    for path in outputs:
+        path.unlink()
+    (folder / "run.log").write_text(log)
+    if expired.is_set():
+        raise RunError(f"{name}: ngspice took more than {timeout:g} s")
+    if ledger is not None:
+        ledger.add(Usage(name, usage.ru_utime + usage.ru_stime, wall))
+    return process.returncode, log
 
 
 @dataclass(frozen=True)
@@ -85,6 +156,7 @@ class Setup:
     ngspice: str = "ngspice"
     timeout: float = 1800.0
     jobs: int = 1
+    ledger: object = None
 
 
 @dataclass
@@ -203,21 +275,12 @@ def simulate(setup, name, stop, injection=""):
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     (folder / "deck.sp").write_text(_deck(setup, injection, stop, "wave.txt"))
 
-    try:
-        done = subprocess.run([setup.ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=setup.timeout)
-    except FileNotFoundError:
-        raise RunError(f"{name}: {setup.ngspice} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{name}: ngspice took more than {setup.timeout:g} s") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-
+    code, log = run_ngspice([setup.ngspice, "-b", "deck.sp"], folder, name, setup.timeout, setup.ledger)
     for line in log.splitlines():
         if re.search(r"\berror\b|timestep too small|aborted|interrupted|is not a valid", line, re.IGNORECASE):
             raise RunError(f"{name}: ngspice reported '{line.strip()}'")
-    if done.returncode != 0:
-        raise RunError(f"{name}: ngspice exited with {done.returncode}, see {folder / 'run.log'}")
+    if code != 0:
+        raise RunError(f"{name}: ngspice exited with {code}, see {folder / 'run.log'}")
     try:
         data = read_wrdata(folder / "wave.txt", _columns(setup))
     except ValueError as error:
@@ -294,10 +357,9 @@ def _offsets(t_ref, t_run, period, marks):
     return np.array(offsets)
 
 
-def _isf(setup, reference, data, charge, width):
+def _marks(setup, reference, width):
     period = 1 / reference.frequency
     t_ref = crossings(reference.data["time"], _observed(setup, reference.data))
-    t_run = crossings(data["time"], _observed(setup, data))
 
     # the crossing just before each injection, and one more slot after the last
     marks = [reference.times[k] - width / 2 for k in ORDER]
@@ -305,6 +367,13 @@ def _isf(setup, reference, data, charge, width):
     marks.append(last + (setup.cycles + 0.5) * period)
     if marks[-1] > t_ref[-1]:
         raise RunError("the run ends before the phase after the last injection settles")
+    return t_ref, marks
+
+
+def _isf(setup, reference, data, charge, width):
+    period = 1 / reference.frequency
+    t_ref, marks = _marks(setup, reference, width)
+    t_run = crossings(data["time"], _observed(setup, data))
     offsets = _offsets(t_ref, t_run, period, marks)
 
     h = np.empty(PHASES)
@@ -351,9 +420,12 @@ def estimate(setup, sites, sources, offset=1e6):
     charge = setup.charge_fraction * qmax
     points, width = _pulses(reference, setup, charge)
 
+    # an injected run is read up to its last mark only, so it stops a period after it
+    site_stop = min(stop, _marks(setup, reference, width)[1][-1] + 1 / reference.frequency)
+
     def run(site):
         injection = "\n".join(site.sources("\n" + points))
-        data = simulate(setup, site.name, stop, injection)
+        data = simulate(setup, site.name, site_stop, injection)
         try:
             return _isf(setup, reference, data, charge, width)
         except RunError as error:
@@ -392,6 +464,24 @@ def check_db(estimated, direct):
     if estimated == 0 or direct == 0 or (estimated > 0) != (direct > 0):
         return MISMATCH_DB
     return min(abs(20 * math.log10(estimated / direct)), MISMATCH_DB)
+
+
+def grouped_shares(shares, groups):
+    # fraction of the estimate in each group, every source placed exactly once
+    placed = [name for _, names in groups for name in names]
+    doubled = sorted({name for name in placed if placed.count(name) > 1})
+    if doubled:
+        raise ValueError(f"noise sources {' '.join(doubled)} are in more than one group")
+    missing = sorted(set(shares) - set(placed))
+    if missing:
+        raise ValueError(f"noise sources {' '.join(missing)} are in no group")
+    absent = sorted(set(placed) - set(shares))
+    if absent:
+        raise ValueError(f"the estimate has no noise source {' '.join(absent)}")
+    total = sum(shares.values())
+    if not (math.isfinite(total) and total > 0):
+        raise ValueError(f"the shares add up to {total:g}")
+    return {label: sum(shares[name] for name in names) / total for label, names in groups}
 
 
 def nyquist(conductance, celsius):

@@ -2,8 +2,8 @@
 import math
 import os
 import re
-import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from analysis.measure import crossings, frequency, read_wrdata
-from analysis.pnoise import (BOLTZMANN, Flicker, RunError, Setup, Site, White, check_db, cycle_mean, drift,
-                             estimate, flicker_term, nyquist, report, sensitivity, simulate, template, white_term)
+from analysis.pnoise import (BOLTZMANN, Flicker, Ledger, RunError, Setup, Site, White, check_db, cycle_mean, drift,
+                             estimate, flicker_term, grouped_shares, nyquist, report, run_ngspice, sensitivity,
+                             simulate, template, white_term)
 
 # decks
 TEMPLATE = ROOT / "benches" / "pnoise_osc.spt"
@@ -43,6 +44,10 @@ GRID_OFFSET = 2.5e-12
 
 # tuning search, the frequency from the last 7 ns of a short run
 CODES = (0, 7)
+# the bank puts 2.44 GHz near code 4 at mid VTUNE, so the walk over codes starts there
+CODE_START = 4
+# a code moves the carrier by about 70 MHz, so a code this close to 2.44 GHz is the nearest without its neighbour
+CODE_NEAREST = 10e6
 VTUNE_START = 0.9
 VTUNE_RANGE = (0.2, 1.6)
 SEARCH_STOP = 20e-9 + GRID_OFFSET
@@ -52,6 +57,12 @@ SEARCH_POINTS = 100
 # direct common-mode sensitivity, equal steady currents into both sources
 CHECK_CURRENT = 50e-6
 CHECK_WINDOW = (28e-9, 48e-9 + GRID_OFFSET)
+CHECK_POINTS = 100
+
+# the same injection across VTUNE at the chosen code
+SWEEP = (("low", 0.2), ("mid", 0.9), ("high", 1.6))
+SWEEP_WINDOW = (16e-9, 28e-9 + GRID_OFFSET)
+SWEEP_POINTS = 100
 
 # the pair is short, so its channel noise factor is taken as 1 rather than the long-channel 2/3
 CHANNEL_GAMMA = 1.0
@@ -86,6 +97,40 @@ GROUPS = (
     ("colpitts capacitors", "xcore_"),
 )
 SUM_TOLERANCE = 0.01
+# groups that the tank network must hold, so a renamed device fails rather than moving to another group
+NOISY_GROUPS = ("varactors", "bank resistors")
+
+# block instances of the noise deck, by port name
+TAIL_NODES = {"IREF": "iref", "PWR": "pwr", "BOOST": "boost", "BYPASS": "bypass", "SRC_P": "leg_p",
+              "SRC_N": "leg_n", "VBN": "vbn", "VBC": "vbc", "VDD": "vdd", "VSS": "0"}
+NOISE_BLOCKS = (
+    ("tank_inductor", "xl", {"TANK_P": "tp", "TANK_N": "tn", "CT": "vdd"}),
+    ("cap_bank", "xbank", {"TANK_P": "tp", "TANK_N": "tn", "CODE0": "c0", "CODE1": "c1", "CODE2": "c2",
+                           "VTUNE": "vt", "PWR": "pwr", "VDD": "vdd", "VSS": "0"}),
+    ("envelope_detector", "xd", {"TANK_P": "tp", "TANK_N": "tn", "DET": "det", "DREF": "dref", "PWR": "pwr",
+                                 "VBN": "vbn", "VDD": "vdd", "VSS": "0"}),
+    ("lo_buffer", "xb", {"SRC_P": "sp", "SRC_N": "sn", "LO_P": "lop", "LO_N": "lon", "PWR": "pwr", "VBN": "vbn",
+                         "VDD": "vdd", "VSS": "0"}),
+)
+
+# the estimate by source, as printed
+SHARE_GROUPS = (
+    ("tail_flicker", ("tail_flicker", "tail_difference_flicker")),
+    ("tank_network", ("tank",)),
+    ("pair", ("pair_p", "pair_n", "pair_p_flicker", "pair_n_flicker")),
+    ("tail_white", ("tail", "tail_difference")),
+)
+
+# CPU time by part, from the run names
+PARTS = (
+    ("search", r"code\d+_vtune[0-9.]+"),
+    (".noise", r"noise"),
+    ("ISF reference", r"reference"),
+    ("ISF injected", r"|".join(site.name for site in SITES)),
+    ("pair replay", r"pair_replay"),
+    ("direct check", r"common_(plus|minus)"),
+    ("direct sweep", r"common_[a-z]+_(plus|minus)"),
+)
 
 
 @dataclass
@@ -120,7 +165,7 @@ def parents(netlist):
             "vco_core of circuits/vco_core.spice over the cells in $SIGNOFF_NETLIST")
 
 
-def schematic_lines(cell, nodes, keep, prefix):
+def schematic(cell):
     path = CIRCUITS / f"{cell}.spice"
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -130,7 +175,25 @@ def schematic_lines(cell, nodes, keep, prefix):
             joined[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             joined.append(line.strip())
+    return path, joined
 
+
+def instance_line(cell, name, nodes):
+    # by port name, so a block whose ports move or grow fails here rather than being wired wrong
+    path, joined = schematic(cell)
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            ports = [word.upper() for word in words[2:] if "=" not in word]
+            missing = [port for port in ports if port not in nodes]
+            if missing:
+                raise ValueError(f"{path}: the noise deck has no node for port {' '.join(missing)} of {cell}")
+            return " ".join([name] + [nodes[port] for port in ports] + [cell])
+    raise ValueError(f"{path}: no subcircuit {cell}")
+
+
+def schematic_lines(cell, nodes, keep, prefix):
+    path, joined = schematic(cell)
     ports, inside, lines = None, False, []
     for line in joined:
         words = line.split()
@@ -160,10 +223,10 @@ def tank_voltage(data):
     return data[f"v({OBSERVE[0]})"] - data[f"v({OBSERVE[1]})"]
 
 
-def search_frequency(values, run_dir, code, vtune):
+def search_frequency(values, run_dir, code, vtune, ledger=None):
     setup = Setup(deck=oscillator(values, code, vtune), observe=OBSERVE, frequency=FREQUENCY, settle=0,
                   capacitance=CAPACITANCE, run_dir=run_dir, points=SEARCH_POINTS,
-                  save=tuple(f"v({node})" for node in SOURCES), spiceinit=SPICEINIT)
+                  save=tuple(f"v({node})" for node in SOURCES), spiceinit=SPICEINIT, ledger=ledger)
     data = simulate(setup, f"code{code}_vtune{vtune:.4f}", SEARCH_STOP)
     try:
         found = frequency(data["time"], tank_voltage(data), *SEARCH_WINDOW)
@@ -177,7 +240,6 @@ def search_frequency(values, run_dir, code, vtune):
 
 
 def tune(measure):
-    low, high = CODES
     found = {}
 
     def at(code, vtune):
@@ -185,13 +247,14 @@ def tune(measure):
             found[code, vtune] = measure(code, vtune)
         return found[code, vtune][0]
 
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle, VTUNE_START) < FREQUENCY:
-            low = middle
-        else:
-            high = middle
-    measured = [code for code in (low, high) if (code, VTUNE_START) in found]
+    # one code at a time towards the carrier, until two neighbours straddle it at mid VTUNE
+    code = CODE_START
+    step = 1 if at(code, VTUNE_START) < FREQUENCY else -1
+    while CODES[0] <= code + step <= CODES[1] and abs(at(code, VTUNE_START) - FREQUENCY) > CODE_NEAREST:
+        code += step
+        if (at(code, VTUNE_START) < FREQUENCY) != (step > 0):
+            break
+    measured = [code for code in (code - step, code) if (code, VTUNE_START) in found]
     code = min(measured, key=lambda code: abs(at(code, VTUNE_START) - FREQUENCY))
 
     tried = set()
@@ -221,27 +284,19 @@ def tune(measure):
     return code, vtune, refined, found[code, first][1]
 
 
-def run_control_deck(folder, text, name):
+def run_control_deck(folder, text, name, ledger=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text("\n".join(("set num_threads=1",) + SPICEINIT) + "\n")
     for old in folder.glob("*.txt"):
         old.unlink()
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=NOISE_TIMEOUT)
-    except FileNotFoundError:
-        raise RunError(f"{name}: ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{name}: ngspice took more than {NOISE_TIMEOUT} s") from None
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    code, log = run_ngspice(["ngspice", "-b", "deck.sp"], folder, name, NOISE_TIMEOUT, ledger)
     for line in log.splitlines():
         if re.search(r"^\s*error|aborted|no convergence|singular|\bnan\b|timestep too small|is not a valid",
                      line, re.IGNORECASE):
             raise RunError(f"{name}: ngspice reported '{line.strip()}'")
-    if done.returncode != 0:
-        raise RunError(f"{name}: ngspice exited with {done.returncode}, see {folder / 'run.log'}")
+    if code != 0:
+        raise RunError(f"{name}: ngspice exited with {code}, see {folder / 'run.log'}")
     return log
 
 
@@ -300,22 +355,27 @@ def tank_network(folder, celsius, carrier):
         path_name = name.split(".", 1)[-1]
         group = next((label for label, prefix in GROUPS if path_name.startswith(prefix)), "other")
         groups[group] += value
-    if groups["bank resistors"] <= 0:
-        raise RunError("tank network: the bank's poly resistors make no noise in .noise")
+    for group in NOISY_GROUPS:
+        if groups[group] <= 0:
+            prefix = dict(GROUPS)[group]
+            raise RunError(f"tank network: no noise from the {group} ({prefix}* in the noise deck), "
+                           f"so a device was renamed or lost its noise")
     if not math.isclose(sum(parts.values()), modelled, rel_tol=SUM_TOLERANCE):
         raise RunError(f"tank network: the devices add up to {sum(parts.values()):.4e} A^2/Hz, "
                        f"the total is {modelled:.4e}")
     return Network(conductance, float(admittance["susceptance"][0]), thermal, modelled, groups)
 
 
-def noise_run(values, code, vtune, levels, carrier, celsius, run_dir):
+def noise_run(values, code, vtune, levels, carrier, celsius, run_dir, ledger=None):
     capacitors = schematic_lines("colpitts_core", {"TANK_P": "tp", "TANK_N": "tn", "SRC_P": "sp", "SRC_N": "sn",
                                                    "VSS": "0"}, lambda name: not name.startswith("xm"), "core")
     pair = schematic_lines("colpitts_core", {"TANK_P": "pair_d", "TANK_N": "vdd", "SRC_P": "pair_s",
                                              "SRC_N": "unused_s", "VSS": "0"}, lambda name: name == "xm_p", "pair")
+    blocks = "\n".join(instance_line(cell, name, nodes) for cell, name, nodes in NOISE_BLOCKS)
+    tail = instance_line("tail_mirror", "xtail", TAIL_NODES)
     fill = {**values, "CODE": code, "VTUNE": f"{vtune:.4f}", "LEVEL_P": f"{levels[0]:.4f}",
             "LEVEL_N": f"{levels[1]:.4f}", "CARRIER": f"{carrier:.6e}", "OFFSET": f"{OFFSET:g}",
-            "COLPITTS_CAPACITORS": capacitors, "PAIR_DEVICE": pair}
+            "COLPITTS_CAPACITORS": capacitors, "PAIR_DEVICE": pair, "TAIL": tail, "TANK_NETWORK": blocks}
     if not NOISE_TEMPLATE.is_file():
         raise ValueError(f"{NOISE_TEMPLATE}: no such deck template")
     text = NOISE_TEMPLATE.read_text()
@@ -326,14 +386,14 @@ def noise_run(values, code, vtune, levels, carrier, celsius, run_dir):
         raise ValueError(f"{NOISE_TEMPLATE}: no value for {' '.join(left)}")
 
     folder = Path(run_dir) / "noise"
-    log = run_control_deck(folder, text, "noise")
+    log = run_control_deck(folder, text, "noise", ledger)
     for line in log.splitlines():
         if line.strip().lower().startswith(("i(vleg_p)", "i(vleg_n)", "i(vpair_d)")):
             print(f"bias: {line.strip()}")
     return bias_noise(folder, carrier), tank_network(folder, celsius, carrier)
 
 
-def replay_pair(values, run_dir, reference):
+def replay_pair(values, run_dir, reference, ledger=None):
     data = reference.data
     times = data["time"]
     near = np.zeros(len(times), dtype=bool)
@@ -350,7 +410,7 @@ def replay_pair(values, run_dir, reference):
 
     setup = Setup(deck=template(PAIR_TEMPLATE, {**values, **waves}), observe=OBSERVE + SOURCES,
                   frequency=reference.frequency, settle=0, capacitance=CAPACITANCE, run_dir=run_dir,
-                  save=tuple(PAIR_VECTORS.values()), spiceinit=SPICEINIT)
+                  save=tuple(PAIR_VECTORS.values()), spiceinit=SPICEINIT, ledger=ledger)
     replay = simulate(setup, "pair_replay", float(times[near][-1]))
 
     # the replayed terminals must be the oscillator's at every sampled phase
@@ -365,14 +425,15 @@ def replay_pair(values, run_dir, reference):
 
 
 class PairReplay:
-    def __init__(self, values, run_dir):
+    def __init__(self, values, run_dir, ledger=None):
         self.values = values
         self.run_dir = run_dir
+        self.ledger = ledger
         self.found = None
 
     def __call__(self, reference):
         if self.found is None:
-            self.found = replay_pair(self.values, self.run_dir, reference)
+            self.found = replay_pair(self.values, self.run_dir, reference, self.ledger)
         return self.found
 
 
@@ -409,21 +470,53 @@ def add_tail_difference(result, densities):
     result.shares["tail_difference_flicker"] = flicker_term(h, excess, 1.0, dw) if excess > 0 else 0.0
 
 
-def common_mode_frequency(values, code, vtune, current, run_dir):
-    name = f"common_{'plus' if current > 0 else 'minus'}"
+@dataclass(frozen=True)
+class Direct:
+    vtune: float
+    current: float
+    window: tuple
+    plus: float
+    minus: float
+    drifts: tuple
+
+    @property
+    def sensitivity(self):
+        return direct_sensitivity(self.plus, self.minus, self.current)
+
+    @property
+    def drift_ppm(self):
+        return max(self.drifts, key=abs)
+
+
+def direct_sensitivity(plus, minus, current):
+    # the two signs cancel the curvature of frequency against current
+    if current <= 0:
+        raise ValueError(f"the injected current {current:g} A must be positive")
+    return (plus - minus) / (2 * current)
+
+
+def common_mode_frequency(values, code, vtune, current, run_dir, name, window=CHECK_WINDOW, points=CHECK_POINTS,
+                          ledger=None):
     setup = Setup(deck=oscillator(values, code, vtune, current), observe=OBSERVE, frequency=FREQUENCY, settle=0,
-                  capacitance=CAPACITANCE, run_dir=run_dir, spiceinit=SPICEINIT)
-    data = simulate(setup, name, CHECK_WINDOW[1])
+                  capacitance=CAPACITANCE, run_dir=run_dir, points=points, spiceinit=SPICEINIT, ledger=ledger)
+    data = simulate(setup, name, window[1])
     try:
-        return frequency(data["time"], tank_voltage(data), *CHECK_WINDOW)
+        found = frequency(data["time"], tank_voltage(data), *window)
+        moved = drift(data["time"], tank_voltage(data), *window)
     except ValueError as error:
         raise RunError(f"{name}: {error}") from None
+    return found, moved.ppm
 
 
-def direct_sensitivity(measure, current=CHECK_CURRENT):
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        plus, minus = pool.map(measure, (current, -current))
-    return (plus - minus) / (2 * current), plus, minus
+def direct_check(pool, measure, label, vtune, window, points, current=CHECK_CURRENT):
+    name = "common" if label is None else f"common_{label}"
+    runs = [pool.submit(measure, vtune, sign * current, f"{name}_{suffix}", window, points)
+            for sign, suffix in ((1, "plus"), (-1, "minus"))]
+
+    def collect():
+        (plus, plus_ppm), (minus, minus_ppm) = (run.result() for run in runs)
+        return Direct(vtune, current, window, plus, minus, (plus_ppm, minus_ppm))
+    return collect
 
 
 def settling(result):
@@ -439,6 +532,10 @@ def settling(result):
 
 
 def main():
+    started = time.monotonic()
+    ledger = Ledger()
+    # one worker, so the direct runs take the second slot beside the ISF runs rather than both
+    pool = ThreadPoolExecutor(max_workers=1)
     try:
         run_dir = Path(environment("SIGNOFF_DIR")) / "pnoise"
         header = Path(environment("SIGNOFF_HEADER")).resolve()
@@ -454,50 +551,73 @@ def main():
                   "ROOT": ROOT}
         oscillator(values, 0, VTUNE_START)
         code, vtune, refined, levels = tune(lambda code, vtune: search_frequency(values, run_dir / "search",
-                                                                                  code, vtune))
+                                                                                  code, vtune, ledger))
         print(f"code = {code}")
         print(f"vtune_v = {vtune:.4f}")
         print(f"search_frequency_ghz = {refined / 1e9:.5f}")
         print(f"source levels {levels[0]:.4f} V and {levels[1]:.4f} V")
 
-        densities, network = noise_run(values, code, vtune, levels, refined, celsius, run_dir)
-        replay = PairReplay(values, run_dir)
+        def injected(at, current, name, window, points):
+            return common_mode_frequency(values, code, at, current, run_dir, name, window, points, ledger)
+        check = direct_check(pool, injected, None, vtune, CHECK_WINDOW, CHECK_POINTS)
+        sweep = [(label, direct_check(pool, injected, label, at, SWEEP_WINDOW, SWEEP_POINTS))
+                 for label, at in SWEEP]
+
+        densities, network = noise_run(values, code, vtune, levels, refined, celsius, run_dir, ledger)
+        replay = PairReplay(values, run_dir, ledger)
         setup = Setup(deck=oscillator(values, code, vtune), observe=OBSERVE, frequency=FREQUENCY, settle=SETTLE,
                       capacitance=CAPACITANCE, run_dir=run_dir, cycles=CYCLES,
-                      save=tuple(f"v({node})" for node in SOURCES), spiceinit=SPICEINIT, jobs=2)
+                      save=tuple(f"v({node})" for node in SOURCES), spiceinit=SPICEINIT, jobs=2, ledger=ledger)
         result = estimate(setup, SITES, noise_sources(celsius, densities, network, replay), OFFSET)
         if abs(result.frequency / FREQUENCY - 1) > FREQUENCY_TOLERANCE:
             raise RunError(f"the carrier settled at {result.frequency / 1e9:.5f} GHz, more than "
                            f"{FREQUENCY_TOLERANCE:.0%} from {FREQUENCY / 1e9:g} GHz")
         add_tail_difference(result, densities)
         carrier, source = settling(result)
+        sources = grouped_shares(result.shares, SHARE_GROUPS)
 
         estimated = sensitivity(result, "tail")
-        direct, plus, minus = direct_sensitivity(
-            lambda current: common_mode_frequency(values, code, vtune, current, run_dir))
-        difference = check_db(estimated, direct)
+        direct = check()
+        difference = check_db(estimated, direct.sensitivity)
         dw = 2 * np.pi * result.offset
-        direct_flicker = flicker_term(np.full(len(result.times), 2 * np.pi * direct), densities["common"][1], 1.0, dw)
+        direct_flicker = flicker_term(np.full(len(result.times), 2 * np.pi * direct.sensitivity),
+                                      densities["common"][1], 1.0, dw)
         direct_total = result.total - result.shares["tail_flicker"] + direct_flicker
+        swept = [(label, collect()) for label, collect in sweep]
+        parts = ledger.parts(PARTS)
     except ValueError as error:
         print(f"pnoise: {error}", file=sys.stderr)
         return 1
+    finally:
+        pool.shutdown(cancel_futures=True)
 
     report(result)
     print("tail_difference is derived from the tank and pair sites by superposition, not injected")
+    print("estimate by source, percent of the total:")
+    for label, fraction in sources.items():
+        print(f"{label}_pct = {fraction * 100:.2f}")
     print(f"carrier over the estimate's window from {SETTLE * 1e9:g} ns: {carrier.first / 1e9:.6f} GHz in the "
           f"first half, {carrier.second / 1e9:.6f} GHz in the second")
     print(f"carrier_drift_ppm = {carrier.ppm:.1f}")
     print(f"source_drift_mv = {source * 1e3:.3f}")
 
     print(f"common-mode sensitivity per mA into each source, the tail site's mean ISF against "
-          f"+-{CHECK_CURRENT * 1e6:g} uA steady ({plus / 1e9:.6f} and {minus / 1e9:.6f} GHz "
+          f"+-{CHECK_CURRENT * 1e6:g} uA steady ({direct.plus / 1e9:.6f} and {direct.minus / 1e9:.6f} GHz "
           f"over {CHECK_WINDOW[0] * 1e9:g} to {CHECK_WINDOW[1] * 1e9:.0f} ns)")
     print(f"cm_estimate_mhz_per_ma = {estimated * 1e-9:+.3f}")
-    print(f"cm_direct_mhz_per_ma = {direct * 1e-9:+.3f}")
+    print(f"cm_direct_mhz_per_ma = {direct.sensitivity * 1e-9:+.3f}")
+    print(f"cm_direct_drift_ppm = {direct.drift_ppm:+.1f}")
     print(f"cm_check_db = {difference:.2f}")
     print(f"pn_1m_direct_cm_dbc = {10 * math.log10(direct_total):.2f}")
     print("pn_1m_direct_cm_dbc takes the tail flicker through the direct sensitivity instead")
+
+    print(f"common-mode sensitivity across VTUNE at code {code}, the same injection over {SWEEP_WINDOW[0] * 1e9:g} "
+          f"to {SWEEP_WINDOW[1] * 1e9:.0f} ns, each with the larger drift of its two runs between the window's halves")
+    for label, found in swept:
+        print(f"vtune {found.vtune:g} V: {found.plus / 1e9:.6f} and {found.minus / 1e9:.6f} GHz, drift "
+              f"{found.drifts[0]:+.1f} and {found.drifts[1]:+.1f} ppm")
+        print(f"cm_direct_{label}_mhz_per_ma = {found.sensitivity * 1e-9:+.3f}")
+        print(f"cm_direct_{label}_drift_ppm = {found.drift_ppm:+.1f}")
 
     print(f"tank network at {refined / 1e9:.5f} GHz: Nyquist {network.nyquist:.4e} A^2/Hz, .noise "
           f"{network.modelled:.4e} A^2/Hz, the larger is the tank term")
@@ -506,13 +626,18 @@ def main():
     print("tank network noise by group: " + ", ".join(
         f"{name} {value / network.modelled:.1%}" for name, value in network.groups.items()))
 
-    print(f"from $SIGNOFF_NETLIST: the oscillator runs (search, ISF, common-mode check), {origin}")
+    print(f"from $SIGNOFF_NETLIST: the oscillator runs (search, ISF, common-mode check and sweep), {origin}")
     print("from the schematic: tail and pair flicker densities (circuits/tail_mirror.spice, the pair device of "
           "circuits/colpitts_core.spice), the pair's gm and current along the cycle (its schematic devices "
           "replayed on the oscillator's port waveforms), and the tank network (circuits/tank_inductor.spice, "
           "cap_bank.spice, envelope_detector.spice, lo_buffer.spice and the Colpitts capacitors)")
     print("not included: channel noise in triode beyond gm, noise folded from harmonics above the carrier "
           "with its own density, common-mode noise of the tank network")
+
+    for part, (count, cpu, wall) in parts.items():
+        print(f"cpu: {part} {cpu:.1f} s in {count} runs, {wall:.1f} s of run time")
+    print(f"cpu: all runs {sum(value[1] for value in parts.values()):.1f} s, the bench {time.monotonic() - started:.0f} s "
+          f"of wall time")
     return 0
 
 

@@ -4,6 +4,9 @@ import math
 import os
 import shutil
 import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import redirect_stdout
 from pathlib import Path
 
@@ -16,17 +19,21 @@ from analysis.pnoise import (
     MISMATCH_DB,
     PHASES,
     Flicker,
+    Ledger,
     Reference,
     RunError,
     Setup,
     Site,
+    Usage,
     White,
     check_db,
     drift,
     estimate,
     flicker_term,
+    grouped_shares,
     main,
     nyquist,
+    run_ngspice,
     sensitivity,
     simulate,
     template,
@@ -401,7 +408,7 @@ def stand_in(bench, monkeypatch):
                         lambda *arguments: ({name: silent for name in bench.OUTPUTS}, network))
 
 
-def constant_pair(values, run_dir, reference):
+def constant_pair(values, run_dir, reference, ledger=None):
     return {"gm_p": np.full(PHASES, 12e-3), "gm_n": np.full(PHASES, 12e-3),
             "id_p": np.full(PHASES, 1.5e-3), "id_n": np.full(PHASES, 1.5e-3)}
 
@@ -456,6 +463,20 @@ def test_bench_prints_estimate(bench_environment, monkeypatch, capsys):
     assert found["cm_direct_mhz_per_ma"] == pytest.approx(0, abs=1e-3)
     assert found["cm_check_db"] == MISMATCH_DB
     assert abs(found["carrier_drift_ppm"]) < 100
+    for label in ("", "_low", "_mid", "_high"):
+        assert found[f"cm_direct{label}_mhz_per_ma"] == pytest.approx(0, abs=1e-3)
+        assert abs(found[f"cm_direct{label}_drift_ppm"]) < 100
+
+    # the tank and the two pair halves are the only sources, the pair at a quarter of the tank's weight each
+    parts = [found[f"{name}_pct"] for name in ("tail_flicker", "tank_network", "pair", "tail_white")]
+    assert sum(parts) == pytest.approx(100, abs=0.05)
+    tank_fraction = (1 / 767) / (1 / 767 + 0.5 * 12e-3)
+    assert found["tank_network_pct"] == pytest.approx(100 * tank_fraction, rel=0.1)
+    assert found["tail_flicker_pct"] < 0.01 and found["tail_white_pct"] < 0.01
+
+    # every run is counted in one part of the CPU time
+    for part, count in (("ISF reference", 1), ("ISF injected", 4), ("direct check", 2), ("direct sweep", 6)):
+        assert any(line.startswith(f"cpu: {part} ") and f" in {count} runs" in line for line in lines), part
 
 
 def test_bench_names_vco_core_parent(bench_environment):
@@ -490,10 +511,10 @@ def test_schematic_lines_reject(cell, nodes, message):
 
 # tank network noise
 
-def network_run(name, noisy=""):
+def network_run(name, noisy="", varactor="xm_v"):
     bench = load_bench()
     folder = folder_for(name)
-    text = (CASES / "pnoise_rc_network.sp").read_text().replace("@NOISY@", noisy)
+    text = (CASES / "pnoise_rc_network.sp").read_text().replace("@NOISY@", noisy).replace("@VARACTOR@", varactor)
     bench.run_control_deck(folder, text, name)
     return bench, folder
 
@@ -508,18 +529,36 @@ def test_network_of_known_resistance():
     # 383.5 ohm from each port node to the centre is 767 ohm across the port, not half or twice that
     bench, folder = network_run("test_network")
     network = bench.tank_network(folder, 85, 2.44e9)
-    assert network.resistance == pytest.approx(767, rel=1e-4)
-    thermal = 4 * BOLTZMANN * (85 + 273.15) / 767
+    assert network.resistance == pytest.approx(1 / (1 / 767 + 1 / 767e3), rel=1e-4)
+    four_kt = 4 * BOLTZMANN * (85 + 273.15)
+    thermal = four_kt / network.resistance
     assert network.nyquist == pytest.approx(thermal, rel=1e-6)
     assert network.modelled == pytest.approx(thermal, rel=0.01)
-    assert network.groups["bank resistors"] == pytest.approx(thermal, rel=0.01)
+    assert network.groups["bank resistors"] == pytest.approx(four_kt / 767, rel=0.01)
+    assert network.groups["varactors"] == pytest.approx(four_kt / 767e3, rel=0.01)
     assert network.density == pytest.approx(thermal, rel=0.01)
 
 
-def test_network_with_silent_resistors_fails():
-    bench, folder = network_run("test_network_silent", "noisy=0")
-    with pytest.raises(RunError, match="poly resistors make no noise"):
+@pytest.mark.parametrize("changes, group", [({"noisy": "noisy=0"}, "bank resistors"),
+                                            ({"varactor": "xc_v"}, "varactors")])
+def test_network_with_a_silent_group_fails(changes, group):
+    bench, folder = network_run("test_network_silent", **changes)
+    with pytest.raises(RunError, match=f"no noise from the {group}"):
         bench.tank_network(folder, 85, 2.44e9)
+
+
+def test_noise_deck_wires_blocks_by_port_name():
+    bench = load_bench()
+    nodes = next(nodes for cell, _, nodes in bench.NOISE_BLOCKS if cell == "cap_bank")
+    line = bench.instance_line("cap_bank", "xbank", nodes)
+    assert line == "xbank tp tn c0 c1 c2 vt pwr vdd 0 cap_bank"
+    assert bench.instance_line("tail_mirror", "xtail", bench.TAIL_NODES).split()[5:7] == ["leg_p", "leg_n"]
+    nodes = dict(bench.TAIL_NODES)
+    del nodes["BYPASS"]
+    with pytest.raises(ValueError, match="no node for port BYPASS of tail_mirror"):
+        bench.instance_line("tail_mirror", "xtail", nodes)
+    with pytest.raises(ValueError, match="no such file"):
+        bench.instance_line("nosuchcell", "x1", {})
 
 
 def test_network_missing_or_garbled_output_fails():
@@ -575,9 +614,58 @@ def test_direct_sensitivity_keeps_sign_and_cancels_curvature(slope):
     def measure(current):
         return 2.44e9 + slope * current + 4e15 * current ** 2
 
-    direct, plus, minus = bench.direct_sensitivity(measure, 50e-6)
-    assert direct == pytest.approx(slope, rel=1e-9)
-    assert plus == pytest.approx(measure(50e-6)) and minus == pytest.approx(measure(-50e-6))
+    assert bench.direct_sensitivity(measure(50e-6), measure(-50e-6), 50e-6) == pytest.approx(slope, rel=1e-9)
+    with pytest.raises(ValueError, match="positive"):
+        bench.direct_sensitivity(measure(50e-6), measure(-50e-6), -50e-6)
+
+
+def test_direct_check_pairs_its_runs():
+    bench = load_bench()
+    asked = []
+
+    def measure(vtune, current, name, window, points):
+        asked.append((name, current))
+        return 2.44e9 + 20e9 * vtune * current, (10.0 if current > 0 else -30.0)
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        found = bench.direct_check(pool, measure, "low", 0.2, bench.SWEEP_WINDOW, bench.SWEEP_POINTS)()
+    assert sorted(asked) == [("common_low_minus", -50e-6), ("common_low_plus", 50e-6)]
+    assert found.sensitivity == pytest.approx(4e9, rel=1e-9)
+    assert found.drift_ppm == -30.0
+
+
+class Bank:
+    # carrier against code and VTUNE, 70 MHz a code and 150 MHz/V, counting the runs
+    def __init__(self, offset):
+        self.offset = offset
+        self.runs = []
+
+    def frequency(self, code, vtune):
+        return self.offset + 70e6 * code + 150e6 * (vtune - 0.9)
+
+    def __call__(self, code, vtune):
+        self.runs.append((code, vtune))
+        return self.frequency(code, vtune), (1.1, 1.1)
+
+
+@pytest.mark.parametrize("offset, code, walked", [(2.165e9, 4, 1), (2.175e9, 4, 2), (2.10e9, 5, 2), (2.305e9, 2, 3),
+                                                  (2.425e9, 0, 5), (1.97e9, 7, 4)])
+def test_tune_walks_to_the_nearest_code(offset, code, walked):
+    bench = load_bench()
+    bank = Bank(offset)
+    found, vtune, refined, levels = bench.tune(bank)
+    assert found == code
+    assert bank.frequency(found, vtune) == pytest.approx(2.44e9, rel=1e-6)
+    assert refined == pytest.approx(bank.frequency(found, bank.runs[-1][1]))
+    # the walk reads mid VTUNE once at each code it passes, and never twice
+    middle = [run for run in bank.runs if run[1] == bench.VTUNE_START]
+    assert len(middle) == len(set(middle)) == walked
+
+
+def test_tune_fails_outside_the_band():
+    bench = load_bench()
+    with pytest.raises(RunError, match="outside the band"):
+        bench.tune(Bank(1.7e9))
 
 
 def test_tail_site_sensitivity_is_mean_isf_over_two_pi():
@@ -586,6 +674,82 @@ def test_tail_site_sensitivity_is_mean_isf_over_two_pi():
     assert sensitivity(result, "tail") == pytest.approx(8e9, rel=1e-9)
     with pytest.raises(ValueError, match="no site"):
         sensitivity(result, "pair")
+
+
+# shares and CPU time
+
+def test_grouped_shares_add_to_one():
+    shares = {"a": 6.0, "b": 1.0, "c": 3.0}
+    found = grouped_shares(shares, (("first", ("a",)), ("rest", ("b", "c"))))
+    assert found == pytest.approx({"first": 0.6, "rest": 0.4})
+
+
+@pytest.mark.parametrize("groups, message", [
+    ((("first", ("a",)), ("rest", ("b",))), "c are in no group"),
+    ((("first", ("a", "b")), ("rest", ("b", "c"))), "b are in more than one group"),
+    ((("first", ("a", "d")), ("rest", ("b", "c"))), "no noise source d"),
+])
+def test_grouped_shares_reject(groups, message):
+    with pytest.raises(ValueError, match=message):
+        grouped_shares({"a": 6.0, "b": 1.0, "c": 3.0}, groups)
+
+
+def test_ledger_sums_by_part():
+    ledger = Ledger()
+    bench = load_bench()
+    for name, cpu in (("code4_vtune0.9000", 7.0), ("code3_vtune0.9000", 8.0), ("reference", 70.0),
+                      ("tank", 75.0), ("common_plus", 16.0), ("common_low_minus", 9.0)):
+        ledger.add(Usage(name, cpu, cpu + 1))
+    parts = ledger.parts(bench.PARTS)
+    assert parts["search"] == (2, 15.0, 17.0)
+    assert parts["ISF injected"] == (1, 75.0, 76.0)
+    assert parts["direct check"][:2] == (1, 16.0) and parts["direct sweep"][:2] == (1, 9.0)
+    ledger.add(Usage("stray", 1.0, 1.0))
+    with pytest.raises(ValueError, match="stray belongs to no part"):
+        ledger.parts(bench.PARTS)
+
+
+def busy_ngspice(name, cpu, sleep):
+    return fake_ngspice(name, "import time\n"
+                              "started = time.time()\n"
+                              f"while time.process_time() < {cpu}:\n    pass\n"
+                              f"time.sleep({sleep})\n"
+                              "open('stamp.txt', 'w').write(f'{started} {time.time()}\\n')")
+
+
+def test_run_ngspice_counts_its_own_cpu():
+    run = folder("test_run_cpu")
+    run.mkdir(parents=True)
+    ledger = Ledger()
+    code, _ = run_ngspice([busy_ngspice("busy", 0.5, 0.3)], run, "busy", 30, ledger)
+    assert code == 0
+    usage = ledger.runs[0]
+    assert 0.45 < usage.cpu < 0.9
+    assert usage.wall > usage.cpu + 0.25
+
+
+def test_run_ngspice_times_out():
+    run = folder("test_run_timeout")
+    run.mkdir(parents=True)
+    started = time.monotonic()
+    with pytest.raises(RunError, match="took more than 0.5 s"):
+        run_ngspice([busy_ngspice("sleepy", 0, 20)], run, "sleepy", 0.5)
+    assert time.monotonic() - started < 10
+
+
+def test_run_ngspice_runs_two_at_once():
+    command = [busy_ngspice("slot", 0, 0.5)]
+    runs = [folder(f"test_slot_{index}") for index in range(5)]
+    for run in runs:
+        run.mkdir(parents=True)
+    threads = [threading.Thread(target=run_ngspice, args=(command, run, run.name, 30)) for run in runs]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    spans = [tuple(map(float, (run / "stamp.txt").read_text().split())) for run in runs]
+    alive = [sum(start <= moment < end for start, end in spans) for moment, _ in spans]
+    assert max(alive) == 2
 
 
 # settling residual

@@ -1,4 +1,4 @@
-differential port of two 383.5 ohm poly stand-ins, 767 ohm across the port
+differential port of two 383.5 ohm poly stand-ins and a 767 kohm varactor stand-in across it
 .temp 85
 .options sparse
 vsupply vdd 0 1.8
@@ -14,7 +14,11 @@ etank_b tank_b 0 out_tn 0 -0.5
 .subckt bank a b top
 xr_p a top unit
 xr_n b top unit
+@VARACTOR@ a b var
 .ends bank
+.subckt var a b
+r1 a b 767k
+.ends var
 .subckt unit a b
 r1 a b 383.5 @NOISY@
 .ends unit
