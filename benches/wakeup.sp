@@ -11,6 +11,12 @@
 .param t_en1={5n+en_phase} t_off=180n t_en2={230n+en_phase}
 ven en_in 0 pwl(0 0 {t_en1} 0 {t_en1+0.3n} {vddd} {t_off} {vddd} {t_off+0.3n} 0 {t_en2} 0 {t_en2+0.3n} {vddd})
 
+* signoff renames a probed node of the extracted core (xtail.vbf to xtail_vbf) only below a core placed in the
+* deck itself, and here the core sits inside the macro, so the probe sums both names and holds the absent one at 0 V
+rvbf_schematic xdut.xvco.xtail.vbf 0 1e12
+rvbf_extracted xdut.xvco.xtail_vbf 0 1e12
+bvbf vbf_probe 0 v=v(xdut.xvco.xtail.vbf)+v(xdut.xvco.xtail_vbf)
+
 .options klu
 * the figures are times and amplitudes, which 20 ps steps resolve, the carrier's frequency is read elsewhere
 .tran 20p 400n 0 20p
@@ -18,8 +24,8 @@ ven en_in 0 pwl(0 0 {t_en1} 0 {t_en1+0.3n} {vddd} {t_off} {vddd} {t_off+0.3n} 0 
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(xdut.clk_g) v(xdut.tank_p) v(xdut.tank_n) v(lop) v(lon) v(en) v(ready) v(xdut.trip) v(xdut.boost) v(xdut.bypass) v(xdut.strobe_en) v(xdut.vbn) v(xdut.vbc) v(xdut.xvco.xtail.vbf) v(xdut.det) v(xdut.dref) i(vpin_vdd) i(vpin_vddd) i(vpin_iref) v(vdd) v(vddd)
+save v(xdut.clk_g) v(xdut.tank_p) v(xdut.tank_n) v(lop) v(lon) v(en) v(ready) v(xdut.trip) v(xdut.boost) v(xdut.bypass) v(xdut.strobe_en) v(xdut.vbn) v(xdut.vbc) v(vbf_probe) v(xdut.det) v(xdut.dref) i(vpin_vdd) i(vpin_vddd) i(vpin_iref) v(vdd) v(vddd)
 run
-wrdata wakeup.txt v(xdut.clk_g) v(xdut.tank_p) v(xdut.tank_n) v(lop) v(lon) v(en) v(ready) v(xdut.trip) v(xdut.boost) v(xdut.bypass) v(xdut.strobe_en) v(xdut.vbn) v(xdut.vbc) v(xdut.xvco.xtail.vbf) v(xdut.det) v(xdut.dref) i(vpin_vdd) i(vpin_vddd) i(vpin_iref) v(vdd) v(vddd)
+wrdata wakeup.txt v(xdut.clk_g) v(xdut.tank_p) v(xdut.tank_n) v(lop) v(lon) v(en) v(ready) v(xdut.trip) v(xdut.boost) v(xdut.bypass) v(xdut.strobe_en) v(xdut.vbn) v(xdut.vbc) v(vbf_probe) v(xdut.det) v(xdut.dref) i(vpin_vdd) i(vpin_vddd) i(vpin_iref) v(vdd) v(vddd)
 .endc
 .end

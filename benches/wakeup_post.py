@@ -13,14 +13,7 @@ COLUMNS = ["time", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(lop)", "v(lon)", "v(en
 FINAL = 20e-9
 BIAS_FINAL = 2e-9
 WAKEUPS = 2
-BIAS = {"vbn": "v(xdut.vbn)", "vbc": "v(xdut.vbc)", "vbf": "v(xdut.xvco.xtail.vbf)"}
-
-
-def bias_columns(path):
-    # the filtered leg gate as the schematic names it (xtail.vbf) or the extraction (xtail_vbf)
-    header = Path(path).read_text().split("\n", 1)[0].split() if Path(path).is_file() else []
-    flat = "v(xdut.xvco.xtail_vbf)" in header
-    return {name: column.replace("xtail.", "xtail_") if flat else column for name, column in BIAS.items()}
+BIAS = {"vbn": "v(xdut.vbn)", "vbc": "v(xdut.vbc)", "vbf": "v(vbf_probe)"}
 
 
 def first(times, after, before, what):
@@ -99,8 +92,7 @@ FORMAT = {"released_by_trip": "{:d}", "v_pair_peak_v": "{:.3f}", "p_active_mw": 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    bias = bias_columns(folder / "wakeup.txt")
-    wave = read_wrdata(folder / "wakeup.txt", COLUMNS + [column for column in bias.values() if column not in COLUMNS])
+    wave = read_wrdata(folder / "wakeup.txt", COLUMNS + [column for column in BIAS.values() if column not in COLUMNS])
     time = wave["time"]
     half = float(np.median(wave["v(vddd)"])) / 2
     rises = crossings(time, wave["v(en)"], half, "rise")
@@ -109,7 +101,7 @@ def main():
         raise ValueError(f"EN rises {len(rises)} times, the bench makes {WAKEUPS} wake-ups")
     stops = [float(next((fall for fall in falls if fall > rise), time[-1])) for rise in rises]
 
-    results = [wakeup(wave, float(rise), stop, half, bias) for rise, stop in zip(rises, stops)]
+    results = [wakeup(wave, float(rise), stop, half, BIAS) for rise, stop in zip(rises, stops)]
     for number, result in enumerate(results, start=1):
         print(f"wake-up {number}: " + ", ".join(f"{name} {value:.4g}" for name, value in result.items()
                                                  if name != "bias_worst" and value is not None))
