@@ -87,19 +87,19 @@ def main():
                   "ROOT": ROOT, "VDDD": vddd,
                   "CIRCUITS": "\n".join(f".include {path}" for path in circuits), "SEQUENCER": sequencer}
 
-        jobs = []
-        for name, vtune, t_en in CASES:
-            jobs.append((run_dir / f"settled_{name}", render(ROOT / "benches" / "settling_settled.spt",
-                                                              {**common, "VTUNE": vtune}), "settled.txt"))
-            jobs.append((run_dir / f"wakeup_{name}", render(ROOT / "benches" / "settling_wakeup.spt",
-                                                             {**common, "VTUNE": vtune, "T_EN": f"{t_en:.4g}",
-                                                              "STOP": f"{t_en + RUN_AFTER_EN:.4g}"}),
-                         "wakeup.txt"))
+        # both wake-ups first, since each outlasts the two settled runs, so neither worker idles at the end
+        wakeups = [(run_dir / f"wakeup_{name}", render(ROOT / "benches" / "settling_wakeup.spt",
+                                                       {**common, "VTUNE": vtune, "T_EN": f"{t_en:.4g}",
+                                                        "STOP": f"{t_en + RUN_AFTER_EN:.4g}"}), "wakeup.txt")
+                   for name, vtune, t_en in CASES]
+        settles = [(run_dir / f"settled_{name}", render(ROOT / "benches" / "settling_settled.spt",
+                                                        {**common, "VTUNE": vtune}), "settled.txt")
+                   for name, vtune, _ in CASES]
         with ThreadPoolExecutor(max_workers=2) as pool:
-            paths = list(pool.map(lambda job: simulate(*job), jobs))
+            paths = list(pool.map(lambda job: simulate(*job), wakeups + settles))
 
         worst, drift, offset = 0.0, 0.0, 0.0
-        for (name, vtune, _), settled_path, wakeup_path in zip(CASES, paths[0::2], paths[1::2]):
+        for (name, vtune, _), wakeup_path, settled_path in zip(CASES, paths[:len(CASES)], paths[len(CASES):]):
             f_settled, residual = settled(settled_path)
             offset = max(offset, filter_offset(settled_path.parent / "run.log"))
             ready, offsets = deviation(wakeup_path, f_settled)
