@@ -4,6 +4,7 @@ MODEL_CARDS ?=
 TRANSISTORS ?=
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+LATER_RUNS := $(wordlist 2,$(words $(RUNS)),$(RUNS))
 
 .PHONY: all gmid rtl model build flow layout layout-plot wakeup test pytest signoff phase-sweep crossings \
 	model-wakeups model-surface tuning-steps clean
@@ -46,12 +47,18 @@ signoff: build layout
 
 # pytest runs on a copy of the sources beside the sign-off, because both rebuild the sequencer and the model
 # under build/, which the sign-off's decks read while they run
+# the later configurations, a minute or so each, run beside the first, and their logs follow its own
 test: build layout
 	@rm -rf build/pytest && mkdir -p build/pytest
 	@tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/pytest
-	@status=0; \
+	@status=0; others=""; \
 	($(MAKE) -s -C build/pytest pytest > build/pytest.log 2>&1) & tests=$$!; \
-	for config in $(RUNS); do echo "signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; \
+	for config in $(LATER_RUNS); do \
+		($(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1) & others="$$others $$!"; \
+	done; \
+	echo "signoff run $(firstword $(RUNS))"; $(SIGNOFF) run $(firstword $(RUNS)) || status=1; \
+	for job in $$others; do wait $$job || status=1; done; \
+	for config in $(LATER_RUNS); do echo "signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
 	wait $$tests || status=1; \
 	echo "pytest on a copy of the sources:"; cat build/pytest.log; \
 	exit $$status
