@@ -390,4 +390,68 @@ Bench CPU time
      - 3
      - 3
 
-The spec check took 1498 s and the three planted faults of signoff/amecolpitts.toml 511 s, one after another, of the 38 minutes of the whole CI run, which is over the 30 minutes that CI aims at. pytest took 205 s and signoff/vco_core.toml under a minute. The fault of the bank alone reruns the tuning bench at every corner.
+The spec check took 1498 s and the three planted faults of signoff/amecolpitts.toml 511 s of the 38 minutes of the whole CI run, which is over the 30 minutes that CI aims at. pytest took 205 s and signoff/vco_core.toml under a minute.
+
+signoff starts the runs of the spec check in the order of the rows that first need them, the locked rows ahead of the project's, on one thread for each core, and counts a command bench as one core whatever it starts itself. The settling bench, first needed by a project row, is therefore the last long bench to start. The planted faults run only after every other check, side by side with two of the eight cores each, and each reruns the row that it names at that row's corners, so the longest fault sets their time. The bank's fault used to rerun the tuning bench at four corners on two cores. It now aims at band_low_edge, whose bench is the tuning bench's first point alone (code 0 at VTUNE 0.2 V), and the power-down fault, one powerdown run at ff_hot, is the longest.
+
+Each bench has a budget in the same seconds as the table above, which a change must keep or pay for with a measured cut elsewhere. Where the bench changed since commit e887fa0, the budget scales its time there by the ratio of CPU seconds measured at tt on the extracted core, on a shared machine, at commit 565dc5a (wakeup, 684 against 816 s for the longer run) and commit a9aa89f (band_edge 65 s and pushing 281 s against 913 s for the tuning bench).
+
+.. list-table:: CPU budget of each bench in CI
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds, each run
+     - Seconds, all runs
+   * - wakeup, 355 ns with two wake-ups
+     - 10
+     - 460
+     - 3320
+   * - settling
+     - 4
+     - 725
+     - 2445
+   * - model, with the gain row
+     - 4
+     - 540
+     - 2100
+   * - pnoise
+     - 2
+     - 960
+     - 1900
+   * - tuning
+     - 4
+     - 255
+     - 975
+   * - pushing, six points
+     - 4
+     - 80
+     - 320
+   * - mismatch
+     - 10
+     - 28
+     - 250
+   * - startup
+     - 4
+     - 58
+     - 216
+   * - powerdown
+     - 1
+     - 176
+     - 176
+   * - flow
+     - 1
+     - 115
+     - 115
+   * - band_edge, one tuning point
+     - 4
+     - 25
+     - 100
+   * - sequencer
+     - 1
+     - 49
+     - 49
+   * - negres
+     - 1
+     - 3
+     - 3

@@ -63,11 +63,11 @@ The project's own rows, from the same run:
 | phase_noise_extracted, stretch | at most -111 dBc/Hz | -111.43 dBc/Hz | ss_hot |
 | powerdown_trip | at most 0.2 V | 0 V | ff_hot |
 
-Four planted faults are caught: the buffer's power-down switch tied on (powerdown_current), the bank's largest unit drawn with quarter-area MIMs (band_low, 2.4143 GHz at ff_hot in a separate tuning run, and the model's band moves with it because its card is extracted from the same netlist), the sequencer's timeout one edge late (sequencer_bench), and a missing via on the pair (LVS of signoff/vco_core.toml).
+Four planted faults are caught: the buffer's power-down switch tied on (powerdown_current), the bank's largest unit drawn with quarter-area MIMs (band_low_edge, 2.4090 GHz at ff_hot against 2.2346 GHz without the fault at commit a9aa89f; band_low read 2.4143 GHz in a separate tuning run, and the model's band moves with it because its card is extracted from the same netlist), the sequencer's timeout one edge late (sequencer_bench), and a missing via on the pair (LVS of signoff/vco_core.toml).
 
 READY comes on the second rising edge of the reference after the release, because the tail filter's bypass opens on the first one and its kick must settle before READY (doc/design_notes.rst, Frequency offset after READY on the extracted core). That costs the ready_fast stretch row, 75 ns, by 31 ns. The phase noise is 86 to 88% tail flicker, converted through the carrier's common-mode sensitivity of 32 to 39 MHz/mA, and the -115 dBc/Hz stretch at typical is missed by 3.2 dB. At ss_hot the tuning gain changes sign above VTUNE 1.2 to 1.4 V (doc/datasheet.rst, Frequency against code and VTUNE).
 
-The whole CI run took 38 minutes on 8 cores, over the 30 that CI aims at: 25 minutes of spec check, 8.5 minutes of planted faults, which signoff runs one after another, and 3.4 minutes of pytest.
+The whole CI run took 38 minutes on 8 cores, over the 30 that CI aims at: 25 minutes of spec check, 8.5 minutes of planted faults and 3.4 minutes of pytest. signoff plants the faults side by side once every other check has ended, so the longest one sets their time, which was the bank's fault rerunning the tuning bench at every corner. That fault now aims at band_low_edge, and doc/datasheet.rst (Bench CPU time) gives each bench its budget.
 
 Outside CI, `make phase-sweep` (doc/wakeup_phase_sweep.txt, commit 01f7794) found the latest READY at EN 19.05 ns after a rising edge of CLK_REF, where the wakeup bench now places EN, and `make crossings` (doc/crossings.txt, commit 01f7794) met every row at the four crossings of the ranges except the ready_fast stretch, with EN still 0.3 ns after a rising edge in its wakeup runs. `make model-wakeups` (doc/model_wakeups.txt) ran 320 seeded wake-ups of the sequencer around the model with every check met, and `make model-surface` (doc/model_surface.txt) recorded the model's frequency at every code over VTUNE at each corner.
 
