@@ -394,7 +394,7 @@ The spec check took 1498 s and the three planted faults of signoff/amecolpitts.t
 
 signoff starts the runs of the spec check in the order of the rows that first need them, the locked rows ahead of the project's, on one thread for each core, and counts a command bench as one core whatever it starts itself. The settling bench, first needed by a project row, is therefore the last long bench to start. The planted faults run only after every other check, side by side with two of the eight cores each, and each reruns the row that it names at that row's corners, so the longest fault sets their time. The bank's fault used to rerun the tuning bench at four corners on two cores. It now aims at band_low_edge, whose bench is the tuning bench's first point alone (code 0 at VTUNE 0.2 V), and the power-down fault, one powerdown run at ff_hot, is the longest.
 
-Each bench has a budget in the same seconds as the table above, which a change must keep or pay for with a measured cut elsewhere. Where the bench changed since commit e887fa0, the budget scales its time there by the ratio of CPU seconds measured at tt on the extracted core, on a shared machine, at commit 565dc5a (wakeup, 684 against 816 s for the longer run) and commit a9aa89f (band_edge 65 s and pushing 281 s against 913 s for the tuning bench).
+Each bench has a budget in the same seconds as the table above, which a change must keep or pay for with a measured cut elsewhere. Where the bench changed since commit e887fa0, the budget scales its time there by the ratio of CPU seconds measured at tt on the extracted core, on a shared machine, at commit 565dc5a (wakeup, 684 against 816 s for the longer run) and commit a9aa89f (band_edge 65 s and pushing 281 s against 913 s for the tuning bench). The settling bench's run took 1143 s at tt with its two wake-ups first (887 and 945 s, then settled runs of 200 and 186 s), against about 1339 s in the former order, whose second worker ran both settled runs before the second wake-up.
 
 .. list-table:: CPU budget of each bench in CI
    :header-rows: 1
@@ -407,10 +407,10 @@ Each bench has a budget in the same seconds as the table above, which a change m
      - 10
      - 460
      - 3320
-   * - settling
+   * - settling, wake-ups first
      - 4
-     - 725
-     - 2445
+     - 620
+     - 2090
    * - model, with the gain row
      - 4
      - 540
