@@ -106,3 +106,9 @@ Varactor gate reference
 
 Gate kick at the carrier's start
    The gates' mean falls about 7 mV when the carrier starts, through the varactor's nonlinear capacitance, and returns through the gate resistors and vgate with about 11 ns. The free-running gain steps therefore drift 46 to 78 ppm between the halves of their 22 to 32 ns window at the steepest steps, and each step prints its drift. The signed-off varactor showed the same (84 ppm at ss_hot).
+
+Wake-up bench on the extracted core
+   Once the wake-up bench saved the legs' filtered gate (xdut.xvco.xtail.vbf) for the bias's settling, ngspice stopped at wrdata with "no such vector" after the whole 400 ns run on the extracted core, so every wake-up row failed (signoff sim of the wakeup bench at tt, commit e87fbaa). The extracted core names that node xtail_vbf, and signoff renames a path through the core only where the deck places the core itself, as the startup bench does, not inside the macro's subcircuit. The deck now adds both names into one top-level probe through 1e12 ohm to ground each, so the absent name reads 0 V, and the post script reads the probe. At tt the probe equals xtail_vbf at the operating point.
+
+Wake-up run length
+   The wake-up bench ran 400 ns so that two READYs fit in it. The first wake-up now ends at 155 ns and the run at 355 ns, with the same 69 ns of sleep and EN phase, which saves 16% of its CPU time (815.7 against 683.7 CPU-seconds at tt on the extracted core, on a shared machine) and moves no figure by more than 0.03%. READY of the first wake-up rises at 130.63 ns at tt, and the post script needs it before 135 ns. READY moves only by whole reference periods (25 ns), so a READY one edge later stops the run with an error rather than a figure.
