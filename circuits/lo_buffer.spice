@@ -23,7 +23,14 @@ xr_lp VDD LO_P VSS sky130_fd_pr__res_high_po w=5 l=8.5
 xr_ln VDD LO_N VSS sky130_fd_pr__res_high_po w=5 l=8.5
 
 * tail, 40/9 of the vbn diode for 2 mA, at the diode's length so the ratio holds at every corner
-xm_t tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=116 as=119 pd=432 ps=443.6
+xm_t tail_d VBN VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=1 nf=40 ad=116 as=119 pd=432 ps=443.6
+
+* vbn is held through power-down, so the tail has its own switch, driven locally to keep PWR light
+xm_pbn pwr_b PWR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm_pbp pwr_b PWR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xm_pon pwr_on pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm_pop pwr_on pwr_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_ts tail pwr_on tail_d VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=91.86 ps=104.44
 
 * estimated wire load, outputs to the mixer
 cw_p LO_P VSS 15f
