@@ -3,12 +3,13 @@ from pathlib import Path
 
 MODELS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet",
           "sky130_fd_pr__nfet_01v8_lvt": "nfet_lvt", "sky130_fd_pr__pfet_01v8_lvt": "pfet_lvt",
-          "sky130_fd_pr__res_high_po": "res", "sky130_fd_pr__cap_mim_m3_1": "mim"}
+          "sky130_fd_pr__res_high_po": "res", "sky130_fd_pr__res_xhigh_po": "xres",
+          "sky130_fd_pr__cap_mim_m3_1": "mim"}
 MOS = ("nfet", "pfet", "nfet_lvt", "pfet_lvt")
-TERMINALS = {"res": 3, "mim": 2} | {kind: 4 for kind in MOS}
+TERMINALS = {"res": 3, "xres": 3, "mim": 2} | {kind: 4 for kind in MOS}
 
 # ad, as, pd and ps are the schematic's junction estimates, and the extracted layout has its own
-PARAMETERS = {"res": {"w", "l"}, "mim": {"w", "l"}} | {kind: {"w", "l", "nf", "ad", "as", "pd", "ps"} for kind in MOS}
+PARAMETERS = {"res": {"w", "l"}, "xres": {"w", "l"}, "mim": {"w", "l"}} | {kind: {"w", "l", "nf", "ad", "as", "pd", "ps"} for kind in MOS}
 
 
 class SchematicError(ValueError):

@@ -10,7 +10,7 @@ from schematic import MOS, SchematicError, read_subcircuit
 
 # fingers of each bent resistor, by block and device, and straight where a resistor is not listed
 BENDS = {
-    "tail": {"r_dly": 6, "r_flt": 48, "r_flc": 24},
+    "tail": {"r_dly": 6, "r_flt": 48, "r_flc": 24, "r_hta": 16, "r_htb": 16},
     "bank": {"r_h1": 16, "r_h2": 16, "r_h3": 16, "r_h4": 16, "r_h5": 16, "r_h6": 16,
              "r_u0p": 4, "r_u0n": 4, "r_u1p": 4, "r_u1n": 4, "r_u2p": 4, "r_u2n": 4},
 }
@@ -22,6 +22,7 @@ PAIR_FINGERS = 4
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
 GRID = 0.005
+RESISTORS = ("res", "xres")
 
 
 class Block(dict):
@@ -45,7 +46,7 @@ def block(name, subcircuit):
         sys.exit(f"cannot read the schematic: {error}")
     bends = BENDS.get(name, {})
     for key in bends:
-        if key not in found or found[key].kind != "res":
+        if key not in found or found[key].kind not in RESISTORS:
             sys.exit(f"BENDS names {key} of {name}, and {path.relative_to(ROOT)} has no such resistor")
 
     devices = Block(name, path)
@@ -53,7 +54,11 @@ def block(name, subcircuit):
         if device.units > 1 and device.kind != "mim":
             sys.exit(f"{', '.join(device.instances)} in {path.relative_to(ROOT)} are parallel units, and only "
                      "capacitors are drawn as units")
-        count = {"mim": device.units, "res": bends.get(device.name, 1)}.get(device.kind, device.fingers)
+        count = device.fingers
+        if device.kind == "mim":
+            count = device.units
+        elif device.kind in RESISTORS:
+            count = bends.get(device.name, 1)
         nets = [net if net.isupper() else f"{name}.{net}" for net in device.nets]
         devices[device.name] = dict(name=f"{name}_{device.name}", kind=device.kind, w=device.w, l=device.l,
                                     count=count, nets=nets, instances=device.instances)
@@ -80,7 +85,8 @@ check_shared()
 
 KIT = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8",
        "nfet_lvt": "sky130_fd_pr__nfet_01v8_lvt", "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
-       "mim": "sky130_fd_pr__cap_mim_m3_1", "res": "sky130_fd_pr__res_high_po_{:.2f}"}
+       "mim": "sky130_fd_pr__cap_mim_m3_1", "res": "sky130_fd_pr__res_high_po_{:.2f}",
+       "xres": "sky130_fd_pr__res_xhigh_po_{:.2f}"}
 
 
 def snap(value):
@@ -106,6 +112,11 @@ def generator(device, **options):
     # Magic extracts a bent 0.35 um resistor 4.29 um shorter than its fingers and 0.13 um longer for each
     # finger, and a finger off the 0.01 um grid moves its bends, so the fingers are sized for the schematic's length
     finger = round((device["l"] + 4.29 - 0.13 * legs) / legs, 2)
+    if kind == "xres":
+        # the x-high poly extracts 3.15 um longer than its fingers, measured on the 16-finger holds alone
+        if legs != 16:
+            sys.exit(f"{device['name']} is bent {legs} times, and an x-high resistor is sized for 16 fingers only")
+        finger = round((device["l"] - 3.15) / legs, 2)
     return name, dict(l=finger, nx=legs, snake=1) | options
 
 
@@ -666,7 +677,7 @@ def wanted_cells():
 
 def macro(layout, cells, device, mirror=False):
     nets, cell = layout.place(device)["nets"], cells[device["name"]]
-    if device["kind"] == "res":
+    if device["kind"] in RESISTORS:
         return ResistorMacro(layout, cell, nets[0], nets[1], mirror)
     if device["kind"] == "mim":
         return MimMacro(layout, cell, nets[0], nets[1], mirror)
@@ -683,9 +694,12 @@ def interleaved(first, second):
     return nets
 
 
+# a number is an empty width, which keeps the small capacitors' plates clear of their neighbours' m3
 TAIL_ROWS = [
-    "pbn pbp bbn bbp ybn ybp yln ylp ymn ymp d1n d1p d2n d2p w1n w1p w2p w2n dbn dbp refoff bnoff bcoff pdoff dsw dswp rs ysn ydn1 ydn2 csn cdn1 cdn2",
-    "gnn gnp gno gbn gbp gbo r_dly c_dly dummy ref pre pd pn pc bc cap ysp ydp1 ydp2 csp cdp1 cdp2",
+    "pbn pbp bbn bbs bbp bbq bon bop ybn ybp yln ylp ymn ymp pin pip dlr d1n d1p d2n d2p dl2r e1n e1p e2n e2p d3n d3p w1n w1p w2p w2n pdoff paoff ndoff dsw rs",
+    "gnn gnp gno gbn gbp gbo gps gpf r_dly c_dly dummy ref pres pre pa pds hn",
+    "nd ne pb pd bc bcs cap r_dl2 1.5 c_dl2 1.5 ysn ydn1 ydn2 csn cdn1 cdn2 ysp ydp1 ydp2 csp cdp1 cdp2",
+    "pn pns pc pcs bns 1.5 c_pdk 1.5 r_hta r_htb",
 ]
 
 
@@ -693,7 +707,9 @@ def tail_stack(layout, cells, x, y, width):
     """The bias rows, the two interleaved mirrors and the cascodes, P half left and N half right."""
     stack = Stack(layout, x, y, width)
     for names in TAIL_ROWS:
-        stack.row([macro(layout, cells, tail[name]) for name in names.split()], gap=0.6, first=["tail.dly"])
+        parts = [float(name) if name[0].isdigit() else macro(layout, cells, tail[name]) for name in names.split()]
+        # a capacitor's top plate rises on m4, so its net takes the first track of the channel
+        stack.row(parts, gap=0.6, first=["tail.dly", "tail.dl2", "tail.pd"])
     mirrors = {}
     for name, first, second in (("tail_mb", "mbp", "mbn"), ("tail_mn", "mnp", "mnn")):
         one, other = layout.place(tail[first]), layout.place(tail[second])
