@@ -112,3 +112,20 @@ Wake-up bench on the extracted core
 
 Wake-up run length
    The wake-up bench ran 400 ns so that two READYs fit in it. The first wake-up now ends at 155 ns and the run at 355 ns, with the same 69 ns of sleep and EN phase, which saves 16% of its CPU time (815.7 against 683.7 CPU-seconds at tt on the extracted core, on a shared machine) and moves no figure by more than 0.03%. READY of the first wake-up rises at 130.63 ns at tt, and the post script needs it before 135 ns. READY moves only by whole reference periods (25 ns), so a READY one edge later stops the run with an error rather than a figure.
+
+Bias start-up
+   The carrier's start waited for the bias. In the signed-off tail, VBN, VBC and the legs' filtered gate came within 2% of their level 23.1 ns after PWR at tt, 24.0 at ss_hot, 15.5 at ss_cold and 20.7 at ff_hot (startup bench on the schematic), and 33.1 ns after EN at tt on the extracted core (wakeup bench). Everything downstream follows the IREF pin, which floats to VDD in power-down, is dumped into a diode for a fixed RC window, and then makes its last approach on IREF's 10 uA into about 0.5 pF.
+
+   The first attempt kept the bias off in power-down and reshaped the front end: a smaller or larger dump diode, the pin tied to the reference during the window, larger VBN and VBC currents, shorter pmos mirrors, a larger pre-mirror and an lvt follower buffering the reference. The best variant reached 13.0, 22.9 and 10.1 ns at tt, ss_cold and ff_hot. The dump leaves the pin 10% low at tt and ff_hot with a double-size diode and 2 to 4% high at ss_cold with a single one, short pmos devices break the mirror ratio (30 mW at ff_hot at l 0.15), and the follower leaves the reference's pmos source without headroom at 1.62 V.
+
+   The second attempt holds VBN and VBC through power-down. The LO buffer's tail, which also sits on VBN, got its own switch on PWR first, because a held VBN would otherwise turn it on in power-down (about 4 mW at ff_hot). One 0.2 uA ladder from VDD, with its foot at the VBN diode's current density, holds the levels, the diodes and mirror outputs are cut at their sources until a second delay after the dump, the reference, pre-mirror and dump diodes sit on the pin and are cut at their sources, where the switch has the whole supply as drive, and 40 fF from the late edge onto pd cancels the lift that pn and pc's source switches give it. On the schematic this reaches 7.7 ns at tt, 15.5 at ss_hot, 15.1 at ss_cold and 12.3 at ff_hot after PWR, with VBC overshooting 6% at ff_hot. It is the adopted circuit. The powerdown bench reads 3.58 uA at ff_hot on the extracted core with the ladder counted.
+
+   The third attempt aimed at the pin's landing. A five-transistor amplifier driving the reference gates to hold the pin rang at about 400 MHz when referenced to VBN, which closes a second loop through VBN's 9 pF. With its own divider it was stable (11.2 to 11.8 ns at tt), but it saturates while the pin slews, the pin passes its target by 3 to 5%, and it returns only on IREF's current. A kick capacitor from the connecting edge onto the cascode gates' feed removed VBC's dip on the startup bench (5.2 ns at tt), but the same edge falls at power-down and takes the charge back, so VBC waits 27% low at the next EN, and the wakeup bench got slower (10.9 against 10.0 ns at tt). A one-shot kick kept the held level but sagged VBC at ss (17.9 ns at ss_hot).
+
+   What still limits the bias is the pin. At ss_hot the dump leaves it 15 mV low and it creeps back over 10 ns, and at ff_hot the 1.9 ns window leaves it 22 mV high, so VBN and VBC overshoot by 4 and 6%. VBC's held level is 13% low at ss_hot, because the ladder divides VDD while VBC rises with the threshold, and part of it is lost at every power-down. On the extracted core the bias is slower again, 21.5 and 22.6 ns after EN for the two wake-ups at tt against 10.0 ns on the schematic: the connecting edge comes about 3 ns later, and VBN and VBC wait 14% and 27% low at the second EN. The row bias_start (10 ns) therefore stays open. A regulated input whose target tracks the reference diode and whose dump device turns off once the pin is a few mV above it, and a power-down order that opens the cascode gate switches before the gates are pulled down, are what is left to try.
+
+Boost with the fast bias
+   With the adopted bias the boost buys 0.16 ns at tt, 0.49 at ss_hot, 0.77 at ss_cold and 0.09 at ff_hot (startup bench on the schematic, BOOST held low against held high), with the boosted amplitude 5.5 to 7.0% above its final value. The boost legs add 0.1 mA to each 1.5 mA half, about 7% more transconductance, which raises the growth rate by about 10% at the small-signal margin of 2.9 at ss_hot, and growth from the bias's arrival to the 10% band takes 5 to 8 ns. The oscillator is current-limited, so its amplitude follows the tail current, and a boost that bought 1 ns (20 to 30% more current) would put the boosted amplitude outside the 10% band before TRIP releases it. The legs were therefore not resized.
+
+Drawn x-high resistors
+   Magic extracts a 16-finger x-high resistor 3.15 um longer than its fingers, where res_high_po extracts 4.29 um shorter less 0.13 um a finger, so LVS failed on the hold ladder by 5.4 um until the layout script sized the x-high fingers for it. The 4.5 um and 7 um capacitors of the new delay rows need 1.5 um clear of neighbouring metal 3.
