@@ -64,10 +64,11 @@ xm_bc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1.5 ad=2.32 as=2.32 pd=16.58
 xm_bcoff VBC pwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * leg gate filters, opened one reference edge before READY
-* 1 Mohm on the nominal legs' 3.4 pF of gate is a 47 kHz corner, and the reference diode and pre-mirror
-* noise that reaches the cascode gates through vbc is cut by 500 kohm and 1 pF
-xr_flt VBN vbf VSS sky130_fd_pr__res_high_po w=0.35 l=1077
-xr_flc VBC vcf VSS sky130_fd_pr__res_high_po w=0.35 l=538
+* 6 Mohm on the nominal legs' 3.4 pF of gate is an 8 kHz corner, and above it the resistor's own noise falls as 1/R
+* 2 Mohm and 1 pF hold the reference diode's flicker, which reaches the legs through vbc and their cascodes, well
+* below the legs' own. Both filters are bypassed through the wake-up, so their time constants do not slow it
+xr_flt VBN vbf VSS sky130_fd_pr__res_high_po w=0.35 l=6462
+xr_flc VBC vcf VSS sky130_fd_pr__res_high_po w=0.35 l=2152
 xm_cap VSS vcf VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * bypasses, cmos with half-size dummies on each side to cancel the channel charge

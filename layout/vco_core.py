@@ -10,7 +10,7 @@ from schematic import MOS, SchematicError, read_subcircuit
 
 # fingers of each bent resistor, by block and device, and straight where a resistor is not listed
 BENDS = {
-    "tail": {"r_dly": 6, "r_flt": 48, "r_flc": 24},
+    "tail": {"r_dly": 6, "r_flt": 56, "r_flc": 48},
     "bank": {"r_h1": 16, "r_h2": 16, "r_h3": 16, "r_h4": 16, "r_h5": 16, "r_h6": 16,
              "r_u0p": 4, "r_u0n": 4, "r_u1p": 4, "r_u1n": 4, "r_u2p": 4, "r_u2n": 4},
 }
