@@ -129,3 +129,9 @@ Boost with the fast bias
 
 Drawn x-high resistors
    Magic extracts a 16-finger x-high resistor 3.15 um longer than its fingers, where res_high_po extracts 4.29 um shorter less 0.13 um a finger, so LVS failed on the hold ladder by 5.4 um until the layout script sized the x-high fingers for it. The 4.5 um and 7 um capacitors of the new delay rows need 1.5 um clear of neighbouring metal 3.
+
+Tail noise at 1 MHz
+   With the new varactor the estimate at tt was -110.96 dBc/Hz, 4.0 dB short of the -115 dBc/Hz stretch, and the tail's noise at 1 MHz was 91% of it (pnoise bench on the extracted core at commit e87fbaa). The new connection moved the carrier's common-mode sensitivity at VTUNE 0.9 V to +36.2 MHz/mA into each source, so the tail's conversion did not shrink. A .noise run of the tail alone, with the legs held at the oscillator's source levels, split the legs' common noise current at 1 MHz (1.17e-20 A^2/Hz at tt) into 49% thermal noise of the 1 Mohm leg gate filter, 31% flicker of the reference diode reaching the legs through VBC and their cascodes, and only 10% flicker of the legs themselves, so a mirror of larger area would have bought little. Above the filter's corner the resistor's noise at the gates falls as 1/R, so the leg gate filter is now 6 Mohm and the cascode gate filter 2 Mohm, which brings the common noise to 2.40e-21 A^2/Hz and the estimate to -116.30 dBc/Hz at tt and -118.88 at ss_hot (pnoise bench on the extracted core at commit f407fdf, with the signed-off bias front end). Both filters are bypassed through the wake-up, so their time constants do not slow it. The leg gate filter is 6462 um of poly in 56 bends, and vco_core grew by about 12000 um2 for both filters.
+
+Phase-noise bench time
+   The pnoise bench at ss_hot passed the 30 minutes that the sign-off allowed it while the machine ran eight other simulations, in its impulse-sensitivity runs (2258 CPU-seconds at ss_hot and 3057 at tt after the change). Its time-out is now 45 minutes. It is a time-out of the run, not a limit on any figure.
