@@ -142,7 +142,7 @@ The schematic for LVS is ``circuits/vco_core.spice``, which includes its three c
 Extracted figures
 -----------------
 
-Area, wiring and device count come from ``signoff run signoff/vco_core.toml`` at commit 01f7794. The four port capacitances were read from an earlier extraction, before the filter bypass was widened, and were not read again; that change added devices only in the tail's bias rows.
+Area, wiring and device count come from ``signoff run signoff/vco_core.toml`` at commit ce4c532, with the held bias and the 6 Mohm and 2 Mohm tail filters. The four port capacitances were read from an earlier extraction, before the filter bypass was widened, and were not read again. Since then the bank's varactors and their gate reference were redrawn on the tank nets, and devices were added in the tail's bias rows, so the four figures below belong to the earlier core.
 
 .. list-table::
    :header-rows: 1
@@ -150,15 +150,15 @@ Area, wiring and device count come from ``signoff run signoff/vco_core.toml`` at
    * - Figure
      - Value
    * - area
-     - 48026 um2 (128.0 um by 375.2 um)
+     - 75460 um2 (135.0 um by 559.0 um)
    * - vco_core.wiring_fF
-     - 3140 fF
+     - 4231 fF
    * - TANK_P, TANK_N to every other net
      - 203.1 fF, 203.5 fF
    * - SRC_P, SRC_N to every other net
      - 213.6 fF, 214.0 fF
    * - devices in the extracted netlist
-     - 342 (295 transistor fingers, 25 MIMs, 22 resistors), against 138 in the schematic
+     - 453 (403 transistor fingers, 27 MIMs, 23 resistors), against 155 in the schematics
 
 Magic's SKY130 rules extract a capacitance between the two plates of every MIM, beside the MIM device and in parallel with it. On a lone generated cap_mim_m3_1 of 13.1 um, extracted flat with no wiring of ours, it is 15.9 fF from the top plate's net to the bottom plate's net, and each plate has only its own floating term to the substrate besides (1.3 fF and 5.4 fF). It comes from these lines of Magic's technology file for sky130A, in its contact and extract sections.
 
