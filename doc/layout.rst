@@ -19,7 +19,7 @@ The block is mirrored about its vertical centre line, with the P half on the lef
    * - core
      - the pair as two rows of four units of four fingers, in a checkerboard of M_P and M_N with one dummy finger at each end of each row, so both devices share one centroid. The guard rings of adjacent units coincide. C1 and the two C2 units of each half lie beside the pair with their bottom-plate strips on the outer side.
    * - tail
-     - two rows of bias devices, then the boost mirror on the centre line between the two filter resistors and, at the top, the nominal mirror between the cascodes with the vbn diode and its cascode beside them. The two nominal mirror devices share one generated row of 20 fingers, and their drain columns alternate in the order ABBA. An empty width as wide as the diode and its cascode on the other end of the row keeps the legs on the centre line. The boost mirror devices share a device of two rows, and each row holds one finger of each.
+     - four rows of bias devices (the control logic and delays, the reference and pre-mirror, the buffer stage and the bypasses, then the pmos mirror with the hold ladder), then the boost mirror on the centre line between the two filter resistors and, at the top, the nominal mirror between the cascodes with the vbn diode and its cascode beside them. The two nominal mirror devices share one generated row of 20 fingers, and their drain columns alternate in the order ABBA. An empty width as wide as the diode and its cascode on the other end of the row keeps the legs on the centre line. The boost mirror devices share a device of two rows, and each row holds one finger of each.
    * - bank
      - the unit capacitors in three rows beside a centre corridor that holds the three switches, the trim capacitors over the outer slots, flush with the outer column, and the coupling capacitors above. The varactors and the switch bias resistors, the hold divider, the power control with the drive dividers and the n12 capacitor, and the code logic sit in rows above.
 
@@ -84,7 +84,7 @@ Magic writes the rpm layer of a bent resistor wrong when it writes the same gene
 Sizes
 -----
 
-Every device is read from the schematics of the three blocks (``circuits/colpitts_core.spice``, ``circuits/tail_mirror.spice`` and ``circuits/cap_bank.spice``) by ``layout/schematic.py``, which parses the body of one subcircuit. Each instance of a kit transistor, of ``sky130_fd_pr__res_high_po`` or of ``sky130_fd_pr__cap_mim_m3_1`` gives one device with its kind, width, length, fingers (``nf``) and nets. The kinds are ``nfet``, ``pfet``, ``nfet_lvt``, ``pfet_lvt``, ``res`` and ``mim``. A device is named as its instance without the leading x, and a transistor without its m\_ as well (xm_pbn is pbn, xr_dly is r_dly). Instances whose names differ in their last letter alone and that have the same model, size and nets are one device of several units, so xc2_pa and xc2_pb are c2_p with two units. Lower-case nets are local to their block, and upper-case nets are ports of vco_core.
+Every device is read from the schematics of the three blocks (``circuits/colpitts_core.spice``, ``circuits/tail_mirror.spice`` and ``circuits/cap_bank.spice``) by ``layout/schematic.py``, which parses the body of one subcircuit. Each instance of a kit transistor, of ``sky130_fd_pr__res_high_po``, ``sky130_fd_pr__res_xhigh_po`` or ``sky130_fd_pr__cap_mim_m3_1`` gives one device with its kind, width, length, fingers (``nf``) and nets. The kinds are ``nfet``, ``pfet``, ``nfet_lvt``, ``pfet_lvt``, ``res``, ``xres`` and ``mim``. Magic extracts a bent x-high resistor 3.15 um longer than its fingers, so its fingers are drawn that much shorter than the schematic's length. A device is named as its instance without the leading x, and a transistor without its m\_ as well (xm_pbn is pbn, xr_dly is r_dly). Instances whose names differ in their last letter alone and that have the same model, size and nets are one device of several units, so xc2_pa and xc2_pb are c2_p with two units. Lower-case nets are local to their block, and upper-case nets are ports of vco_core.
 
 A size change is made in the schematic alone, and the rows, the pair pitch and the bank slots follow the generated cells. A bank switch s1 of 48 um instead of 44 um, changed in ``circuits/cap_bank.spice`` only, passed DRC and LVS. The script holds only the choices that a schematic does not make.
 
