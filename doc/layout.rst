@@ -158,7 +158,7 @@ Area, wiring and device count come from ``signoff run signoff/vco_core.toml`` at
    * - SRC_P, SRC_N to every other net
      - 213.6 fF, 214.0 fF
    * - devices in the extracted netlist
-     - 453 (403 transistor fingers, 27 MIMs, 23 resistors), against 155 in the schematics
+     - 453 (403 transistor fingers, 27 MIMs, 23 resistors), against 165 in the schematics
 
 Magic's SKY130 rules extract a capacitance between the two plates of every MIM, beside the MIM device and in parallel with it. On a lone generated cap_mim_m3_1 of 13.1 um, extracted flat with no wiring of ours, it is 15.9 fF from the top plate's net to the bottom plate's net, and each plate has only its own floating term to the substrate besides (1.3 fF and 5.4 fF). It comes from these lines of Magic's technology file for sky130A, in its contact and extract sections.
 
