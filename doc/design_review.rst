@@ -189,17 +189,17 @@ The signed-off macro was read with its layout, extracted netlist, benches and wa
    * - C14
      - The wake-up is the bias's start-up: VBN within 2% 27 to 34 ns after EN, the envelope 4 to 5 ns later, and boost buys 0.3 to 0.4 ns.
      - high
-     - PENDING
+     - VBN and VBC are held through power-down by a 0.2 uA ladder, the diodes and mirror outputs are cut at their sources until the reference has landed, and the reference, pre-mirror and dump diodes sit on the IREF pin. The envelope is within 10% 17.4 ns after EN at tt, 24.8 at ss_hot, 45.0 at ss_cold and 12.7 at ff_hot on the extracted core, against 34.1 to 45.3 ns before, but the bias itself takes 19.6 to 37.6 ns, so bias_start (10 ns) stays open after three recorded attempts (doc/design_notes.rst, Bias start-up). Boost buys under 1 ns, and the design notes say why.
      - Rows bias_start and bias_start_mismatch (t_bias_ns of the wakeup bench, VBN, VBC and the legs' filtered gate within 2%), the stretch row wakeup_quick, and the datasheet's boost table.
    * - C15
      - The tail's flicker, converted by the varactor's common-mode sensitivity at the 2.44 GHz point, is 86 to 88% of the phase-noise estimate.
      - medium
-     - PENDING
+     - The tail's noise at 1 MHz was half the 1 Mohm leg gate filter's thermal noise and a third the reference diode's flicker through VBC, and only a tenth the legs' own flicker, so the filters are now 6 Mohm on the leg gates and 2 Mohm on the cascode gates (doc/design_notes.rst, Tail noise at 1 MHz).
      - The stretch rows phase_noise_stretch (tt) and phase_noise_hot_stretch (ss_hot, -114 dBc/Hz), with the pnoise bench printing the common-mode sensitivity at VTUNE 0.2, 0.9 and 1.6 V and the estimate's shares.
    * - C16
      - CI takes 36 to 45 minutes against the 30 that it aims at.
      - medium
-     - PENDING
+     - The bank's fault is aimed at the new row band_low_edge, whose bench is one tuning point a corner, so the faults, which signoff runs side by side after the spec check, last about one powerdown run, the wake-up runs end at 355 ns, the settling bench starts its wake-ups first, and vco_core is signed off beside the macro. CI still takes longer than 30 minutes on this machine (doc/datasheet.rst, Bench CPU time), and the row stays in signoff/pending.
      - CI's wall time on a clean clone, and the datasheet's CPU table.
    * - C17
      - layout/vco_core.py typed every device of the three schematics again.
@@ -214,7 +214,7 @@ The signed-off macro was read with its layout, extracted netlist, benches and wa
    * - C19
      - Holding VBN through power-down turns the LO buffer's tail on, about 4 mW at ff_hot.
      - high
-     - PENDING
+     - The LO buffer's tail has its own switch on PWR before VBN is held, and the hold ladder's 0.2 uA counts in the power-down current.
      - Row powerdown_current at ff_hot.
    * - C20
      - The drawn macro's LVS cannot match circuits/amecolpitts.spice, which holds the inductor, and moving the clock gates into the flow's block would empty the power-down check.
@@ -229,7 +229,7 @@ The signed-off macro was read with its layout, extracted netlist, benches and wa
    * - C22
      - The new gain sweep, drawn blocks and extracted macro add CPU time while the wake-up runs cannot shorten, because two READYs set by the clock must fit in them.
      - medium
-     - The gain row comes from the model bench's driven runs (about 60 CPU-seconds a corner more) with one free-running step a corner. PENDING
+     - The gain row comes from the model bench's driven runs (about 60 CPU-seconds a corner more) with one free-running step a corner, and the wake-up runs end at 355 ns. Splitting the two wake-ups into two runs was not done, because the second wake-up's state after an active period, a sleep and the co-simulated sequencer cannot be handed from one ngspice run to another.
      - CI's wall time, and the datasheet's CPU table.
    * - C23
      - The varactor's gate bias is 2/3 of VDD, so 10 mV of supply ripple moves the 2.44 GHz carrier by 1.8 MHz.
