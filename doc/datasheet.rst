@@ -1,7 +1,7 @@
 amecolpitts datasheet
 =====================
 
-amecolpitts is a 2.4 GHz differential Colpitts VCO for SKY130 at 1.8 V. Each nfet of the core has its gate on the opposite drain, and the carrier is taken at the sources into an AC-coupled source-coupled buffer that drives a mixer switch pair. A 3-bit MIM bank sets the band and a pfet varactor tunes within it. At enable the tail runs about 7% above nominal until the envelope detector trips on a strobe, the tail filter's bypass opens on the next rising edge of the reference, and READY rises one edge after that. A Verilog-A model of the oscillator (doc/model.rst) stands in for the analog blocks in logic benches and in records too long for CI.
+amecolpitts is a 2.4 GHz differential Colpitts VCO for SKY130 at 1.8 V. Each nfet of the core has its gate on the opposite drain, and the carrier is taken at the sources into an AC-coupled source-coupled buffer that drives a mixer switch pair. A 3-bit MIM bank sets the band and a pfet varactor, its well at VTUNE and its source and drain at VSS, tunes within it, so the frequency rises with VTUNE at every code and corner. The tail's bias (VBN and VBC) is held through power-down by a 0.2 uA ladder. At enable the tail runs about 7% above nominal until the envelope detector trips on a strobe, the tail filter's bypass opens on the next rising edge of the reference, and READY rises one edge after that. A Verilog-A model of the oscillator (doc/model.rst) stands in for the analog blocks in logic benches and in records too long for CI.
 
 Every figure in this datasheet comes from one run, ``bash .ci/run`` on a clean clone at commit e887fa0, unless its table says otherwise. It ended SIGNOFF PASS for signoff/amecolpitts.toml and signoff/vco_core.toml, with nothing pending, in 38 minutes on 8 cores. vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted with capacitance only, and the inductor, detector, latch, buffer and kit cells from their schematics. The Source column says which figures come from the model or from the sequencer's logic and flow. The phase noise is an estimate from the impulse sensitivity function, because ngspice has no periodic noise analysis.
 
@@ -56,11 +56,13 @@ Wake-up sequence
    * - Event
      - Action
    * - EN low
-     - PWR, BOOST, STROBE_EN and READY low, BYPASS high, the latch cleared, DET and DREF held at VSS, CLK_REF stopped at the input gating cell
+     - PWR, BOOST, STROBE_EN and READY low, BYPASS high, VBN and VBC held, the LO buffer's tail off, the latch cleared, DET and DREF held at VSS, CLK_REF stopped at the input gating cell
    * - EN rises
      - PWR and BOOST rise at once, BYPASS stays high, and the gated clock starts on the next rising edge of CLK_REF
-   * - first 5 ns after PWR
-     - the IREF pin settles into a dummy diode before it reaches the reference
+   * - first 3 ns after PWR
+     - the IREF pin settles into the dump and reference diodes, while VBN and VBC stay on their held levels
+   * - about 1.5 ns after the dump
+     - the VBN and VBC diodes, the mirror outputs and the cascode gates connect
    * - first falling edge of the gated clock
      - STROBE_EN rises, and the next rising edge strobes the latch
    * - TRIP high on a falling edge after a strobe
@@ -230,50 +232,93 @@ Frequency against code and VTUNE
 
 .. image:: model_surface.png
 
-The Verilog-A model at every code over VTUNE in 0.05 V steps, with the cards that the model bench extracted at each corner in the run at commit e887fa0, and the tuning bench's points of the same run at both ends of VTUNE (``make model-surface``, doc/model_surface.txt). The model lies within 0.25% of those points at every corner (0.21% at tt), and at VTUNE 1.6 V they are the same runs as the model bench's own comparison. Its worst codes are 4 and 5 at the high end of VTUNE, where the varactor is interpolated between codes 0 and 7.
+The Verilog-A model at every code over VTUNE in 0.05 V steps, with the cards that the model bench extracted at each corner in the CI run at commit 27032ee, and the same run's driven transistor points of codes 0 and 7 in 0.1 V steps (``make model-surface``, doc/model_surface.txt). The varactor's channel cannot invert, so the frequency rises with VTUNE over the whole range at every code and corner.
 
-At ss_hot the frequency peaks near VTUNE 1.2 V (code 0) to 1.4 V (code 7) and falls by about 0.75% to 1.6 V. A transistor run at code 7 and 1.3 V gave 2.6791 GHz against the model's 2.6780 GHz, so the fall is the circuit's. The tuning gain therefore changes sign near the top of the range at the slow, hot corner, and a loop that needs a monotonic VCO should keep VTUNE below 1.2 V there, where every code still overlaps its neighbour by at least 80 MHz (model). The band rows read the ends of VTUNE, so they are not affected.
+.. list-table:: Tuning gain of codes 0 and 7 over VTUNE 0.2 to 1.6 V in 0.1 V steps, free-running transistor runs of the extracted core (``make tuning-steps``, doc/tuning_steps.txt, commit caf463d, before the held bias and the new tail filters), and the model bench's driven runs in the CI run at commit 27032ee
+   :header-rows: 1
+
+   * - Corner
+     - code 0, smallest and largest (MHz/V)
+     - code 7, smallest and largest (MHz/V)
+     - spread, free-running
+     - smallest, driven runs (MHz/V)
+     - spread, driven runs
+   * - tt
+     - 46.0, 173.4
+     - 86.1, 251.4
+     - 3.77
+     - @tt_gmin@
+     - @tt_spread@
+   * - ss_hot
+     - 32.1, 170.9
+     - 62.5, 250.4
+     - 5.33
+     - @ss_hot_gmin@
+     - @ss_hot_spread@
+   * - ss_cold
+     - 36.8, 179.6
+     - 76.1, 267.7
+     - 4.89
+     - @ss_cold_gmin@
+     - @ss_cold_spread@
+   * - ff_hot
+     - 42.1, 172.0
+     - 74.8, 240.1
+     - 4.08
+     - @ff_hot_gmin@
+     - @ff_hot_spread@
+
+The gain is smallest at the bottom of code 0's range and largest in the middle of code 7's. Its spread within a code is over the stretch of 4 at ss_hot and ss_cold, because the varactor's gate reference is a pfet diode, whose level rises about 0.23 V from ss_hot to ss_cold while the varactor's step moves about 0.15 V the other way (doc/design_notes.rst, Varactor gate reference). The free-running steps drift by up to 72 to 90 ppm between the halves of their window, from the gate kick at the carrier's start (doc/design_notes.rst, Gate kick at the carrier's start), against 0.1 V steps of 0.15 to 1.0% of the carrier.
+
+The carrier moves with VDD through the varactor's gate reference. The pushing bench moves VDD 20 mV either side of its corner value with VDDD held, at code 4:
+
+@pushing_table@
 
 Start-up margin and the cost of boost
 -------------------------------------
 
-With BOOST held low, the core's small-signal negative conductance is 3.04 times the tank's loss at its worst (code 0, VTUNE 0.2 V, ss_hot, at least 1.5). The startup bench, one run with BOOST held low and one with it held high:
+With BOOST held low, the core's small-signal negative conductance is 2.90 times the tank's loss at its worst (code 0, VTUNE 0.2 V, ss_hot, at least 1.5). The startup bench, one run with BOOST held low and one with it held high:
 
-.. list-table:: startup bench at commit e887fa0, extracted core, 10% settling from PWR
+.. list-table:: startup bench in the CI run at commit 27032ee, extracted core, times from PWR
    :header-rows: 1
 
    * - Corner
-     - BOOST low (ns)
-     - BOOST high (ns)
+     - within 10%, BOOST low (ns)
+     - within 10%, BOOST high (ns)
+     - bias within 2%, low and high (ns)
      - power, low (mW)
      - power, high (mW)
      - boosted amplitude
    * - tt
-     - 33.66
-     - 33.27
-     - 12.96
-     - 13.29
-     - +5.4%
+     - 18.39
+     - 17.95
+     - 20.62, 20.88
+     - 12.00
+     - 12.39
+     - +5.7%
    * - ss_hot
-     - 37.61
-     - 37.27
-     - 10.17
-     - 10.50
-     - +6.3%
+     - 23.27
+     - 22.81
+     - 27.79, 28.03
+     - 9.32
+     - 9.68
+     - +6.5%
    * - ss_cold
-     - 39.78
-     - 39.37
-     - 9.51
-     - 9.72
-     - +6.6%
+     - 25.01
+     - 27.18
+     - 25.70, 26.29
+     - 8.28
+     - 8.56
+     - +6.8%
    * - ff_hot
-     - 28.75
-     - 29.03
-     - 16.75
-     - 17.25
-     - +4.9%
+     - 7.93
+     - 7.86
+     - 16.83, 17.11
+     - 15.99
+     - 16.65
+     - +5.0%
 
-Boost buys 0.3 to 0.4 ns at tt, ss_hot and ss_cold, costs 0.3 ns at ff_hot, and costs 0.2 to 0.5 mW while it is on, until the release about 69 ns after EN. Its legs are kept small so that the boosted amplitude stays inside the 10% band, and the wake-up is set by the carrier's growth.
+Boost buys 0.44 ns at tt, 0.46 ns at ss_hot and 0.07 ns at ff_hot, and costs 2.2 ns at ss_cold, where the bias also settles 0.6 ns later with BOOST high (the cause was not traced further). It costs 0.3 to 0.7 mW while it is on, until the release about 44 ns after EN (69 ns at ss_cold). The boost legs add about 7% to the pair's current, which raises the growth rate by about 10%, and growth takes 5 to 8 ns once the bias has arrived, so the boost can buy about half a nanosecond. The oscillator is current-limited, and a boost that bought a whole nanosecond would put the boosted amplitude outside the 10% band before TRIP releases it (doc/design_notes.rst, Boost with the fast bias). The carrier's start is set by the bias, which comes within 2% 17 to 28 ns after PWR, and the envelope is within 10% about when the bias is.
 
 Wake-up and frequency settling
 ------------------------------
@@ -326,14 +371,14 @@ Device voltages
 Power-down and mismatch
 -----------------------
 
-The power-down current at ff_hot is 1.99 uA from VDD, 0.45 uA from VDDD and 0.29 uA through IREF, with CLK_REF running and TRIP at 0 V. Ten mismatch samples of code 3 at VTUNE 0.9 V gave a frequency spread of 1.74 MHz (one sigma) and an amplitude imbalance of -0.098 to -0.062%.
+The power-down current at ff_hot is 2.97 uA from VDD, with the bias hold ladder, 0.45 uA from VDDD and 0.17 uA through IREF, with CLK_REF running and TRIP at 0 V. Ten mismatch samples of code 3 at VTUNE 0.9 V gave a frequency spread of 1.74 MHz (one sigma) and an amplitude imbalance of -0.098 to -0.062%.
 
 Layout
 ------
 
 .. image:: vco_core_layout.png
 
-vco_core is 48026 um2 with 342 extracted devices, drawn by ``layout/vco_core.py`` and checked by Magic DRC and netgen LVS in signoff/vco_core.toml (doc/layout.rst). Only vco_core is drawn in the macro. The sequencer's routed layout from the flow stays in build/flow.
+vco_core is 75460 um2 (135.0 by 559.0 um) with 453 extracted devices, drawn by ``layout/vco_core.py`` and checked by Magic DRC and netgen LVS in signoff/vco_core.toml (doc/layout.rst). Only vco_core is drawn in the macro. The sequencer's routed layout from the flow stays in build/flow.
 
 Bench CPU time
 --------------
