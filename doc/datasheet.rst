@@ -230,11 +230,11 @@ The sequencer synthesises to 30 cells (357 um2) and is placed and routed in a 38
 Frequency against code and VTUNE
 --------------------------------
 
-.. image:: model_surface.png
+.. image:: tuning_steps.png
 
-The Verilog-A model at every code over VTUNE in 0.05 V steps, with the cards that the model bench extracted at each corner in the CI run at commit 27032ee, and the same run's driven transistor points of codes 0 and 7 in 0.1 V steps (``make model-surface``, doc/model_surface.txt). The varactor's channel cannot invert, so the frequency rises with VTUNE over the whole range at every code and corner.
+Codes 0 and 7 over VTUNE in 0.1 V steps, each point a free-running transistor run of the extracted core, at every corner (``make tuning-steps`` at commit caf463d, doc/tuning_steps.txt, plotted by ``benches/plot_tuning_steps.py``). That run predates the held bias and the new tail filters, which leave the tank alone. The varactor's channel cannot invert, so the frequency rises with VTUNE over the whole range at every code and corner. The model's surface in doc/model.rst still holds the cards of the run at e887fa0, with the signed-off varactor, because the model bench of the CI run at 27032ee passed its time-out.
 
-.. list-table:: Tuning gain of codes 0 and 7 over VTUNE 0.2 to 1.6 V in 0.1 V steps, free-running transistor runs of the extracted core (``make tuning-steps``, doc/tuning_steps.txt, commit caf463d, before the held bias and the new tail filters), and the model bench's driven runs in the CI run at commit 27032ee
+.. list-table:: Tuning gain of codes 0 and 7 over VTUNE 0.2 to 1.6 V in 0.1 V steps, free-running transistor runs of the extracted core (``make tuning-steps`` at commit caf463d), and the model bench's driven runs (signoff sim at tt at commit 072a540, at ss_hot and ss_cold at commit 143dac2)
    :header-rows: 1
 
    * - Corner
@@ -247,32 +247,51 @@ The Verilog-A model at every code over VTUNE in 0.05 V steps, with the cards tha
      - 46.0, 173.4
      - 86.1, 251.4
      - 3.77
-     - @tt_gmin@
-     - @tt_spread@
+     - 45.53
+     - 3.80
    * - ss_hot
      - 32.1, 170.9
      - 62.5, 250.4
      - 5.33
-     - @ss_hot_gmin@
-     - @ss_hot_spread@
+     - 31.85
+     - 5.33
    * - ss_cold
      - 36.8, 179.6
      - 76.1, 267.7
      - 4.89
-     - @ss_cold_gmin@
-     - @ss_cold_spread@
+     - 37.53
+     - 4.82
    * - ff_hot
      - 42.1, 172.0
      - 74.8, 240.1
      - 4.08
-     - @ff_hot_gmin@
-     - @ff_hot_spread@
+     - not run
+     - not run
 
 The gain is smallest at the bottom of code 0's range and largest in the middle of code 7's. Its spread within a code is over the stretch of 4 at ss_hot and ss_cold, because the varactor's gate reference is a pfet diode, whose level rises about 0.23 V from ss_hot to ss_cold while the varactor's step moves about 0.15 V the other way (doc/design_notes.rst, Varactor gate reference). The free-running steps drift by up to 72 to 90 ppm between the halves of their window, from the gate kick at the carrier's start (doc/design_notes.rst, Gate kick at the carrier's start), against 0.1 V steps of 0.15 to 1.0% of the carrier.
 
 The carrier moves with VDD through the varactor's gate reference. The pushing bench moves VDD 20 mV either side of its corner value with VDDD held, at code 4:
 
-@pushing_table@
+.. list-table:: pushing bench in the CI run at commit 27032ee, extracted core, carrier shift per volt of VDD
+   :header-rows: 1
+
+   * - Corner
+     - VTUNE 0.2 V (MHz/V)
+     - VTUNE 0.9 V (MHz/V)
+     - VTUNE 1.6 V (MHz/V)
+     - carrier at 0.9 V (GHz)
+   * - tt
+     - -11.5
+     - -43.7
+     - -15.6
+     - 2.4327
+   * - ss_hot
+     - -13.0
+     - -23.7
+     - -7.8
+     - 2.3698
+
+The runs at ss_cold and ff_hot did not finish before the CI run was stopped. The stretch of 30 MHz/V is missed at tt, where the signed-off divider gave -177 MHz/V at VTUNE 0.9 V. Ripple of 10 mV on VDD moves the carrier by 0.44 MHz (180 ppm) at tt.
 
 Start-up margin and the cost of boost
 -------------------------------------

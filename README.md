@@ -16,60 +16,66 @@ amecolpitts is a 2.4 GHz differential Colpitts VCO hard macro for SKY130 at 1.8 
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone at commit e887fa0, which ended SIGNOFF PASS for signoff/amecolpitts.toml and signoff/vco_core.toml. vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted by signoff with capacitance only, and the tank inductor, envelope detector, latch, LO buffer and the sequencer's kit cells from their schematics. doc/datasheet.rst gives every corner, and signoff/pending, which CI prints, is empty.
+The last whole run, `bash .ci/run` on a clean clone at commit 27032ee, did not finish. Its pytest (234 passed), signoff/vco_core.toml (SIGNOFF PASS) and the newcomer's `make wakeup` passed, but after 70 minutes the spec check of signoff/amecolpitts.toml was still running and was stopped: with 12 to 14 simulations on the 8 cores each run took about four times as long as in the run at e887fa0, and the model bench passed its 20-minute time-out at every corner. The sign-off's time-outs are now three times longer, and no whole run has been made with them. The figures below come from that run where its bench finished, and otherwise from the single run named beside them. vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted by signoff with capacitance only, and the tank inductor, envelope detector, latch, LO buffer and the sequencer's kit cells from their schematics. doc/datasheet.rst gives every corner, and signoff/pending, which CI prints, lists what is open.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
-| band_low, code 0 lowest frequency | at most 2.33 GHz | 2.2379 GHz | ff_hot | extracted core |
-| band_high, code 7 highest frequency | at least 2.55 GHz | 2.6567 GHz | ss_hot | extracted core |
-| band_overlap, adjacent codes | at least 0 MHz | 67.97 MHz | ss_hot | extracted core |
-| amplitude, steady differential peak | at least 300 mV | 893.7 mV | ss_cold | extracted core |
-| model_agreement, worst of 8 codes | at most 1% | 0.253% | ss_hot | model against extracted core |
-| wakeup, EN to within 10% | at most 150 ns | 45.25 ns | ss_cold | extracted core |
-| wakeup_mismatch, 6 samples | at most 150 ns | 36.77 ns | tt | extracted core |
-| wakeup_stretch | at most 80 ns, stretch | 34.05 ns | tt | extracted core |
-| function_typical, LO at the mixer gates | at least 300 mV | 678.18 mV | tt | extracted core |
-| function | at least 300 mV | 579.37 mV | ss_hot | extracted core |
-| active_power, boost off | at most 21 mW | 12.913 mW | tt | extracted core |
-| negative_conductance, boost off | at least 1.5 | 3.037 | ss_hot | extracted core |
-| startup, boost held off | at least 300 mV | 876.0 mV | ss_cold | extracted core |
-| powerdown_current | at most 5 uA | 2.725 uA | ff_hot | extracted core |
-| phase_noise at 1 MHz, estimate | at most -108 dBc/Hz | -111.43 dBc/Hz | ss_hot | extracted core |
-| phase_noise_stretch, estimate | at most -115 dBc/Hz, stretch | -111.76 dBc/Hz, missed | tt | extracted core |
-| mismatch_frequency, one sigma of 10 samples | none, stretch | 1.74 MHz | tt | extracted core |
-| mismatch_imbalance, 10 samples | none, stretch | -0.098 to -0.062% | tt | extracted core |
-| sequencer_bench, failed checks | 0 | 0 of 6691 | | Icarus and the model |
+| band_low, code 0 lowest frequency | at most 2.33 GHz | 2.2346 GHz | ff_hot | extracted core |
+| band_high, code 7 highest frequency | at least 2.55 GHz | 2.6437 GHz | ss_cold | extracted core |
+| band_overlap, adjacent codes | at least 0 MHz | 93.84 MHz | ss_hot | extracted core |
+| amplitude, steady differential peak | at least 300 mV | 776.4 mV | ss_cold | extracted core |
+| model_agreement, worst of 8 codes | at most 1% | 0.148% at tt, commit 072a540, before the held bias | | model against extracted core |
+| wakeup, EN to within 10% | at most 150 ns | 45.04 ns | ss_cold | extracted core |
+| wakeup_mismatch, 6 samples | at most 150 ns | 18.11 ns | tt | extracted core |
+| wakeup_stretch | at most 80 ns, stretch | 17.44 ns | tt | extracted core |
+| function_typical, LO at the mixer gates | at least 300 mV | 637.79 mV | tt | extracted core |
+| function | at least 300 mV | 495.35 mV | ss_cold | extracted core |
+| active_power, boost off | at most 21 mW | 12.049 mW | tt | extracted core |
+| negative_conductance, boost off | at least 1.5 | 2.905 | ss_hot | extracted core |
+| startup, boost held off | at least 300 mV | 760.2 mV | ss_cold | extracted core |
+| powerdown_current | at most 5 uA | 3.591 uA | ff_hot | extracted core |
+| phase_noise at 1 MHz, estimate | at most -108 dBc/Hz | -118.88 dBc/Hz, commit f407fdf, before the held bias | ss_hot | extracted core |
+| phase_noise_stretch, estimate | at most -115 dBc/Hz, stretch | @pn_tt@ | tt | extracted core |
+| mismatch_frequency, one sigma of 10 samples | none, stretch | 2.06 MHz | tt | extracted core |
+| mismatch_imbalance, 10 samples | none, stretch | -0.118 to 0.209% | tt | extracted core |
+| sequencer_bench, failed checks | 0 | 0 | | Icarus and the model |
 | sequencer_reset, unknown outputs | 0 | 0 | | Icarus |
 | flow_violations, after detailed routing | 0 | 0 | | OpenROAD |
 | setup_slow, hold_slow, 5% derate | at least 0 ns | 8.758 ns, 0.868 ns | ss_100C_1v60 | OpenROAD |
 | setup_fast, hold_fast, 5% derate | at least 0 ns | 10.118 ns, 0.237 ns | ff_n40C_1v95 | OpenROAD |
 
-The project's own rows, from the same run:
+The project's own rows:
 
 | Row | Limit | Worst figure | Corner |
 |---|---|---|---|
-| wakeup_fast, stretch | at most 60 ns | 45.25 ns | ss_cold |
+| wakeup_fast, stretch | at most 60 ns | 45.04 ns | ss_cold |
 | ready_fast, stretch | at most 75 ns | 106.42 ns, missed | ss_cold |
 | ready_time | at most 150 ns | 106.42 ns | ss_cold |
 | release_by_detector | at least 1 | 1 | every corner |
-| trip_on_carrier, envelope at TRIP | at least 25% | 101.24% | ff_hot |
-| wakeup_device_voltage | at most 1.9 V | 1.334 V | ff_hot |
-| pair_voltage | at most 1.9 V | 1.762 V | ff_hot |
-| varactor_voltage | at most 1.9 V | 1.626 V | ff_hot |
-| switch_voltage, off units | at most 1.9 V | 1.739 V | ff_hot |
-| frequency_settling, 200 ns from READY | at most 100 ppm | 90.9 ppm | ff_hot |
-| bias_release_settling | at most 5 ns | 0 ns | every corner |
-| cm_sensitivity_check | at most 2 dB | 0.24 dB | tt |
-| phase_noise_extracted, stretch | at most -111 dBc/Hz | -111.43 dBc/Hz | ss_hot |
+| trip_on_carrier, envelope at TRIP | at least 25% | 102.23% | ss_hot |
+| wakeup_device_voltage | at most 1.9 V | 1.307 V | ff_hot |
+| pair_voltage | at most 1.9 V | 1.720 V | ff_hot |
+| varactor_voltage | at most 1.9 V | 1.607 V | ff_hot |
+| switch_voltage, off units | at most 1.9 V | 1.696 V | ff_hot |
+| frequency_settling, 200 ns from READY | at most 100 ppm | @settle@ |
+| bias_release_settling | at most 5 ns | 0.96 ns | tt, sample 1 |
+| cm_sensitivity_check | at most 2 dB | @cm_tt@ |
+| phase_noise_extracted, stretch | at most -111 dBc/Hz | -118.88 dBc/Hz, commit f407fdf | ss_hot |
+| phase_noise_hot_stretch | at most -114 dBc/Hz | -118.88 dBc/Hz, commit f407fdf | ss_hot |
 | powerdown_trip | at most 0.2 V | 0 V | ff_hot |
+| band_low_edge, code 0 at VTUNE 0.2 V | at most 2.33 GHz | 2.2346 GHz, commit a9aa89f | ff_hot |
+| tuning_monotonic, smallest gain of codes 0 and 7 | at least 20 MHz/V | 32.1 MHz/V free-running (make tuning-steps, commit caf463d) | ss_hot |
+| tuning_spread, stretch | at most 4 | 5.33, missed (same run) | ss_hot |
+| supply_pushing, stretch | at most 30 MHz/V | 43.7 MHz/V, missed (ss_cold and ff_hot not finished) | tt |
+| bias_start | at most 10 ns | 37.57 ns, open | ss_cold |
+| bias_start_mismatch, 6 samples | at most 10 ns | 23.38 ns, open | tt |
+| wakeup_quick, stretch | at most 20 ns | 45.04 ns, missed | ss_cold |
 
-Four planted faults are caught: the buffer's power-down switch tied on (powerdown_current), the bank's largest unit drawn with quarter-area MIMs (band_low_edge, 2.4090 GHz at ff_hot against 2.2346 GHz without the fault at commit a9aa89f; band_low read 2.4143 GHz in a separate tuning run, and the model's band moves with it because its card is extracted from the same netlist), the sequencer's timeout one edge late (sequencer_bench), and a missing via on the pair (LVS of signoff/vco_core.toml).
+The tail's bias is held through power-down by a 0.2 uA ladder, so the envelope is within 10% 17.4 ns after EN at tt, 24.8 ns at ss_hot, 45.0 ns at ss_cold and 12.7 ns at ff_hot, against 34.1 to 45.3 ns for the signed-off tail. The bias itself comes within 2% only 19.6 to 37.6 ns after EN, so bias_start stays open after three recorded attempts (doc/design_notes.rst, Bias start-up). Its worst case is the second wake-up at ss_cold, where the 69 ns sleep of the bench is too short for the ladder to restore VBC, which the power-down takes down by about a third. The varactor's well is at VTUNE with its source and drain at VSS, so the frequency rises with VTUNE at every code and corner, and the 6 Mohm and 2 Mohm tail filters bring the phase-noise estimate inside both stretches.
 
-READY comes on the second rising edge of the reference after the release, because the tail filter's bypass opens on the first one and its kick must settle before READY (doc/design_notes.rst, Frequency offset after READY on the extracted core). That costs the ready_fast stretch row, 75 ns, by 31 ns. The phase noise is 86 to 88% tail flicker, converted through the carrier's common-mode sensitivity of 32 to 39 MHz/mA, and the -115 dBc/Hz stretch at typical is missed by 3.2 dB. At ss_hot the tuning gain changes sign above VTUNE 1.2 to 1.4 V (doc/datasheet.rst, Frequency against code and VTUNE).
+Three planted faults of signoff/amecolpitts.toml and one of signoff/vco_core.toml are in place: the buffer's power-down switch tied on (powerdown_current), the bank's largest unit drawn with quarter-area MIMs (band_low_edge, 2.4090 GHz at ff_hot against 2.2346 GHz without the fault at commit a9aa89f), the sequencer's timeout one edge late (sequencer_bench), and a missing via on the pair (LVS of signoff/vco_core.toml, caught in the run at 27032ee). The first three were not reached in that run.
 
-The whole CI run took 38 minutes on 8 cores, over the 30 that CI aims at: 25 minutes of spec check, 8.5 minutes of planted faults and 3.4 minutes of pytest. signoff plants the faults side by side once every other check has ended, so the longest one sets their time, which was the bank's fault rerunning the tuning bench at every corner. That fault now aims at band_low_edge, and doc/datasheet.rst (Bench CPU time) gives each bench its budget.
-
-Outside CI, `make phase-sweep` (doc/wakeup_phase_sweep.txt, commit 01f7794) found the latest READY at EN 19.05 ns after a rising edge of CLK_REF, where the wakeup bench now places EN, and `make crossings` (doc/crossings.txt, commit 01f7794) met every row at the four crossings of the ranges except the ready_fast stretch, with EN still 0.3 ns after a rising edge in its wakeup runs. `make model-wakeups` (doc/model_wakeups.txt) ran 320 seeded wake-ups of the sequencer around the model with every check met, and `make model-surface` (doc/model_surface.txt) recorded the model's frequency at every code over VTUNE at each corner.
+`make phase-sweep` (doc/wakeup_phase_sweep.txt) and `make crossings` (doc/crossings.txt) are the runs at commit 01f7794, before the new varactor and the held bias, and were not re-run. `make tuning-steps` (doc/tuning_steps.txt, commit caf463d) recorded the free-running gain steps of codes 0 and 7 at every corner, `make model-wakeups` (doc/model_wakeups.txt) ran 320 seeded wake-ups of the sequencer around the model with every check met, and `make model-surface` (doc/model_surface.txt) recorded the model's frequency at every code over VTUNE at each corner.
 
 ## Commands
 
