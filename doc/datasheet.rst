@@ -3,7 +3,7 @@ amecolpitts datasheet
 
 amecolpitts is a 2.4 GHz differential Colpitts VCO for SKY130 at 1.8 V. Each nfet of the core has its gate on the opposite drain, and the carrier is taken at the sources into an AC-coupled source-coupled buffer that drives a mixer switch pair. A 3-bit MIM bank sets the band and a pfet varactor, its well at VTUNE and its source and drain at VSS, tunes within it, so the frequency rises with VTUNE at every code and corner. The tail's bias (VBN and VBC) is held through power-down by a 0.2 uA ladder. At enable the tail runs about 7% above nominal until the envelope detector trips on a strobe, the tail filter's bypass opens on the next rising edge of the reference, and READY rises one edge after that. A Verilog-A model of the oscillator (doc/model.rst) stands in for the analog blocks in logic benches and in records too long for CI.
 
-Every figure in this datasheet comes from one run, ``bash .ci/run`` on a clean clone at commit e887fa0, unless its table says otherwise. It ended SIGNOFF PASS for signoff/amecolpitts.toml and signoff/vco_core.toml, with nothing pending, in 38 minutes on 8 cores. vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted with capacitance only, and the inductor, detector, latch, buffer and kit cells from their schematics. The Source column says which figures come from the model or from the sequencer's logic and flow. The phase noise is an estimate from the impulse sensitivity function, because ngspice has no periodic noise analysis.
+The figures in this datasheet come from ``bash .ci/run`` on a clean clone at commit 27032ee unless a table says otherwise. That run was stopped after 70 minutes with the spec check of signoff/amecolpitts.toml unfinished, because each simulation took about four times as long as in the run at e887fa0 and the model bench passed its time-out, so the model, settling, phase-noise and band-edge figures come from single runs named beside them, and signoff/pending lists what no whole run has measured. signoff/vco_core.toml ended SIGNOFF PASS in that run. vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted with capacitance only, and the inductor, detector, latch, buffer and kit cells from their schematics. The Source column says which figures come from the model or from the sequencer's logic and flow. The phase noise is an estimate from the impulse sensitivity function, because ngspice has no periodic noise analysis.
 
 Pins
 ----
@@ -77,7 +77,7 @@ Wake-up sequence
 Results
 -------
 
-.. list-table:: Figures from ``signoff run signoff/amecolpitts.toml`` at commit e887fa0
+.. list-table:: Figures from the CI run at commit 27032ee, stopped before its spec check ended, and from the single runs named in the Condition column
    :header-rows: 1
 
    * - Parameter
@@ -90,110 +90,158 @@ Results
      - Source
    * - code 0, lowest frequency (GHz)
      - VTUNE 0.2 V
-     - 2.1352
-     - 2.0551
-     - 2.0406
-     - 2.2379
+     - 2.1060
+     - 2.0326
+     - 1.9977
+     - 2.2346
      - at most 2.33
      - extracted core
    * - code 7, highest frequency (GHz)
      - VTUNE 1.6 V
-     - 2.7656
-     - 2.6567
-     - 2.7043
-     - 2.8329
+     - 2.7342
+     - 2.6602
+     - 2.6437
+     - 2.8248
      - at least 2.55
      - extracted core
    * - least overlap of adjacent codes (MHz)
      - between the VTUNE ends
-     - 112.9
-     - 68.0
-     - 110.0
-     - 121.6
+     - 119.73
+     - 93.84
+     - 113.26
+     - 115.24
      - at least 0
      - extracted core
    * - steady differential amplitude (mV peak)
      - least over codes and VTUNE ends
-     - 1116
-     - 945
-     - 894
-     - 1300
+     - 1049.4
+     - 869.3
+     - 776.4
+     - 1268.7
      - at least 300
      - extracted core
+   * - code 0 at VTUNE 0.2 V (GHz)
+     - one tuning point, the bank fault's row, signoff sim at commit a9aa89f
+     - 2.1062
+     - 2.0330
+     - 1.9981
+     - 2.2346
+     - at most 2.33 (project row)
+     - extracted core
    * - model frequency error (%)
-     - worst of the 8 codes at VTUNE 1.6 V
-     - 0.209
-     - 0.253
-     - 0.200
-     - 0.232
+     - worst of the 8 codes at VTUNE 1.6 V, signoff sim at commit 072a540 (tt) and 143dac2
+     - 0.148
+     - 0.084
+     - 0.108
+     - not run
      - at most 1
      - model against extracted core
+   * - smallest tuning gain (MHz/V)
+     - codes 0 and 7, VTUNE 0.2 to 1.6 V in 0.1 V steps, driven runs, the same runs
+     - 45.53
+     - 31.85
+     - 37.53
+     - not run
+     - at least 20 (project row)
+     - extracted core
+   * - tuning gain spread
+     - largest over smallest within code 0 or 7, the same runs
+     - 3.80
+     - 5.33
+     - 4.82
+     - not run
+     - at most 4 (stretch)
+     - extracted core
+   * - free-running gain step (MHz/V)
+     - code 0, VTUNE 1.5 to 1.6 V, the same runs, against 45.53, 31.85 and 55.63 driven
+     - 45.96
+     - 32.09
+     - 56.71
+     - not run
+     - 
+     - extracted core
+   * - supply pushing (MHz/V)
+     - code 4, VTUNE 0.2, 0.9 and 1.6 V, VDD 20 mV either side
+     - 43.7
+     - 23.7
+     - not finished
+     - not finished
+     - at most 30 (stretch)
+     - extracted core
    * - wake-up, EN to within 10% (ns)
      - code 0, VTUNE 0.2 V, worse of two wake-ups
-     - 34.05
-     - 40.78
-     - 45.25
-     - 28.93
+     - 17.44
+     - 24.77
+     - 45.04
+     - 12.73
      - at most 150
+     - extracted core
+   * - bias within 2% (ns)
+     - EN to VBN, VBC and the legs' filtered gate, the same runs
+     - 22.86
+     - 29.86
+     - 37.57
+     - 19.57
+     - at most 10 (project row, open)
      - extracted core
    * - EN to READY (ns)
      - the same runs, EN 19.05 ns after a CLK_REF rising edge
-     - 106.33
-     - 106.40
+     - 81.33
+     - 81.41
      - 106.42
-     - 81.30
+     - 81.29
      - at most 150 (project row)
      - extracted core
    * - carrier within (ppm), 200 ns from READY
-     - VTUNE 0.2 V and 0.9 V at the earliest READY
-     - 63.9
-     - 40.6
-     - 36.8
-     - 90.9
+     - VTUNE 0.2 V and 0.9 V at the earliest READY, signoff sim at commit 27032ee
+     - @set_tt@
+     - 
+     - 
+     - @set_ff@
      - at most 100 (project row)
      - extracted core
    * - LO at the mixer gates (mV peak, differential)
      - after READY
-     - 678.2
-     - 579.4
-     - 584.4
-     - 626.7
+     - 637.79
+     - 520.01
+     - 495.35
+     - 641.51
      - at least 300
      - extracted core
    * - active power, boost off (mW)
      - VDD, VDDD and IREF
-     - 12.91
-     -
-     -
-     -
+     - 12.049
+     - 9.382
+     - 8.279
+     - 16.029
      - at most 21 at tt
      - extracted core
    * - power-down current (uA)
      - EN low, CLK_REF running
-     -
-     -
-     -
-     - 2.73
+     - 
+     - 
+     - 
+     - 3.5914
      - at most 5
      - extracted core
    * - negative conductance over loss
      - worst of codes 0 and 7 at both VTUNE ends
-     -
-     - 3.04
-     -
-     -
+     - 
+     - 2.905
+     - 
+     - 
      - at least 1.5
      - extracted core
    * - phase noise at 1 MHz (dBc/Hz), estimate
-     - 2.44 GHz
-     - -111.76
-     - -111.43
-     -
-     -
+     - 2.44 GHz, signoff sim at commit 27032ee (tt) and f407fdf (ss_hot, before the held bias)
+     - @pn_tt@
+     - -118.88
+     - 
+     - 
      - at most -108 at ss_hot
      - extracted core
 
-The six mismatch samples of the wake-up at tt gave 30.59 to 36.77 ns. The EN phase sweep at tt (doc/wakeup_phase_sweep.txt, commit 01f7794) gave READY from 84.45 to 106.33 ns and the envelope within 10% from 34.00 to 34.73 ns over 8 phases, and the crossings of the ranges (doc/crossings.txt, commit 01f7794) met every row. The ready_fast stretch row (75 ns) is missed by 31 ns, because READY waits one more edge of the reference for the tail filter's bypass to settle.
+The six mismatch samples of the wake-up at tt gave 17.06 to 18.11 ns for the envelope and 21.88 to 23.38 ns for the bias. At ss_cold READY comes one reference edge later than at the other corners (106.42 against 81.3 to 81.4 ns), because the latch trips on the strobe after the one it trips on elsewhere, and the ready_fast stretch row (75 ns) is missed there by 31 ns and by 6 ns at the other corners, because READY waits one more edge for the tail filter's bypass to settle. The EN phase sweep (doc/wakeup_phase_sweep.txt) and the crossings of the ranges (doc/crossings.txt) are the runs at commit 01f7794, before the new varactor and the held bias, and were not re-run.
 
 The sequencer's rows:
 
@@ -344,7 +392,7 @@ Wake-up and frequency settling
 
 .. image:: wakeup_envelope.png
 
-The second wake-up at tt, after a 50 ns sleep, made by ``benches/plot_wakeup.py`` from the wakeup bench of the run at commit e887fa0. BOOST falls at 69.0 ns, the bypass opens at 81.5 ns and READY rises at 106.3 ns after EN.
+The second wake-up at tt, after a 69 ns sleep, made by ``benches/plot_wakeup.py`` from the wakeup bench of the CI run at commit 27032ee. BOOST falls at 43.96 ns, the bypass opens at 56.50 ns and READY rises at 81.33 ns after EN. The power-down takes VBC about 27% below its level at tt (34% at ss_cold), and in the bench's short sleep the hold ladder restores only part of it, so the second wake-up is the slower one.
 
 .. image:: frequency_settling.png
 
@@ -358,7 +406,7 @@ The phase-noise estimate is 88% (tt, code 4, VTUNE 0.87 V) and 86% (ss_hot, code
 Device voltages
 ---------------
 
-.. list-table:: Peak device voltages from the tuning and wakeup benches at commit e887fa0, extracted core, read after the bias has settled
+.. list-table:: Peak device voltages from the tuning and wakeup benches of the CI run at commit 27032ee, extracted core, read after the bias has settled
    :header-rows: 1
 
    * - Device
@@ -368,29 +416,29 @@ Device voltages
      - Limit
    * - pair, Vgs or Vgd, steady
      - peak over codes and VTUNE ends
-     - 1.762 V
+     - 1.720 V
      - ff_hot
      - 1.9 V
    * - pair during wake-up
      - peak differential tank voltage
-     - 1.334 V
+     - 1.307 V
      - ff_hot
      - 1.9 V
-   * - varactor, gate to well
-     - steady
-     - 1.626 V
+   * - varactor, gate to well or to source and drain
+     - steady, the worse of the two
+     - 1.607 V
      - ff_hot
      - 1.9 V
    * - off bank switch, drain to gate
      - steady, off units only
-     - 1.739 V
+     - 1.696 V
      - ff_hot
      - 1.9 V
 
 Power-down and mismatch
 -----------------------
 
-The power-down current at ff_hot is 2.97 uA from VDD, with the bias hold ladder, 0.45 uA from VDDD and 0.17 uA through IREF, with CLK_REF running and TRIP at 0 V. Ten mismatch samples of code 3 at VTUNE 0.9 V gave a frequency spread of 1.74 MHz (one sigma) and an amplitude imbalance of -0.098 to -0.062%.
+The power-down current at ff_hot is 2.97 uA from VDD, with the bias hold ladder, 0.45 uA from VDDD and 0.17 uA through IREF, with CLK_REF running and TRIP at 0 V. Ten mismatch samples of code 3 at VTUNE 0.9 V gave a frequency spread of 2.06 MHz (one sigma, the samples' standard deviation) and an amplitude imbalance of -0.118 to 0.209%.
 
 Layout
 ------
@@ -455,6 +503,82 @@ Bench CPU time
      - 3
 
 The spec check took 1498 s and the three planted faults of signoff/amecolpitts.toml 511 s of the 38 minutes of the whole CI run, which is over the 30 minutes that CI aims at. pytest took 205 s and signoff/vco_core.toml under a minute.
+
+.. list-table:: Time of each run during ``bash .ci/run`` at commit 27032ee on 8 cores, measured as above, until the run was stopped after 70 minutes
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds, longest run
+     - Seconds, all runs
+     - State
+   * - wakeup
+     - 10
+     - 1993
+     - 14179
+     - finished
+   * - tuning
+     - 4
+     - 1104
+     - 4304
+     - finished
+   * - startup
+     - 4
+     - 235
+     - 910
+     - finished
+   * - mismatch
+     - 10
+     - 138
+     - 1104
+     - finished
+   * - powerdown
+     - 1
+     - 780
+     - 780
+     - finished
+   * - flow
+     - 1
+     - 311
+     - 311
+     - finished
+   * - sequencer
+     - 1
+     - 115
+     - 115
+     - finished
+   * - negres
+     - 1
+     - 8
+     - 8
+     - finished
+   * - pushing
+     - 4
+     - 744
+     - 1895
+     - tt and ss_hot finished
+   * - model
+     - 4
+     - 1154
+     - 4360
+     - stopped by its 20-minute time-out
+   * - pnoise
+     - 2
+     - 2570
+     - 5063
+     - stopped with the run
+   * - settling
+     - 4
+     - 
+     - 
+     - stopped with the run
+   * - band_edge
+     - 1
+     - 
+     - 
+     - started as the run was stopped
+
+In the CI run at commit 27032ee every run took about four times as long as at e887fa0 (tuning 1104 against 253 s, wakeup 1993 against 540 s for the longest run), with 12 to 14 simulations on the 8 cores, because the model, settling and phase-noise benches each run two simulations at once on one thread of signoff. pytest took 486 s beside it and passed, and signoff/vco_core.toml ended SIGNOFF PASS. The whole run could not end within 30 minutes on this machine, and the sign-off's time-outs are now three times longer (patience = 3), which no whole run has tried yet.
 
 signoff starts the runs of the spec check in the order of the rows that first need them, the locked rows ahead of the project's, on one thread for each core, and counts a command bench as one core whatever it starts itself. The settling bench, first needed by a project row, is therefore the last long bench to start. The planted faults run only after every other check, side by side with two of the eight cores each, and each reruns the row that it names at that row's corners, so the longest fault sets their time. The bank's fault used to rerun the tuning bench at four corners on two cores. It now aims at band_low_edge, whose bench is the tuning bench's first point alone (code 0 at VTUNE 0.2 V), and the power-down fault, one powerdown run at ff_hot, is the longest.
 
