@@ -578,7 +578,7 @@ The spec check took 1498 s and the three planted faults of signoff/amecolpitts.t
      - 
      - started as the run was stopped
 
-In the CI run at commit 27032ee every run took about four times as long as at e887fa0 (tuning 1104 against 253 s, wakeup 1993 against 540 s for the longest run), with 12 to 14 simulations on the 8 cores, because the model, settling and phase-noise benches each run two simulations at once on one thread of signoff. pytest took 486 s beside it and passed, and signoff/vco_core.toml ended SIGNOFF PASS. The whole run could not end within 30 minutes on this machine, and the sign-off's time-outs are now three times longer (patience = 3), which no whole run has tried yet.
+In the CI run at commit 27032ee every run took about four times as long as at e887fa0 (tuning 1104 against 253 s, wakeup 1993 against 540 s for the longest run), with 12 to 14 simulations on the 8 cores, since the model, settling and phase-noise benches each run two simulations at once on one thread of signoff. How much of the slowdown is this machine's own, and how much the load, was not measured. pytest took 486 s beside it and passed, and signoff/vco_core.toml ended SIGNOFF PASS. The whole run could not end within 30 minutes on this machine, and the sign-off's time-outs are now three times longer (patience = 3), which no whole run has tried yet.
 
 signoff starts the runs of the spec check in the order of the rows that first need them, the locked rows ahead of the project's, on one thread for each core, and counts a command bench as one core whatever it starts itself. The settling bench, first needed by a project row, is therefore the last long bench to start. The planted faults run only after every other check, side by side with two of the eight cores each, and each reruns the row that it names at that row's corners, so the longest fault sets their time. The bank's fault used to rerun the tuning bench at four corners on two cores. It now aims at band_low_edge, whose bench is the tuning bench's first point alone (code 0 at VTUNE 0.2 V), and the power-down fault, one powerdown run at ff_hot, is the longest.
 
