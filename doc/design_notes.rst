@@ -137,4 +137,4 @@ Phase-noise bench time
    The pnoise bench at ss_hot passed the 30 minutes that the sign-off allowed it while the machine ran eight other simulations, in its impulse-sensitivity runs (2258 CPU-seconds at ss_hot and 3057 at tt after the change). Its time-out is now 45 minutes. It is a time-out of the run, not a limit on any figure.
 
 Sign-off time-outs under CI's load
-   The clean-clone CI run at commit 27032ee was stopped after 70 minutes with its spec check unfinished. With 12 to 14 simulations on the 8 cores every run took about four times as long as in the CI run at e887fa0 (tuning 1104 against 253 s, the longest wake-up 1993 against 540 s), and the model bench passed its 20-minute time-out at every corner, with 3 of its 38 driven runs done at tt. The model, settling and phase-noise benches each run two simulations at once on one of signoff's threads, so the machine carries more simulations than cores. The sign-off's time-outs are now three times longer. The cure for the CI time is fewer simulations than cores and less CPU per row, and neither has been measured in a whole run yet.
+   The clean-clone CI run at commit 27032ee was stopped after 70 minutes with its spec check unfinished. With 12 to 14 simulations on the 8 cores every run took about four times as long as in the CI run at e887fa0 (tuning 1104 against 253 s, the longest wake-up 1993 against 540 s), and the model bench passed its 20-minute time-out at every corner. The model, settling and phase-noise benches each run two simulations at once on one of signoff's threads, so the machine carries more simulations than cores. The sign-off's time-outs are now three times longer. The cure for the CI time is fewer simulations than cores and less CPU per row, and neither has been measured in a whole run yet.
