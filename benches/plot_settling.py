@@ -12,10 +12,10 @@ from settling import CASES, SPAN, STEP, WINDOW, deviation, settled
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 
 
-def main(folder, target):
+def main(folder, target, corners=CORNERS):
     folder = Path(folder)
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    for corner in CORNERS:
+    for corner in corners:
         for name, vtune, _ in CASES:
             run = folder / corner
             f_settled, _ = settled(run / f"settled_{name}" / "settled.txt")
@@ -35,4 +35,5 @@ def main(folder, target):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    # optional corners after the two paths, every corner by default
+    main(sys.argv[1], sys.argv[2], tuple(sys.argv[3:]) or CORNERS)

@@ -57,7 +57,7 @@ The project's own rows:
 | pair_voltage | at most 1.9 V | 1.720 V | ff_hot |
 | varactor_voltage | at most 1.9 V | 1.607 V | ff_hot |
 | switch_voltage, off units | at most 1.9 V | 1.696 V | ff_hot |
-| frequency_settling, 200 ns from READY | at most 100 ppm | @settle@ |
+| frequency_settling, 200 ns from READY | at most 100 ppm | 21.1 ppm, signoff sim at commit 27032ee (ss_hot and ss_cold not run) | ff_hot |
 | bias_release_settling | at most 5 ns | 0.96 ns | tt, sample 1 |
 | cm_sensitivity_check | at most 2 dB | @cm_tt@ |
 | phase_noise_extracted, stretch | at most -111 dBc/Hz | -118.88 dBc/Hz, commit f407fdf | ss_hot |
