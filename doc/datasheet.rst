@@ -396,7 +396,7 @@ The second wake-up at tt, after a 69 ns sleep, made by ``benches/plot_wakeup.py`
 
 .. image:: frequency_settling.png
 
-The carrier in 10 ns windows over 200 ns from READY against the same circuit's settled carrier, made by ``benches/plot_settling.py`` from the settling bench at tt and ff_hot (signoff sim at commit 27032ee, the CI run's settling runs having been stopped). The row reads 9.3 ppm at tt and 21.1 ppm at ff_hot, against 63.9 and 90.9 ppm with the 1 Mohm leg filter, whose kick at the bypass's opening now returns six times more slowly. The settled run holds the tail filter's bypass closed, and its residual drift between the halves of its window and the filters' offset with the bypass open are printed beside the figure. The step of the simulation alone moves the absolute frequency by about 0.06% (doc/design_notes.rst), so the figure compares runs at the same step.
+The carrier in 10 ns windows over 200 ns from READY against the same circuit's settled carrier, made by ``benches/plot_settling.py`` from the settling bench at tt and ff_hot (signoff sim at commit 27032ee, the CI run's settling runs having been stopped). The row reads 9.3 ppm at tt and 21.1 ppm at ff_hot, against 63.9 and 90.9 ppm with the 1 Mohm leg filter. The likely reason, not examined, is that the kick at the bypass's opening now returns six times more slowly. The settled run holds the tail filter's bypass closed, and its residual drift between the halves of its window and the filters' offset with the bypass open are printed beside the figure. The step of the simulation alone moves the absolute frequency by about 0.06% (doc/design_notes.rst), so the figure compares runs at the same step.
 
 Phase noise
 -----------
