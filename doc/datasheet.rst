@@ -234,7 +234,7 @@ Results
      - extracted core
    * - phase noise at 1 MHz (dBc/Hz), estimate
      - 2.44 GHz, signoff sim at commit 27032ee (tt) and f407fdf (ss_hot, before the held bias)
-     - @pn_tt@
+     - -116.75
      - -118.88
      - 
      - 
@@ -401,7 +401,7 @@ The carrier in 10 ns windows over 200 ns from READY against the same circuit's s
 Phase noise
 -----------
 
-The phase-noise estimate is 88% (tt, code 4, VTUNE 0.87 V) and 86% (ss_hot, code 5, VTUNE 0.78 V) flicker noise of the tail current, which reaches the carrier through its common-mode sensitivity, +32.2 and +38.3 MHz/mA in the estimator against +33.1 and +39.0 MHz/mA from a direct injection of equal currents into both sources. The tank network's loss noise is 3.5 and 4.6%, the pair's channel and flicker noise 4.4 and 4.0%, and the tail's white noise 3.8 and 5.0%. The tank network's own noise is 68% the inductor, 19% the varactors, 10% the bank's bias resistors and 3% the bank switches at tt. The estimate leaves out channel noise in triode beyond gm, noise folded from harmonics above the carrier with its own density, and the common-mode noise of the tank network. The -115 dBc/Hz stretch at tt is missed by 3.2 dB.
+At tt (code 4, VTUNE 0.94 V, 2.4401 GHz) the estimate is -116.75 dBc/Hz at 1 MHz, 1.75 dB inside the -115 dBc/Hz stretch (signoff sim of the pnoise bench at commit 27032ee, 3515 CPU-seconds). The tail's flicker noise is 65.5% of it, the tail's white noise 14.9%, the tank network's loss noise 11.5% and the pair's channel and flicker noise 8.2%. The tail's flicker reaches the carrier through its common-mode sensitivity, +35.9 MHz/mA in the estimator against +34.8 MHz/mA from a direct injection of equal currents into both sources (0.29 dB apart), and the direct injection gives +9.0, +35.3 and +17.7 MHz/mA at VTUNE 0.2, 0.9 and 1.6 V. At ss_hot (code 5, VTUNE 0.98 V) the estimate was -118.88 dBc/Hz with the signed-off bias front end and the new filters (pnoise bench at commit f407fdf), with shares of 46.6% tail flicker, 21.2% tank network, 14.5% pair and 17.8% tail white, and +10.8, +29.3 and +18.6 MHz/mA at the three VTUNE. The ss_hot run on the held bias was stopped with the CI run. The tail's noise at 1 MHz was cut by the 6 Mohm leg gate filter and the 2 Mohm cascode gate filter (doc/design_notes.rst, Tail noise at 1 MHz). The estimate leaves out channel noise in triode beyond gm, noise folded from harmonics above the carrier with its own density, and the common-mode noise of the tank network.
 
 Device voltages
 ---------------

@@ -35,7 +35,7 @@ The last whole run, `bash .ci/run` on a clean clone at commit 27032ee, did not f
 | startup, boost held off | at least 300 mV | 760.2 mV | ss_cold | extracted core |
 | powerdown_current | at most 5 uA | 3.591 uA | ff_hot | extracted core |
 | phase_noise at 1 MHz, estimate | at most -108 dBc/Hz | -118.88 dBc/Hz, commit f407fdf, before the held bias | ss_hot | extracted core |
-| phase_noise_stretch, estimate | at most -115 dBc/Hz, stretch | @pn_tt@ | tt | extracted core |
+| phase_noise_stretch, estimate | at most -115 dBc/Hz, stretch | -116.75 dBc/Hz, signoff sim at commit 27032ee | tt | extracted core |
 | mismatch_frequency, one sigma of 10 samples | none, stretch | 2.06 MHz | tt | extracted core |
 | mismatch_imbalance, 10 samples | none, stretch | -0.118 to 0.209% | tt | extracted core |
 | sequencer_bench, failed checks | 0 | 0 | | Icarus and the model |
@@ -59,7 +59,7 @@ The project's own rows:
 | switch_voltage, off units | at most 1.9 V | 1.696 V | ff_hot |
 | frequency_settling, 200 ns from READY | at most 100 ppm | 21.1 ppm, signoff sim at commit 27032ee (ss_hot and ss_cold not run) | ff_hot |
 | bias_release_settling | at most 5 ns | 0.96 ns | tt, sample 1 |
-| cm_sensitivity_check | at most 2 dB | @cm_tt@ |
+| cm_sensitivity_check | at most 2 dB | 0.29 dB at tt, signoff sim at commit 27032ee; 0.06 dB at ss_hot, commit f407fdf | tt |
 | phase_noise_extracted, stretch | at most -111 dBc/Hz | -118.88 dBc/Hz, commit f407fdf | ss_hot |
 | phase_noise_hot_stretch | at most -114 dBc/Hz | -118.88 dBc/Hz, commit f407fdf | ss_hot |
 | powerdown_trip | at most 0.2 V | 0 V | ff_hot |
