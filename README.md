@@ -71,7 +71,7 @@ The project's own rows:
 | bias_start_mismatch, 6 samples | at most 10 ns | 23.38 ns, open | tt |
 | wakeup_quick, stretch | at most 20 ns | 45.04 ns, missed | ss_cold |
 
-The tail's bias is held through power-down by a 0.2 uA ladder, so the envelope is within 10% 17.4 ns after EN at tt, 24.8 ns at ss_hot, 45.0 ns at ss_cold and 12.7 ns at ff_hot, against 34.1 to 45.3 ns for the signed-off tail. The bias itself comes within 2% only 19.6 to 37.6 ns after EN, so bias_start stays open after three recorded attempts (doc/design_notes.rst, Bias start-up). Its worst case is the second wake-up at ss_cold, where the 69 ns sleep of the bench is too short for the ladder to restore VBC, which the power-down takes down by about a third. The varactor's well is at VTUNE with its source and drain at VSS, so the frequency rises with VTUNE at every code and corner, and the 6 Mohm and 2 Mohm tail filters bring the phase-noise estimate inside both stretches.
+The tail's bias is held through power-down by a 0.2 uA ladder, so the envelope is within 10% 17.4 ns after EN at tt, 24.8 ns at ss_hot, 45.0 ns at ss_cold and 12.7 ns at ff_hot, against 34.1 to 45.3 ns for the signed-off tail. The bias itself comes within 2% only 19.6 to 37.6 ns after EN, so bias_start stays open after three recorded attempts (doc/design_notes.rst, Bias start-up). Its worst case is the second wake-up at ss_cold, where the 69 ns sleep of the bench is too short for the ladder to restore VBC, which the power-down takes down by 27% at tt and 34% at ss_cold. The varactor's well is at VTUNE with its source and drain at VSS, so the frequency rises with VTUNE at every code and corner, and the 6 Mohm and 2 Mohm tail filters bring the phase-noise estimate to -116.75 dBc/Hz at tt and -118.88 dBc/Hz at ss_hot (the latter before the held bias), inside both stretches.
 
 Three planted faults of signoff/amecolpitts.toml and one of signoff/vco_core.toml are in place: the buffer's power-down switch tied on (powerdown_current), the bank's largest unit drawn with quarter-area MIMs (band_low_edge, 2.4090 GHz at ff_hot against 2.2346 GHz without the fault at commit a9aa89f), the sequencer's timeout one edge late (sequencer_bench), and a missing via on the pair (LVS of signoff/vco_core.toml, caught in the run at 27032ee). The first three were not reached in that run.
 
