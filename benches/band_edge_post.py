@@ -3,10 +3,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from analysis.measure import read_wrdata, frequency, envelope
-
-WINDOW = (22e-9, 32e-9)
-HALVES = ((22e-9, 27e-9), (27e-9, 32e-9))
+from tuning_post import HALVES, WINDOW
 
 
 def main():

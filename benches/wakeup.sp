@@ -8,7 +8,7 @@
 * CLK_REF rises at 5 ns + k 25 ns, and EN comes en_phase after a rising edge, 19.05 ns, the phase of the latest
 * READY in the phase sweep (doc/wakeup_phase_sweep.txt); at 0.3 ns the envelope settles 0.7 ns later than here, at tt
 .param clk_delay=5n en_phase=19.05n
-* READY of the first wake-up comes on the rising edge at 130 ns (105 ns at ff_hot), and the post script reads the
+* READY of the first wake-up comes on the rising edge at 105 ns (130 ns at ss_cold), and the post script reads the
 * 20 ns before t_off, so a READY one edge later stops the run with an error; the sleep stays 69 ns
 .param t_en1={5n+en_phase} t_off=155n t_en2={205n+en_phase}
 ven en_in 0 pwl(0 0 {t_en1} 0 {t_en1+0.3n} {vddd} {t_off} {vddd} {t_off+0.3n} 0 {t_en2} 0 {t_en2+0.3n} {vddd})

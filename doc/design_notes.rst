@@ -134,7 +134,7 @@ Tail noise at 1 MHz
    With the new varactor the estimate at tt was -110.96 dBc/Hz, 4.0 dB short of the -115 dBc/Hz stretch, and the tail's noise at 1 MHz was 91% of it (pnoise bench on the extracted core at commit e87fbaa). The new connection moved the carrier's common-mode sensitivity at VTUNE 0.9 V to +36.2 MHz/mA into each source, so the tail's conversion did not shrink. A .noise run of the tail alone, with the legs held at the oscillator's source levels, split the legs' common noise current at 1 MHz (1.17e-20 A^2/Hz at tt) into 49% thermal noise of the 1 Mohm leg gate filter, 31% flicker of the reference diode reaching the legs through VBC and their cascodes, and only 10% flicker of the legs themselves, so a mirror of larger area would have bought little. Above the filter's corner the resistor's noise at the gates falls as 1/R, so the leg gate filter is now 6 Mohm and the cascode gate filter 2 Mohm, which brings the common noise to 2.40e-21 A^2/Hz and the estimate to -116.30 dBc/Hz at tt and -118.88 at ss_hot (pnoise bench on the extracted core at commit f407fdf, with the signed-off bias front end). Both filters are bypassed through the wake-up, so their time constants do not slow it. The leg gate filter is 6462 um of poly in 56 bends, and vco_core grew by about 12000 um2 for both filters.
 
 Phase-noise bench time
-   The pnoise bench at ss_hot passed the 30 minutes that the sign-off allowed it while the machine ran eight other simulations, in its impulse-sensitivity runs (2258 CPU-seconds at ss_hot and 3057 at tt after the change). Its time-out is now 45 minutes. It is a time-out of the run, not a limit on any figure.
+   The pnoise bench at ss_hot passed the 30 minutes that the sign-off allowed it while the machine ran eight other simulations, in its impulse-sensitivity runs (2258 CPU-seconds at ss_hot and 3057 at tt after the change). Its time-out, with every other bench's, is now three times longer (Sign-off time-outs under CI's load), 90 minutes for this bench. It is a time-out of the run, not a limit on any figure.
 
 Sign-off time-outs under CI's load
    The clean-clone CI run at commit 27032ee was stopped after 70 minutes with its spec check unfinished. With 12 to 14 simulations on the 8 cores every run took about four times as long as in the CI run at e887fa0 (tuning 1104 against 253 s, the longest wake-up 1993 against 540 s), and the model bench passed its 20-minute time-out at every corner. The model, settling and phase-noise benches each run two simulations at once on one of signoff's threads, so the machine carries more simulations than cores. The sign-off's time-outs are now three times longer. The cure for the CI time is fewer simulations than cores and less CPU per row, and neither has been measured in a whole run yet.
