@@ -44,32 +44,32 @@ The last whole run, `bash .ci/run` on a clean clone at commit 27032ee, did not f
 | setup_slow, hold_slow, 5% derate | at least 0 ns | 8.758 ns, 0.868 ns | ss_100C_1v60 | OpenROAD |
 | setup_fast, hold_fast, 5% derate | at least 0 ns | 10.118 ns, 0.237 ns | ff_n40C_1v95 | OpenROAD |
 
-The project's own rows:
+The project's own rows, from the same run unless the figure names another:
 
-| Row | Limit | Worst figure | Corner |
-|---|---|---|---|
-| wakeup_fast, stretch | at most 60 ns | 45.04 ns | ss_cold |
-| ready_fast, stretch | at most 75 ns | 106.42 ns, missed | ss_cold |
-| ready_time | at most 150 ns | 106.42 ns | ss_cold |
-| release_by_detector | at least 1 | 1 | every corner |
-| trip_on_carrier, envelope at TRIP | at least 25% | 102.23% | ss_hot |
-| wakeup_device_voltage | at most 1.9 V | 1.307 V | ff_hot |
-| pair_voltage | at most 1.9 V | 1.720 V | ff_hot |
-| varactor_voltage | at most 1.9 V | 1.607 V | ff_hot |
-| switch_voltage, off units | at most 1.9 V | 1.696 V | ff_hot |
-| frequency_settling, 200 ns from READY | at most 100 ppm | 21.1 ppm, signoff sim at commit 27032ee (ss_hot and ss_cold not run) | ff_hot |
-| bias_release_settling | at most 5 ns | 0.96 ns | tt, sample 1 |
-| cm_sensitivity_check | at most 2 dB | 0.29 dB at tt, signoff sim at commit 27032ee; 0.06 dB at ss_hot, commit f407fdf | tt |
-| phase_noise_extracted, stretch | at most -111 dBc/Hz | -118.88 dBc/Hz, commit f407fdf | ss_hot |
-| phase_noise_hot_stretch | at most -114 dBc/Hz | -118.88 dBc/Hz, commit f407fdf | ss_hot |
-| powerdown_trip | at most 0.2 V | 0 V | ff_hot |
-| band_low_edge, code 0 at VTUNE 0.2 V | at most 2.33 GHz | 2.2346 GHz, commit a9aa89f | ff_hot |
-| tuning_monotonic, smallest gain of codes 0 and 7 | at least 20 MHz/V | 32.1 MHz/V free-running (make tuning-steps, commit caf463d) | ss_hot |
-| tuning_spread, stretch | at most 4 | 5.33, missed (same run) | ss_hot |
-| supply_pushing, stretch | at most 30 MHz/V | 43.7 MHz/V, missed (ss_cold and ff_hot not finished) | tt |
-| bias_start | at most 10 ns | 37.57 ns, open | ss_cold |
-| bias_start_mismatch, 6 samples | at most 10 ns | 23.38 ns, open | tt |
-| wakeup_quick, stretch | at most 20 ns | 45.04 ns, missed | ss_cold |
+| Row | Limit | Worst figure | Corner | Source |
+|---|---|---|---|---|
+| wakeup_fast, stretch | at most 60 ns | 45.04 ns | ss_cold | extracted core |
+| ready_fast, stretch | at most 75 ns | 106.42 ns, missed | ss_cold | extracted core |
+| ready_time | at most 150 ns | 106.42 ns | ss_cold | extracted core |
+| release_by_detector | at least 1 | 1 | every corner | extracted core |
+| trip_on_carrier, envelope at TRIP | at least 25% | 102.23% | ss_hot | extracted core |
+| wakeup_device_voltage | at most 1.9 V | 1.307 V | ff_hot | extracted core |
+| pair_voltage | at most 1.9 V | 1.720 V | ff_hot | extracted core |
+| varactor_voltage | at most 1.9 V | 1.607 V | ff_hot | extracted core |
+| switch_voltage, off units | at most 1.9 V | 1.696 V | ff_hot | extracted core |
+| frequency_settling, 200 ns from READY | at most 100 ppm | 21.1 ppm, signoff sim at commit 27032ee (ss_hot and ss_cold not run) | ff_hot | extracted core |
+| bias_release_settling | at most 5 ns | 0.96 ns | tt, sample 1 | extracted core |
+| cm_sensitivity_check | at most 2 dB | 0.29 dB at tt, signoff sim at commit 27032ee; 0.06 dB at ss_hot, commit f407fdf | tt | extracted core |
+| phase_noise_extracted, stretch | at most -111 dBc/Hz | -118.88 dBc/Hz, commit f407fdf | ss_hot | extracted core |
+| phase_noise_hot_stretch | at most -114 dBc/Hz | -118.88 dBc/Hz, commit f407fdf | ss_hot | extracted core |
+| powerdown_trip | at most 0.2 V | 0 V | ff_hot | extracted core |
+| band_low_edge, code 0 at VTUNE 0.2 V | at most 2.33 GHz | 2.2346 GHz, commit a9aa89f | ff_hot | extracted core |
+| tuning_monotonic, smallest gain of codes 0 and 7 | at least 20 MHz/V | 32.1 MHz/V free-running (make tuning-steps, commit caf463d) | ss_hot | extracted core |
+| tuning_spread, stretch | at most 4 | 5.33, missed (same run) | ss_hot | extracted core |
+| supply_pushing, stretch | at most 30 MHz/V | 43.7 MHz/V, missed (ss_cold and ff_hot not finished) | tt | extracted core |
+| bias_start | at most 10 ns | 37.57 ns, open | ss_cold | extracted core |
+| bias_start_mismatch, 6 samples | at most 10 ns | 23.38 ns, open | tt | extracted core |
+| wakeup_quick, stretch | at most 20 ns | 45.04 ns, missed | ss_cold | extracted core |
 
 The tail's bias is held through power-down by a 0.2 uA ladder, so the envelope is within 10% 17.4 ns after EN at tt, 24.8 ns at ss_hot, 45.0 ns at ss_cold and 12.7 ns at ff_hot, against 34.1 to 45.3 ns for the signed-off tail. The bias itself comes within 2% only 19.6 to 37.6 ns after EN, so bias_start stays open after three recorded attempts (doc/design_notes.rst, Bias start-up). Its worst case is the second wake-up at ss_cold, where the 69 ns sleep of the bench is too short for the ladder to restore VBC, which the power-down takes down by 27% at tt and 34% at ss_cold. The varactor's well is at VTUNE with its source and drain at VSS, so the frequency rises with VTUNE at every code and corner, and the 6 Mohm and 2 Mohm tail filters bring the phase-noise estimate to -116.75 dBc/Hz at tt and -118.88 dBc/Hz at ss_hot (the latter before the held bias), inside both stretches.
 
