@@ -39,8 +39,9 @@ ENVELOPE_CODE = 0
 ENVELOPE_VTUNE = 0.2
 
 # driven runs: a 2 ns ramp, 4 ns at the first amplitude for the bias, then 4 ns at each further one,
-# each read over its last 4 carrier periods
-STAGES = (0.8, 1.2, 1.6, 2.0)
+# each read over its last 4 carrier periods; the stages bracket the steady amplitudes, from 0.78 V
+# (code 0 at VTUNE 0.2 V, ss_cold) to 1.70 V (ff_hot)
+STAGES = (0.6, 1.0, 1.4, 1.8)
 FIRST_STAGE = 6e-9
 STAGE = 4e-9
 RAMP = 0.5e-9

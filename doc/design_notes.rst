@@ -96,6 +96,9 @@ Model capacitance with the tank's common mode held
 Model drive frequency
    The core's capacitance moves with the drive frequency through that common-mode harmonic: 1076 fF at 2.30 GHz against 1071.5 fF at 2.135 GHz with the common mode held. The small-signal resonance sits 5 to 8% above the large-signal carrier (ratio 0.919 at ff_hot to 0.951 at ss_hot in the model bench of the CI run at commit e887fa0), so code 0 driven at its small-signal resonance read 0.4% high at tt (model bench before the probe). The bench now drives a probe at that resonance, takes the ratio of the probe's steady carrier to it, and drives every run at its own small-signal resonance times the ratio.
 
+Model drive stages at ss_cold
+   The driven runs stepped the tank from 0.8 to 2.0 V, and the steady amplitude is where the core's net conductance crosses zero between two stages. With the held bias and the new tail filters code 0 at VTUNE 0.2 V settles at about 0.78 V at ss_cold, below the first stage, so the net conductance read 0.117, 0.788, 1.283 and 1.611 mS, never crossed zero, and the model bench stopped at its probe (sign-off run at commit 445337e, outside CI). The stages are now 0.6, 1.0, 1.4 and 1.8 V, which bracket the steady amplitudes from 0.78 V at ss_cold to 1.70 V at ff_hot, at the same 0.4 V spacing and the same run length. At ss_cold the bench then read a worst model error of 0.138%, a smallest gain of 36.9 MHz/V and a spread of 5.07 (signoff sim of the model bench at ss_cold).
+
 Model varactor across codes
    With the varactor taken at code 3 alone, the model at VTUNE 1.6 V read 0.76% high at code 7 and 0.51% at code 0 at tt (model bench at that stage, signoff sim at tt). The varactor's capacitance is averaged over the swing, and the steady amplitude grows from 1.20 V at code 0 to 1.57 V at code 7 at that VTUNE, so the varactor's step from 0.2 to 1.6 V shrinks from 140.0 to 132.3 fF. The varactor is now taken at codes 0 and 7 and interpolated in code, and the worst error is 0.21% at tt, 0.25% at ss_hot, 0.20% at ss_cold and 0.23% at ff_hot (model bench in the CI run at commit e887fa0), at codes 4 and 5, where the amplitude is not linear in code.
 
@@ -140,4 +143,4 @@ Phase-noise bench time
    The pnoise bench at ss_hot passed the 30 minutes that the sign-off allowed it while the machine ran eight other simulations, in its impulse-sensitivity runs (2258 CPU-seconds at ss_hot and 3057 at tt after the change). Its time-out, with every other bench's, is now three times longer (Sign-off time-outs under CI's load), 90 minutes for this bench. It is a time-out of the run, not a limit on any figure.
 
 Sign-off time-outs under CI's load
-   The clean-clone CI run at commit 27032ee was stopped after 70 minutes with its spec check unfinished. With 12 to 14 simulations on the 8 cores every run took about four times as long as in the CI run at e887fa0 (tuning 1104 against 253 s, the longest wake-up 1993 against 540 s), and the model bench passed its 20-minute time-out at every corner. The model, settling and phase-noise benches each run two simulations at once on one of signoff's threads, so the machine carries more simulations than cores. The sign-off's time-outs are now three times longer. The cure for the CI time is fewer simulations than cores and less CPU per row, and neither has been measured in a whole run yet.
+   The clean-clone CI run at commit 27032ee was stopped after 70 minutes with its spec check unfinished. With 12 to 14 simulations on the 8 cores every run took about four times as long as in the CI run at e887fa0 (tuning 1104 against 253 s, the longest wake-up 1993 against 540 s), and the model bench passed its 20-minute time-out at every corner. The model, settling and phase-noise benches each run two simulations at once on one of signoff's threads, so the machine carries more simulations than cores. The sign-off's time-outs are now three times longer. Most of the slowdown was the netlist, not the load: the extraction had grown to 403 transistors (Parallel fingers in the extracted core). With each device's fingers merged, the spec check of signoff/amecolpitts.toml took 769 s and its planted faults 85 s on the otherwise idle machine (sign-off run at commit 445337e, outside CI).
