@@ -69,12 +69,15 @@ test: build extracted
 	exit $$status
 
 # EN at 8 phases of CLK_REF at typical, results into doc/wakeup_phase_sweep.txt
+# (written under build/ first, so that the commit it names is not dirtied by its own output)
 phase-sweep: rtl extracted
-	$(PYTHON) benches/phase_sweep.py > doc/wakeup_phase_sweep.txt
+	@$(PYTHON) benches/phase_sweep.py > build/wakeup_phase_sweep.txt; status=$$?; \
+	  mv build/wakeup_phase_sweep.txt doc/wakeup_phase_sweep.txt; tail -n 3 doc/wakeup_phase_sweep.txt; exit $$status
 
 # shortest benches at the crossings of the ranges, results into doc/crossings.txt
 crossings: rtl extracted
-	$(PYTHON) benches/crossings.py > doc/crossings.txt
+	@$(PYTHON) benches/crossings.py > build/crossings.txt; status=$$?; \
+	  mv build/crossings.txt doc/crossings.txt; tail -n 1 doc/crossings.txt; exit $$status
 
 # free-running codes 0 and 7 over VTUNE in 0.1 V steps at every corner, results into doc/tuning_steps.txt and doc/tuning_steps.png
 tuning-steps: rtl extracted
