@@ -239,5 +239,5 @@ The signed-off macro was read with its layout, extracted netlist, benches and wa
    * - C24
      - make wakeup failed on a fresh clone, because it did not build the layout that its extracted core needs.
      - medium
-     - The target builds the layout.
+     - The target builds the layout and its extraction (make extracted).
      - .ci/run runs make wakeup in a fresh clone of the checkout beside the tests.

@@ -111,7 +111,7 @@ The script stops with a message, and writes no GDS, in each of these cases:
 
 A row that grows wider than the block stops the script with its width, and then a device is moved to another row in ``TAIL_ROWS`` or ``BANK_ROWS``. The n12 capacitor ``c12`` alone is 42 um wide, so the code logic has a bank row of its own.
 
-The extracted netlist holds one transistor for every finger, and every bench simulates it. The pair, the varactors and the bank switches carry the carrier and keep their fingers. Devices with a static or bias gate use few, wide fingers instead, and the devices of one mirror share a finger width (8 um from the reference diode to the pre-mirror, 10 um from pd to pn and pc, 30 um from the vbn diode to the nominal legs). The coupling capacitors are 31.5 um a side, above the generator's default limit of 30 um, so the script raises that limit, and both DRC decks accept the larger plate.
+Magic's extracted netlist holds one transistor for every finger, 403 in all, and signoff/vco_core.toml simulates it. ``make extracted`` also writes ``build/extracted/vco_core.merged.spice`` with ``layout/merge_fingers.py``, which writes each group of fingers that share model, gate, body, the same two source and drain nets, width and length as one transistor with m copies (116 in all), averages their junction areas and perimeters, and sets mult to m so that the kit's mismatch is drawn once for the whole area; the macro's benches in signoff/amecolpitts.toml simulate that netlist, about three times as fast (doc/design_notes.rst, Parallel fingers in the extracted core). The pair, the varactors and the bank switches carry the carrier and keep their fingers. Devices with a static or bias gate use few, wide fingers instead, and the devices of one mirror share a finger width (8 um from the reference diode to the pre-mirror, 10 um from pd to pn and pc, 30 um from the vbn diode to the nominal legs). The coupling capacitors are 31.5 um a side, above the generator's default limit of 30 um, so the script raises that limit, and both DRC decks accept the larger plate.
 
 The trim capacitors ``c_tp`` and ``c_tn`` are each placed flush with the outer column of units, so the m4 jumper from that column holds at any size, and the coupling capacitors move up if a trim grows above the array. Square trims of 2, 7 and 17.8 um passed DRC and LVS. A trim wider than 17.8 um stops the script with the room that is left.
 
@@ -133,6 +133,9 @@ Commands and checks
    * - ``signoff extract signoff/vco_core.toml vco_core``
      - ``build/extracted/vco_core.spice``
      - 6 s
+   * - ``make extracted``
+     - the above and ``build/extracted/vco_core.merged.spice``
+     - about 10 s after the layout
    * - ``make layout-plot``
      - ``doc/vco_core_layout.png``
      - 6 s

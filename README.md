@@ -84,10 +84,11 @@ Three planted faults of signoff/amecolpitts.toml and one of signoff/vco_core.tom
 | `make wakeup` | the whole macro's wake-up at typical with the sequencer in the loop, printing its figures and writing `build/wakeup_envelope.png` |
 | `make flow` | the sequencer through OpenROAD on sky130hd, with its outputs in `build/flow`, printing the DRC count and the slack at the slow and fast corners |
 | `make layout` | vco_core's layout from Magic's device generators, in `build/gds/vco_core.gds` |
+| `make extracted` | Magic's extraction of that layout through signoff, and the same netlist with each device's parallel fingers as m copies (`layout/merge_fingers.py`), which the macro's benches simulate |
 | `make layout-plot` | a picture of that layout in `doc/vco_core_layout.png` |
 | `make test` | the tests and `signoff run` on every configuration in `signoff/`, as CI runs them |
 
-`make phase-sweep` moves EN over 8 phases of CLK_REF at typical and writes `doc/wakeup_phase_sweep.txt`, and `make crossings` runs the startup, negres, tuning, wakeup and powerdown benches at the four crossings of the ranges into `doc/crossings.txt`; both are recorded, and each took about 25 minutes while sharing the 8 cores with other runs. `make model-wakeups` runs the sequencer around the Verilog-A model through 320 seeded wake-ups into `doc/model_wakeups.txt`, and `make model-surface` writes the model's frequency over codes and VTUNE at each corner's card into `doc/model_surface.txt` and `doc/model_surface.png` (doc/model.rst). `make wakeup` and `make test` run on a fresh machine with no other set-up step, and `.ci/run` calls `make test`.
+`make phase-sweep` moves EN over 8 phases of CLK_REF at typical and writes `doc/wakeup_phase_sweep.txt`, and `make crossings` runs the startup, negres, tuning, wakeup and powerdown benches at the four crossings of the ranges into `doc/crossings.txt`; both are recorded, and took 4.7 and 6.3 minutes of wall time, four simulations at once on the otherwise idle machine. `make model-wakeups` runs the sequencer around the Verilog-A model through 320 seeded wake-ups into `doc/model_wakeups.txt`, and `make model-surface` writes the model's frequency over codes and VTUNE at each corner's card into `doc/model_surface.txt` and `doc/model_surface.png` (doc/model.rst). `make wakeup` and `make test` run on a fresh machine with no other set-up step, and `.ci/run` calls `make test`.
 
 ## Tools
 
@@ -104,7 +105,7 @@ The project needs ngspice with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog
 | benches/ | ngspice decks and the scripts that turn their waveforms into figures |
 | design/ | the gm/ID table builder and the sizing script |
 | analysis/ | waveform measurements and the phase-noise estimator |
-| layout/ | the gdstk script of vco_core and its plot script |
+| layout/ | the gdstk script of vco_core, its plot script and the script that merges the extraction's parallel fingers |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review table and design notes |
 | tests/ | pytest and Icarus tests, with their own inputs in tests/cases/ |
