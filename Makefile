@@ -40,8 +40,13 @@ layout-plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/gds/vco_core.gds -rd png=doc/vco_core_layout.png
 
 # whole macro wake-up at typical, figures and envelope plot
+# signoff sim exits 1 where a binding row is missed, bias_start among them while it is open in signoff/pending,
+# so this fails only where the bench printed no figures, and signoff run judges the rows
 wakeup: rtl extracted
-	$(SIGNOFF) sim signoff/amecolpitts.toml wakeup --corner tt --samples 0
+	@$(SIGNOFF) sim signoff/amecolpitts.toml wakeup --corner tt --samples 0 > build/wakeup.log 2>&1; status=$$?; \
+	  cat build/wakeup.log; \
+	  grep -q '^wakeup tt: t_settle_ns=' build/wakeup.log || { echo "make wakeup: no figures (signoff sim exit status $$status)"; exit 1; }; \
+	  [ $$status -eq 0 ] || echo "make wakeup: signoff sim exit status $$status, from a binding row marked missed above"
 	$(PYTHON) benches/plot_wakeup.py build/signoff/amecolpitts.sim.wakeup/spec/wakeup/tt/wakeup.txt build/wakeup_envelope.png
 
 pytest: build

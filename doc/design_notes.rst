@@ -79,7 +79,7 @@ Extracted simulation time
    Magic extracted every finger and every straight piece of the serpentine resistors as a device of its own, 587 devices and 199 resistor pieces, and a tuning point took 65 s against 19 s on the schematic. Each resistor is now one bent generator cell and the bias devices have fewer, longer fingers, which leaves 298 devices.
 
 Parallel fingers in the extracted core
-   With the new varactor, its diode gate reference and the held bias the extraction grew to 403 transistors, because Magic writes each finger as a device of its own (the gate reference alone is 80 fingers and each varactor 30), and every device brings the kit's body-resistance and series-resistance nodes. A tuning point at tt took 36 s of analysis for 2400 equations, and the CI run at commit 27032ee, at 12 to 14 simulations on 8 cores, could not finish its spec check. make extracted now writes the core as Magic extracts it with each group of fingers that share model, nets, width and length as one device with m copies, their junction areas and perimeters averaged, and mult set to m so that the kit draws the mismatch of the whole area once. The same point then took 11.4 s for 965 equations, with the same 6427 time points and 19057 iterations, and its carrier moved by 0.34 kHz and its amplitude by 0.7 mV (code 0, VTUNE 0.2 V, tuning bench deck run alone with and without merging). Over the tuning bench's 16 points at tt the two netlists agree within 0.2 MHz and 1 mV (signoff sim on Magic's netlist against the sign-off run on the merged one, both at this change). The wiring capacitance is Magic's, unchanged.
+   With the new varactor, its diode gate reference and the held bias the extraction grew to 403 transistors, because Magic writes each finger as a device of its own (the gate reference alone is 80 fingers and each varactor 30), and every device brings the kit's body-resistance and series-resistance nodes. A tuning point at tt took 36 s of analysis for 2400 equations, and the CI run at commit 27032ee, at 12 to 14 simulations on 8 cores, could not finish its spec check. make extracted now writes the core as Magic extracts it with each group of fingers that share model, nets, width and length as one device with m copies, their junction areas and perimeters averaged, and mult set to m so that the kit draws the mismatch of the whole area once. The same point then took 11.4 s for 965 equations, with the same 6427 time points and 19057 iterations, and its carrier moved by 0.34 kHz and its amplitude by 0.7 mV (code 0, VTUNE 0.2 V, tuning bench deck run alone with and without merging). Over the tuning bench's 16 points at tt the two netlists agree within 0.2 MHz and 1 mV (signoff sim on Magic's netlist against the sign-off run on the merged one, both at this change). The wiring capacitance is Magic's, unchanged. The mismatch samples draw one set of random numbers a merged device instead of one a finger, so the same seeds give other samples of the same spread: the ten samples of the mismatch bench read a frequency spread of 2.52 MHz against 2.06 MHz before (one sigma, code 3 at VTUNE 0.9 V), and the wake-up's six samples a bias start of 21.96 to 22.91 ns against 21.88 to 23.38 ns.
 
 Negative conductance of the drawn core
    Once drawn, the core's drains can no longer be driven apart from the bank. The negres bench now drives the whole core at its tank ports twice, with the tails on and with IREF at zero and the bank still biased, and takes the difference as the pair's active part. On the schematic at ss_hot, code 0 and VTUNE 0.2 V, it gives 2.745 against 2.747 from the earlier method that drove the pair alone.
