@@ -3,7 +3,7 @@ amecolpitts datasheet
 
 amecolpitts is a 2.4 GHz differential Colpitts VCO for SKY130 at 1.8 V. Each nfet of the core has its gate on the opposite drain, and the carrier is taken at the sources into an AC-coupled source-coupled buffer that drives a mixer switch pair. A 3-bit MIM bank sets the band and a pfet varactor, its well at VTUNE and its source and drain at VSS, tunes within it, so the frequency rises with VTUNE at every code and corner. The tail's bias (VBN and VBC) is held through power-down by a 0.2 uA ladder. At enable the tail runs about 7% above nominal until the envelope detector trips on a strobe, the tail filter's bypass opens on the next rising edge of the reference, and READY rises one edge after that. A Verilog-A model of the oscillator (doc/model.rst) stands in for the analog blocks in logic benches and in records too long for CI.
 
-The figures in this datasheet come from ``bash .ci/run`` on a clean clone at commit 27032ee unless a table says otherwise. That run was stopped after 70 minutes with the spec check of signoff/amecolpitts.toml unfinished, because each simulation took about four times as long as in the run at e887fa0 and the model bench passed its time-out, so the model, settling, phase-noise and band-edge figures come from single runs named beside them, and signoff/pending lists what no whole run has measured. signoff/vco_core.toml ended SIGNOFF PASS in that run. vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted with capacitance only, and the inductor, detector, latch, buffer and kit cells from their schematics. The Source column says which figures come from the model or from the sequencer's logic and flow. The phase noise is an estimate from the impulse sensitivity function, because ngspice has no periodic noise analysis.
+The figures in this datasheet come from ``bash .ci/run`` on a clean clone at commit 9994b23 unless a table says otherwise. Its spec check and planted faults of signoff/amecolpitts.toml ended SIGNOFF OPEN, with bias_start and bias_start_mismatch as the only open rows, signoff/vco_core.toml ended SIGNOFF PASS and pytest passed, while the newcomer's ``make wakeup`` failed on the exit status that signoff sim gives a missed binding row, which the target now reports instead (see Bench CPU time). vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted by Magic with capacitance only and with each device's parallel fingers as m copies (doc/layout.rst), and the inductor, detector, latch, buffer and kit cells from their schematics. The tables marked as written by ``benches/datasheet_tables.py`` are generated from that run's bench logs. The Source column says which figures come from the model or from the sequencer's logic and flow. The phase noise is an estimate from the impulse sensitivity function, because ngspice has no periodic noise analysis.
 
 Pins
 ----
@@ -77,7 +77,9 @@ Wake-up sequence
 Results
 -------
 
-.. list-table:: Figures from the CI run at commit 27032ee, stopped before its spec check ended, and from the single runs named in the Condition column
+.. begin table results, written by benches/datasheet_tables.py from the run's bench logs
+
+.. list-table:: Figures from the CI run at commit 9994b23
    :header-rows: 1
 
    * - Parameter
@@ -90,158 +92,154 @@ Results
      - Source
    * - code 0, lowest frequency (GHz)
      - VTUNE 0.2 V
-     - 2.1060
+     - 2.1059
      - 2.0326
      - 1.9977
-     - 2.2346
+     - 2.2345
      - at most 2.33
      - extracted core
    * - code 7, highest frequency (GHz)
      - VTUNE 1.6 V
      - 2.7342
      - 2.6602
-     - 2.6437
+     - 2.6438
      - 2.8248
      - at least 2.55
      - extracted core
    * - least overlap of adjacent codes (MHz)
      - between the VTUNE ends
-     - 119.73
-     - 93.84
-     - 113.26
-     - 115.24
+     - 119.65
+     - 93.81
+     - 113.12
+     - 115.32
      - at least 0
      - extracted core
    * - steady differential amplitude (mV peak)
      - least over codes and VTUNE ends
-     - 1049.4
-     - 869.3
-     - 776.4
-     - 1268.7
+     - 1048.7
+     - 868.7
+     - 775.9
+     - 1268.2
      - at least 300
      - extracted core
    * - code 0 at VTUNE 0.2 V (GHz)
-     - one tuning point, the bank fault's row, signoff sim at commit a9aa89f
-     - 2.1062
-     - 2.0330
-     - 1.9981
-     - 2.2346
+     - one tuning point, the bank fault's row
+     - 2.1059
+     - 2.0326
+     - 1.9977
+     - 2.2345
      - at most 2.33 (project row)
      - extracted core
    * - model frequency error (%)
-     - worst of the 8 codes at VTUNE 1.6 V, signoff sim at commit 072a540 (tt) and 143dac2
-     - 0.148
-     - 0.084
-     - 0.108
-     - not run
+     - worst of the 8 codes at VTUNE 1.6 V
+     - 0.178
+     - 0.100
+     - 0.138
+     - 0.143
      - at most 1
      - model against extracted core
    * - smallest tuning gain (MHz/V)
-     - codes 0 and 7, VTUNE 0.2 to 1.6 V in 0.1 V steps, driven runs, the same runs
-     - 45.53
-     - 31.85
-     - 37.53
-     - not run
+     - codes 0 and 7, VTUNE 0.2 to 1.6 V in 0.1 V steps, driven runs
+     - 45.12
+     - 31.62
+     - 36.92
+     - 42.24
      - at least 20 (project row)
      - extracted core
    * - tuning gain spread
      - largest over smallest within code 0 or 7, the same runs
-     - 3.80
-     - 5.33
-     - 4.82
-     - not run
+     - 3.88
+     - 5.45
+     - 5.07
+     - 4.04
      - at most 4 (stretch)
-     - extracted core
-   * - free-running gain step (MHz/V)
-     - code 0, VTUNE 1.5 to 1.6 V, the same runs, against 45.53, 31.85 and 55.63 driven
-     - 45.96
-     - 32.09
-     - 56.71
-     - not run
-     - 
      - extracted core
    * - supply pushing (MHz/V)
      - code 4, VTUNE 0.2, 0.9 and 1.6 V, VDD 20 mV either side
-     - 43.7
-     - 23.7
-     - not finished
-     - not finished
+     - 44.1
+     - 23.8
+     - 30.0
+     - 35.7
      - at most 30 (stretch)
      - extracted core
    * - wake-up, EN to within 10% (ns)
      - code 0, VTUNE 0.2 V, worse of two wake-ups
-     - 17.44
-     - 24.77
-     - 45.04
-     - 12.73
+     - 17.51
+     - 24.60
+     - 44.99
+     - 13.50
      - at most 150
      - extracted core
    * - bias within 2% (ns)
      - EN to VBN, VBC and the legs' filtered gate, the same runs
      - 22.86
-     - 29.86
-     - 37.57
-     - 19.57
+     - 29.97
+     - 37.55
+     - 19.53
      - at most 10 (project row, open)
      - extracted core
    * - EN to READY (ns)
      - the same runs, EN 19.05 ns after a CLK_REF rising edge
      - 81.33
-     - 81.41
+     - 81.40
      - 106.42
-     - 81.29
+     - 81.30
      - at most 150 (project row)
      - extracted core
    * - carrier within (ppm), 200 ns from READY
-     - VTUNE 0.2 V and 0.9 V at the earliest READY, signoff sim at commit 27032ee
-     - 9.3
-     - 
-     - 
-     - 21.1
+     - VTUNE 0.2 V and 0.9 V at the earliest READY
+     - 6.4
+     - 9.7
+     - 47.0
+     - 20.5
      - at most 100 (project row)
      - extracted core
    * - LO at the mixer gates (mV peak, differential)
      - after READY
-     - 637.79
-     - 520.01
-     - 495.35
-     - 641.51
+     - 637.42
+     - 519.79
+     - 494.76
+     - 641.60
      - at least 300
      - extracted core
    * - active power, boost off (mW)
      - VDD, VDDD and IREF
-     - 12.049
-     - 9.382
-     - 8.279
-     - 16.029
+     - 12.047
+     - 9.384
+     - 8.295
+     - 16.007
      - at most 21 at tt
      - extracted core
    * - power-down current (uA)
      - EN low, CLK_REF running
-     - 
-     - 
-     - 
-     - 3.5914
+     -
+     -
+     -
+     - 3.5924
      - at most 5
      - extracted core
    * - negative conductance over loss
      - worst of codes 0 and 7 at both VTUNE ends
-     - 
-     - 2.905
-     - 
-     - 
+     -
+     - 2.921
+     -
+     -
      - at least 1.5
      - extracted core
    * - phase noise at 1 MHz (dBc/Hz), estimate
-     - 2.44 GHz, signoff sim at commit 27032ee (tt) and f407fdf (ss_hot, before the held bias)
-     - -116.75
-     - -118.88
-     - 
-     - 
+     - 2.44 GHz
+     - -116.62
+     - -118.91
+     -
+     -
      - at most -108 at ss_hot
      - extracted core
 
-The six mismatch samples of the wake-up at tt gave 17.06 to 18.11 ns for the envelope and 21.88 to 23.38 ns for the bias. At ss_cold READY comes one reference edge later than at the other corners (106.42 against 81.3 to 81.4 ns), because the latch trips on the strobe after the one it trips on elsewhere, and the ready_fast stretch row (75 ns) is missed there by 31 ns and by 6 ns at the other corners, because READY waits one more edge for the tail filter's bypass to settle. The EN phase sweep (doc/wakeup_phase_sweep.txt) and the crossings of the ranges (doc/crossings.txt) are the runs at commit 01f7794, before the new varactor and the held bias, and were not re-run.
+.. end table results
+
+The six mismatch samples of the wake-up at tt gave 17.00 to 18.08 ns for the envelope and 21.96 to 22.91 ns for the bias. At ss_cold READY comes one reference edge later than at the other corners (106.42 against 81.30 to 81.40 ns), because the latch trips on the strobe after the one it trips on elsewhere, and the ready_fast stretch row (75 ns) is missed there by 31 ns and by 6 ns at the other corners, because READY waits one more edge for the tail filter's bypass to settle.
+
+Over 8 EN phases of CLK_REF at tt (``make phase-sweep`` at commit f80cc6b, doc/wakeup_phase_sweep.txt) the wake-up takes 17.43 to 17.98 ns, the bias 22.78 to 23.12 ns and READY 78.21 to 100.08 ns, since READY is counted in reference edges. At the four crossings of the supply, temperature and passive ranges (``make crossings`` at commit ea9bd55, doc/crossings.txt) every row of the specification is met, with the wake-up at 15.95 to 20.56 ns, the least amplitude at 1003.5 mV and the power-down current at most 3.01 uA, and bias_start, ready_fast and wakeup_quick are missed as at the corners.
 
 The sequencer's rows:
 
@@ -280,47 +278,55 @@ Frequency against code and VTUNE
 
 .. image:: tuning_steps.png
 
-Codes 0 and 7 over VTUNE in 0.1 V steps, each point a free-running transistor run of the extracted core, at every corner (``make tuning-steps`` at commit caf463d, doc/tuning_steps.txt, plotted by ``benches/plot_tuning_steps.py``). That run predates the held bias and the new tail filters, which leave the tank alone. The varactor's channel cannot invert, so the frequency rises with VTUNE over the whole range at every code and corner. The model's surface in doc/model.rst still holds the cards of the run at e887fa0, with the signed-off varactor, because the model bench of the CI run at 27032ee passed its time-out.
+Codes 0 and 7 over VTUNE in 0.1 V steps, each point a free-running transistor run of the extracted core, at every corner (``make tuning-steps`` at commit caf463d, doc/tuning_steps.txt, plotted by ``benches/plot_tuning_steps.py``). That run predates the held bias and the new tail filters, which leave the tank alone. The varactor's channel cannot invert, so the frequency rises with VTUNE over the whole range at every code and corner. The model's surface in doc/model.rst holds the cards that the model bench extracted in the CI run at commit 9994b23.
 
-.. list-table:: Tuning gain of codes 0 and 7 over VTUNE 0.2 to 1.6 V in 0.1 V steps, free-running transistor runs of the extracted core (``make tuning-steps`` at commit caf463d), and the model bench's driven runs (signoff sim at tt at commit 072a540, at ss_hot and ss_cold at commit 143dac2)
+The tuning_monotonic row reads the same steps from the model bench's driven runs, and one free-running step a corner, code 0 from 1.5 to 1.6 V, confirms them within 1 MHz/V:
+
+.. begin table gains, written by benches/datasheet_tables.py from the run's bench logs
+
+.. list-table:: Tuning gain of codes 0 and 7 over VTUNE 0.2 to 1.6 V in 0.1 V steps, the model bench's driven transistor runs of the extracted core in the CI run at commit 9994b23
    :header-rows: 1
 
    * - Corner
      - code 0, smallest and largest (MHz/V)
      - code 7, smallest and largest (MHz/V)
-     - spread, free-running
-     - smallest, driven runs (MHz/V)
-     - spread, driven runs
+     - spread
+     - code 0 from 1.5 to 1.6 V, free-running (MHz/V)
+     - the same step, driven (MHz/V)
    * - tt
-     - 46.0, 173.4
-     - 86.1, 251.4
-     - 3.77
-     - 45.53
-     - 3.80
+     - 45.1, 175.2
+     - 84.0, 263.8
+     - 3.88
+     - 45.49
+     - 45.12
    * - ss_hot
-     - 32.1, 170.9
-     - 62.5, 250.4
-     - 5.33
-     - 31.85
-     - 5.33
+     - 31.6, 172.4
+     - 61.6, 262.1
+     - 5.45
+     - 31.86
+     - 31.62
    * - ss_cold
-     - 36.8, 179.6
-     - 76.1, 267.7
-     - 4.89
-     - 37.53
-     - 4.82
+     - 36.9, 187.2
+     - 73.0, 286.2
+     - 5.07
+     - 55.70
+     - 54.76
    * - ff_hot
-     - 42.1, 172.0
-     - 74.8, 240.1
-     - 4.08
-     - not run
-     - not run
+     - 42.2, 170.6
+     - 72.8, 246.3
+     - 4.04
+     - 42.05
+     - 42.24
 
-The gain is smallest at the bottom of code 0's range and largest in the middle of code 7's. Its spread within a code is over the stretch of 4 at ss_hot and ss_cold, because the varactor's gate reference is a pfet diode, whose level rises about 0.23 V from ss_hot to ss_cold while the varactor's step moves about 0.15 V the other way (doc/design_notes.rst, Varactor gate reference). The free-running steps drift by up to 72 to 90 ppm between the halves of their window, from the gate kick at the carrier's start (doc/design_notes.rst, Gate kick at the carrier's start), against 0.1 V steps of 0.15 to 1.0% of the carrier.
+.. end table gains
 
-The carrier moves with VDD through the varactor's gate reference. The pushing bench moves VDD 20 mV either side of its corner value with VDDD held, at code 4:
+The gain is smallest at the bottom of code 0's range at ss_cold and at its top elsewhere, and largest in the middle of code 7's. Its spread within a code is over the stretch of 4 at ss_hot, ss_cold and ff_hot, because the varactor's gate reference is a pfet diode, whose level rises about 0.23 V from ss_hot to ss_cold while the varactor's step moves about 0.15 V the other way (doc/design_notes.rst, Varactor gate reference). The free-running runs of ``make tuning-steps`` gave a smallest gain of 46.0, 32.1, 36.8 and 42.1 MHz/V and a spread of 3.77, 5.33, 4.89 and 4.08 at tt, ss_hot, ss_cold and ff_hot. Their steps drift by up to 72 to 90 ppm between the halves of their window, from the gate kick at the carrier's start (doc/design_notes.rst, Gate kick at the carrier's start), against 0.1 V steps of 0.15 to 1.0% of the carrier.
 
-.. list-table:: pushing bench in the CI run at commit 27032ee, extracted core, carrier shift per volt of VDD
+The carrier moves with VDD through the varactor's gate reference. The pushing bench moves VDD 20 mV either side of its corner value with VDDD held, at code 4, and prints the drift between the halves of each run's window beside the shift:
+
+.. begin table pushing, written by benches/datasheet_tables.py from the run's bench logs
+
+.. list-table:: pushing bench in the CI run at commit 9994b23, extracted core, carrier shift per volt of VDD
    :header-rows: 1
 
    * - Corner
@@ -328,25 +334,44 @@ The carrier moves with VDD through the varactor's gate reference. The pushing be
      - VTUNE 0.9 V (MHz/V)
      - VTUNE 1.6 V (MHz/V)
      - carrier at 0.9 V (GHz)
+     - residual drift (ppm)
    * - tt
-     - -11.5
-     - -43.7
+     - -11.7
+     - -44.1
      - -15.6
      - 2.4327
+     - 33
    * - ss_hot
-     - -13.0
-     - -23.7
+     - -13.1
+     - -23.8
      - -7.8
      - 2.3698
+     - 43
+   * - ss_cold
+     - 6.2
+     - -30.0
+     - -10.3
+     - 2.2946
+     - 58
+   * - ff_hot
+     - -24.9
+     - -35.7
+     - -12.9
+     - 2.5560
+     - 56
 
-The runs at ss_cold and ff_hot did not finish before the CI run was stopped. The stretch of 30 MHz/V is missed at tt, where the signed-off divider gave -177 MHz/V at VTUNE 0.9 V. Ripple of 10 mV on VDD moves the carrier by 0.44 MHz (180 ppm) at tt.
+.. end table pushing
+
+The stretch of 30 MHz/V is missed at tt (44.1 MHz/V) and ff_hot (35.7 MHz/V), at VTUNE 0.9 V in both, and ss_cold reads 30.0 MHz/V. The signed-off divider gave -177 MHz/V at tt. Ripple of 10 mV on VDD moves the carrier by 0.44 MHz (180 ppm) at tt.
 
 Start-up margin and the cost of boost
 -------------------------------------
 
 With BOOST held low, the core's small-signal negative conductance is 2.90 times the tank's loss at its worst (code 0, VTUNE 0.2 V, ss_hot, at least 1.5). The startup bench, one run with BOOST held low and one with it held high:
 
-.. list-table:: startup bench in the CI run at commit 27032ee, extracted core, times from PWR
+.. begin table startup, written by benches/datasheet_tables.py from the run's bench logs
+
+.. list-table:: startup bench in the CI run at commit 9994b23, extracted core, times from PWR
    :header-rows: 1
 
    * - Corner
@@ -357,56 +382,142 @@ With BOOST held low, the core's small-signal negative conductance is 2.90 times 
      - power, high (mW)
      - boosted amplitude
    * - tt
-     - 18.39
-     - 17.95
-     - 20.62, 20.88
-     - 12.00
-     - 12.39
+     - 18.30
+     - 17.69
+     - 20.60, 20.82
+     - 11.98
+     - 12.36
      - +5.7%
    * - ss_hot
-     - 23.27
-     - 22.81
-     - 27.79, 28.03
-     - 9.32
-     - 9.68
+     - 22.80
+     - 22.37
+     - 27.81, 28.04
+     - 9.37
+     - 9.71
      - +6.5%
    * - ss_cold
-     - 25.01
-     - 27.18
-     - 25.70, 26.29
+     - 24.45
+     - 26.61
+     - 25.68, 26.46
      - 8.28
      - 8.56
      - +6.8%
    * - ff_hot
-     - 7.93
+     - 8.04
      - 7.86
-     - 16.83, 17.11
-     - 15.99
-     - 16.65
+     - 16.89, 17.16
+     - 16.14
+     - 16.56
      - +5.0%
 
-Boost buys 0.44 ns at tt, 0.46 ns at ss_hot and 0.07 ns at ff_hot, and costs 2.2 ns at ss_cold, where the bias also settles 0.6 ns later with BOOST high (the cause was not traced further). It costs 0.3 to 0.7 mW while it is on, until the release about 44 ns after EN (69 ns at ss_cold). The boost legs add about 7% to the pair's current, which raises the growth rate by about 10%, and growth takes 5 to 8 ns once the bias has arrived, so the boost can buy about half a nanosecond. The oscillator is current-limited, and a boost that bought a whole nanosecond would put the boosted amplitude outside the 10% band before TRIP releases it (doc/design_notes.rst, Boost with the fast bias). The carrier's start is set by the bias, which comes within 2% 17 to 28 ns after PWR, and the envelope is within 10% about when the bias is.
+.. end table startup
+
+Boost buys 0.61 ns at tt, 0.43 ns at ss_hot and 0.18 ns at ff_hot, and costs 2.16 ns at ss_cold, where the bias also settles 0.8 ns later with BOOST high (the cause was not traced further). It costs 0.3 to 0.4 mW while it is on, until the release about 44 ns after EN (69 ns at ss_cold). The boost legs add about 7% to the pair's current, which raises the growth rate by about 10%, and growth takes 5 to 8 ns once the bias has arrived, so the boost can buy about half a nanosecond. The oscillator is current-limited, and a boost that bought a whole nanosecond would put the boosted amplitude outside the 10% band before TRIP releases it (doc/design_notes.rst, Boost with the fast bias). The carrier's start is set by the bias, which comes within 2% 17 to 28 ns after PWR, and the envelope is within 10% about when the bias is.
 
 Wake-up and frequency settling
 ------------------------------
 
 .. image:: wakeup_envelope.png
 
-The second wake-up at tt, after a 69 ns sleep, made by ``benches/plot_wakeup.py`` from the wakeup bench of the CI run at commit 27032ee. BOOST falls at 43.96 ns, the bypass opens at 56.50 ns and READY rises at 81.33 ns after EN. The power-down takes VBC about 27% below its level at tt (34% at ss_cold), and in the bench's short sleep the hold ladder restores only part of it, so the second wake-up is the slower one.
+The second wake-up at tt, after a 69 ns sleep, made by ``benches/plot_wakeup.py`` from the wakeup bench of the CI run at commit 9994b23. BOOST falls at 43.96 ns, the bypass opens at 56.50 ns and READY rises at 81.33 ns after EN. The power-down takes VBC about 27% below its level at tt (34% at ss_cold), and in the bench's short sleep the hold ladder restores only part of it, so the second wake-up is the slower one.
 
 .. image:: frequency_settling.png
 
-The carrier in 10 ns windows over 200 ns from READY against the same circuit's settled carrier, made by ``benches/plot_settling.py`` from the settling bench at tt and ff_hot (signoff sim at commit 27032ee, the CI run's settling runs having been stopped). The row reads 9.3 ppm at tt and 21.1 ppm at ff_hot, against 63.9 and 90.9 ppm with the 1 Mohm leg filter. The likely reason, not examined, is that the kick at the bypass's opening now returns six times more slowly. The settled run holds the tail filter's bypass closed, and its residual drift between the halves of its window and the filters' offset with the bypass open are printed beside the figure. The step of the simulation alone moves the absolute frequency by about 0.06% (doc/design_notes.rst), so the figure compares runs at the same step.
+The carrier in 10 ns windows over 200 ns from READY against the same circuit's settled carrier, made by ``benches/plot_settling.py`` from the settling bench of the CI run at commit 9994b23 at every corner. The settled run holds the tail filter's bypass closed, and its residual drift between the halves of its window and the filters' offset with the bypass open are printed beside the figure:
+
+.. begin table settling, written by benches/datasheet_tables.py from the run's bench logs
+
+.. list-table:: settling bench in the CI run at commit 9994b23, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - VTUNE 0.2 V (ppm)
+     - mid range (ppm)
+     - READY at 0.2 V (ns)
+     - READY at mid range (ns)
+     - settled run's drift (ppm)
+     - filter offset (uV)
+   * - tt
+     - 6.4
+     - 5.8
+     - 100.08
+     - 84.45
+     - 2.6
+     - 21.7
+   * - ss_hot
+     - 9.7
+     - 7.6
+     - 100.15
+     - 84.52
+     - 10.4
+     - 138.6
+   * - ss_cold
+     - 8.8
+     - 47.0
+     - 100.17
+     - 84.54
+     - 6.6
+     - 11.8
+   * - ff_hot
+     - 20.5
+     - 14.4
+     - 100.04
+     - 84.41
+     - 3.7
+     - 93.8
+
+.. end table settling
+
+The worst is the mid-range run at ss_cold, +47.0 ppm in the first window after READY and -11.0 ppm 200 ns later. The step of the simulation alone moves the absolute frequency by about 0.06% (doc/design_notes.rst), so the figure compares runs at the same step.
 
 Phase noise
 -----------
 
-At tt (code 4, VTUNE 0.94 V, 2.4401 GHz) the estimate is -116.75 dBc/Hz at 1 MHz, 1.75 dB inside the -115 dBc/Hz stretch (signoff sim of the pnoise bench at commit 27032ee, 3515 CPU-seconds). The tail's flicker noise is 65.5% of it, the tail's white noise 14.9%, the tank network's loss noise 11.5% and the pair's channel and flicker noise 8.2%. The tail's flicker reaches the carrier through its common-mode sensitivity, +35.9 MHz/mA in the estimator against +34.8 MHz/mA from a direct injection of equal currents into both sources (0.29 dB apart), and the direct injection gives +9.0, +35.3 and +17.7 MHz/mA at VTUNE 0.2, 0.9 and 1.6 V. At ss_hot (code 5, VTUNE 0.98 V) the estimate was -118.88 dBc/Hz with the signed-off bias front end and the new filters (pnoise bench at commit f407fdf), with shares of 46.6% tail flicker, 21.2% tank network, 14.5% pair and 17.8% tail white, and +10.8, +29.3 and +18.6 MHz/mA at the three VTUNE. The ss_hot run on the held bias was stopped with the CI run. The tail's noise at 1 MHz was cut by the 6 Mohm leg gate filter and the 2 Mohm cascode gate filter (doc/design_notes.rst, Tail noise at 1 MHz). The estimate leaves out channel noise in triode beyond gm, noise folded from harmonics above the carrier with its own density, and the common-mode noise of the tank network.
+The estimate at tt is -116.62 dBc/Hz at 1 MHz, 1.62 dB inside the -115 dBc/Hz stretch, and at ss_hot -118.91 dBc/Hz, 4.91 dB inside the -114 dBc/Hz stretch, each at the code and VTUNE that put the carrier at 2.44 GHz:
+
+.. begin table phase_noise, written by benches/datasheet_tables.py from the run's bench logs
+
+.. list-table:: pnoise bench in the CI run at commit 9994b23, extracted core, estimate at 1 MHz offset
+   :header-rows: 1
+
+   * - Corner
+     - code, VTUNE, carrier
+     - dBc/Hz
+     - tail flicker (%)
+     - tail white (%)
+     - tank network (%)
+     - pair (%)
+     - common mode at VTUNE 0.2, 0.9, 1.6 V (MHz/mA)
+     - estimator against injection (dB)
+   * - tt
+     - 4, 0.94 V, 2.4401 GHz
+     - -116.62
+     - 63.5
+     - 14.3
+     - 11.2
+     - 11.0
+     - 9.4, 36.5, 17.8
+     - 0.04
+   * - ss_hot
+     - 5, 0.96 V, 2.4404 GHz
+     - -118.91
+     - 43.1
+     - 17.6
+     - 23.0
+     - 16.3
+     - 8.5, 27.7, 17.8
+     - 0.04
+
+.. end table phase_noise
+
+The shares are of the noise at 1 MHz, the tail's flicker and white noise, the tank network's loss noise and the pair's channel and flicker noise. The tail's flicker reaches the carrier through the common-mode sensitivity, the carrier's shift for equal currents injected into both sources, which is printed at VTUNE 0.2, 0.9 and 1.6 V. At the noise point the estimator's own sensitivity (+35.87 MHz/mA at tt, +26.22 MHz/mA at ss_hot) lies 0.04 dB from a direct injection. The tail's noise at 1 MHz was cut by the 6 Mohm leg gate filter and the 2 Mohm cascode gate filter (doc/design_notes.rst, Tail noise at 1 MHz). The estimate leaves out channel noise in triode beyond gm, noise folded from harmonics above the carrier with its own density, and the common-mode noise of the tank network.
 
 Device voltages
 ---------------
 
-.. list-table:: Peak device voltages from the tuning and wakeup benches of the CI run at commit 27032ee, extracted core, read after the bias has settled
+.. begin table devices, written by benches/datasheet_tables.py from the run's bench logs
+
+.. list-table:: Peak device voltages from the tuning and wakeup benches of the CI run at commit 9994b23, extracted core, read after the bias has settled
    :header-rows: 1
 
    * - Device
@@ -421,7 +532,7 @@ Device voltages
      - 1.9 V
    * - pair during wake-up
      - peak differential tank voltage
-     - 1.307 V
+     - 1.306 V
      - ff_hot
      - 1.9 V
    * - varactor, gate to well or to source and drain
@@ -435,211 +546,155 @@ Device voltages
      - ff_hot
      - 1.9 V
 
+.. end table devices
+
 Power-down and mismatch
 -----------------------
 
-The power-down current at ff_hot is 2.97 uA from VDD, with the bias hold ladder, 0.45 uA from VDDD and 0.17 uA through IREF, with CLK_REF running and TRIP at 0 V. Ten mismatch samples of code 3 at VTUNE 0.9 V gave a frequency spread of 2.06 MHz (one sigma, the samples' standard deviation) and an amplitude imbalance of -0.118 to 0.209%.
+The power-down current at ff_hot is 2.97 uA from VDD, with the bias hold ladder, 0.45 uA from VDDD and 0.17 uA through IREF, with CLK_REF running and TRIP at 0 V. Ten mismatch samples of code 3 at VTUNE 0.9 V gave a frequency spread of 2.52 MHz (one sigma, the samples' standard deviation) and an amplitude imbalance of -0.325 to -0.080%.
 
 Layout
 ------
 
 .. image:: vco_core_layout.png
 
-vco_core is 75460 um2 (135.0 by 559.0 um) with 453 extracted devices, drawn by ``layout/vco_core.py`` and checked by Magic DRC and netgen LVS in signoff/vco_core.toml (doc/layout.rst). Only vco_core is drawn in the macro. The sequencer's routed layout from the flow stays in build/flow.
+vco_core is 75460 um2 (135.0 by 559.0 um) with 453 extracted devices (166 with parallel fingers merged), drawn by ``layout/vco_core.py`` and checked by Magic DRC and netgen LVS in signoff/vco_core.toml (doc/layout.rst). Only vco_core is drawn in the macro. The sequencer's routed layout from the flow stays in build/flow.
 
 Bench CPU time
 --------------
 
-.. list-table:: Time of each run during ``bash .ci/run`` at commit e887fa0 on 8 cores, from the first to the last file of its run folder, one ngspice thread a simulation; settling and model run two simulations at once and pnoise several
+``bash .ci/run`` on a clean clone at commit 9994b23 took 943 s (15.7 minutes) on 8 cores. Its spec check of signoff/amecolpitts.toml took 811 s and the three planted faults 85 s, with pytest on a copy of the sources (203 s), signoff/vco_core.toml and the newcomer's ``make wakeup`` beside them. signoff starts the runs of the spec check on one thread for each core, in the order of the rows that first need them, and counts a command bench as one core, although the model and settling benches run two simulations at once and pnoise several, so the load reached about 15. Each time below is a run's wall time under that load, one ngspice thread a simulation:
+
+.. begin table times, written by benches/datasheet_tables.py from the run's bench logs
+
+.. list-table:: Time of each run in the CI run at commit 9994b23, from the first to the last file of its run folder
    :header-rows: 1
 
    * - Bench
      - Runs
      - Seconds, longest run
      - Seconds, all runs
-   * - wakeup, whole macro with d_cosim, 4 corners and 6 mismatch samples
-     - 10
-     - 540
-     - 3955
-   * - settling, two wake-ups and two settled runs a corner
-     - 4
-     - 723
-     - 2443
-   * - pnoise, search, noise decks, ISF and cross-check runs
-     - 2
-     - 960
-     - 1899
-   * - model, 24 driven runs, 8 transistor runs and the model a corner
-     - 4
-     - 478
-     - 1841
-   * - tuning, 16 points in one session
-     - 4
-     - 253
-     - 973
-   * - mismatch
-     - 10
-     - 28
-     - 250
-   * - startup, BOOST low and high
-     - 4
-     - 58
-     - 216
-   * - powerdown
-     - 1
-     - 176
-     - 176
-   * - flow, OpenROAD on 2 cores
-     - 1
-     - 115
-     - 115
-   * - sequencer, Icarus and the bench around the model
-     - 1
-     - 49
-     - 49
-   * - negres
-     - 1
-     - 3
-     - 3
-
-The spec check took 1498 s and the three planted faults of signoff/amecolpitts.toml 511 s of the 38 minutes of the whole CI run, which is over the 30 minutes that CI aims at. pytest took 205 s and signoff/vco_core.toml under a minute.
-
-.. list-table:: Time of each run during ``bash .ci/run`` at commit 27032ee on 8 cores, measured as above, until the run was stopped after 70 minutes
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Seconds, longest run
-     - Seconds, all runs
-     - State
    * - wakeup
      - 10
-     - 1993
-     - 14179
-     - finished
-   * - tuning
-     - 4
-     - 1104
-     - 4304
-     - finished
-   * - startup
-     - 4
-     - 235
-     - 910
-     - finished
-   * - mismatch
-     - 10
-     - 138
-     - 1104
-     - finished
-   * - powerdown
-     - 1
-     - 780
-     - 780
-     - finished
-   * - flow
-     - 1
-     - 311
-     - 311
-     - finished
-   * - sequencer
-     - 1
-     - 115
-     - 115
-     - finished
-   * - negres
-     - 1
-     - 8
-     - 8
-     - finished
-   * - pushing
-     - 4
-     - 744
-     - 1895
-     - tt and ss_hot finished
+     - 297
+     - 2127
    * - model
      - 4
-     - 1154
-     - 4360
-     - stopped by its 20-minute time-out
-   * - pnoise
-     - 2
-     - 2570
-     - 5063
-     - stopped with the run
+     - 297
+     - 1173
    * - settling
      - 4
-     - 
-     - 
-     - stopped with the run
-   * - band_edge
+     - 350
+     - 1086
+   * - pnoise
+     - 2
+     - 446
+     - 845
+   * - tuning
+     - 4
+     - 152
+     - 582
+   * - pushing
+     - 4
+     - 79
+     - 289
+   * - startup
+     - 4
+     - 36
+     - 132
+   * - flow
      - 1
-     - 
-     - 
-     - started as the run was stopped
+     - 123
+     - 123
+   * - powerdown
+     - 1
+     - 114
+     - 114
+   * - mismatch
+     - 10
+     - 12
+     - 113
+   * - band_edge
+     - 4
+     - 17
+     - 56
+   * - sequencer
+     - 1
+     - 47
+     - 47
+   * - negres
+     - 1
+     - 2
+     - 2
+   * - all
+     - 50
+     -
+     - 6689
 
-In the CI run at commit 27032ee every run took about four times as long as at e887fa0 (tuning 1104 against 253 s, wakeup 1993 against 540 s for the longest run), with 12 to 14 simulations on the 8 cores, since the model, settling and phase-noise benches each run two simulations at once on one thread of signoff. How much of the slowdown is this machine's own, and how much the load, was not measured. pytest took 486 s beside it and passed, and signoff/vco_core.toml ended SIGNOFF PASS. The whole run could not end within 30 minutes on this machine, and the sign-off's time-outs are now three times longer (patience = 3), which no whole run has tried yet.
+.. end table times
 
-signoff starts the runs of the spec check in the order of the rows that first need them, the locked rows ahead of the project's, on one thread for each core, and counts a command bench as one core whatever it starts itself. The settling bench, first needed by a project row, is therefore the last long bench to start. The planted faults run only after every other check, side by side with two of the eight cores each, and each reruns the row that it names at that row's corners, so the longest fault sets their time. The bank's fault used to rerun the tuning bench at four corners on two cores. It now aims at band_low_edge, whose bench is the tuning bench's first point alone (code 0 at VTUNE 0.2 V), and the power-down fault, one powerdown run at ff_hot, is the longest.
+The CI runs at commit e887fa0 (38 minutes) and 27032ee (stopped after 70 minutes) simulated Magic's netlist of vco_core with one device a finger. With the held bias and the new varactor it had grown to 403 transistors and 2400 equations, and a tuning point took 36 s. The netlist with parallel fingers merged has 116 transistors and 965 equations, and the same point takes 11.4 s (doc/design_notes.rst, Parallel fingers in the extracted core). That cut pays for the gain row's 14 driven runs a corner in the model bench, the wake-up runs of 355 ns with two READYs and the longer phase-noise and settling runs. The wake-up runs cannot be shortened or split, because the second wake-up's state after an active period, a sleep and the co-simulated sequencer cannot be handed from one ngspice run to another.
 
-Each bench has a budget in the same seconds as the table above, which a change must keep or pay for with a measured cut elsewhere. Where the bench changed since commit e887fa0, the budget scales its time there by the ratio of CPU seconds measured at tt on the extracted core, on a shared machine, at commit 565dc5a (wakeup, 684 against 816 s for the longer run) and commit a9aa89f (band_edge 65 s and pushing 281 s against 913 s for the tuning bench). The settling bench's run took 1143 s at tt with its two wake-ups first (887 and 945 s, then settled runs of 200 and 186 s), against about 1339 s in the former order, whose second worker ran both settled runs before the second wake-up.
+Each bench has a budget, which a change must keep or pay for with a measured cut elsewhere. The budget is the wall time of the run above under CI's load, rounded up to 10 s:
 
-.. list-table:: CPU budget of each bench in CI
+.. list-table:: Budget of each bench in CI, seconds under CI's load
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Seconds, each run
+     - Seconds, longest run
      - Seconds, all runs
-   * - wakeup, 355 ns with two wake-ups
+   * - wakeup, 355 ns with two wake-ups, 4 corners and 6 mismatch samples
      - 10
-     - 460
-     - 3320
-   * - settling, wake-ups first
+     - 300
+     - 2130
+   * - model, 38 driven runs, 9 transistor runs and the model a corner
      - 4
-     - 620
-     - 2090
-   * - model, with the gain row
+     - 300
+     - 1180
+   * - settling, two wake-ups and two settled runs a corner
      - 4
-     - 540
-     - 2100
-   * - pnoise
+     - 350
+     - 1090
+   * - pnoise, search, noise decks, impulse-sensitivity and cross-check runs
      - 2
-     - 960
-     - 1900
-   * - tuning
+     - 450
+     - 850
+   * - tuning, 16 points in one session
      - 4
-     - 255
-     - 975
+     - 160
+     - 590
    * - pushing, six points
      - 4
      - 80
-     - 320
-   * - mismatch
-     - 10
-     - 28
-     - 250
-   * - startup
+     - 290
+   * - startup, BOOST low and high
      - 4
-     - 58
-     - 216
+     - 40
+     - 140
+   * - flow, OpenROAD on 2 cores
+     - 1
+     - 130
+     - 130
    * - powerdown
      - 1
-     - 176
-     - 176
-   * - flow
-     - 1
-     - 115
-     - 115
+     - 120
+     - 120
+   * - mismatch
+     - 10
+     - 20
+     - 120
    * - band_edge, one tuning point
      - 4
-     - 25
-     - 100
-   * - sequencer
+     - 20
+     - 60
+   * - sequencer, Icarus and the bench around the model
      - 1
-     - 49
-     - 49
+     - 50
+     - 50
    * - negres
      - 1
-     - 3
-     - 3
+     - 10
+     - 10
+
+The newcomer's ``make wakeup`` failed in that run, although the bench printed every figure, because signoff sim exits with status 1 where a binding row is missed, and bias_start is missed while it is open. The target now fails only where the bench prints no figures, and says when signoff sim exited 1. ``make wakeup`` alone on a fresh clone then took 147 s with its build.

@@ -189,7 +189,7 @@ The signed-off macro was read with its layout, extracted netlist, benches and wa
    * - C14
      - The wake-up is the bias's start-up: VBN within 2% 27 to 34 ns after EN, the envelope 4 to 5 ns later, and boost buys 0.3 to 0.4 ns.
      - high
-     - VBN and VBC are held through power-down by a 0.2 uA ladder, the diodes and mirror outputs are cut at their sources until the reference has landed, and the reference, pre-mirror and dump diodes sit on the IREF pin. The envelope is within 10% 17.4 ns after EN at tt, 24.8 at ss_hot, 45.0 at ss_cold and 12.7 at ff_hot on the extracted core, against 34.1 to 45.3 ns before, but the bias itself takes 19.6 to 37.6 ns, so bias_start (10 ns) stays open after three recorded attempts (doc/design_notes.rst, Bias start-up). Boost buys under 1 ns, and the design notes say why.
+     - VBN and VBC are held through power-down by a 0.2 uA ladder, the diodes and mirror outputs are cut at their sources until the reference has landed, and the reference, pre-mirror and dump diodes sit on the IREF pin. The envelope is within 10% 17.5 ns after EN at tt, 24.6 at ss_hot, 45.0 at ss_cold and 13.5 at ff_hot on the extracted core (CI run at commit 9994b23), against 34.1 to 45.3 ns before, but the bias itself takes 19.5 to 37.6 ns, so bias_start (10 ns) stays open after three recorded attempts (doc/design_notes.rst, Bias start-up). Boost buys under 1 ns, and the design notes say why.
      - Rows bias_start and bias_start_mismatch (t_bias_ns of the wakeup bench, VBN, VBC and the legs' filtered gate within 2%), the stretch row wakeup_quick, and the datasheet's boost table.
    * - C15
      - The tail's flicker, converted by the varactor's common-mode sensitivity at the 2.44 GHz point, is 86 to 88% of the phase-noise estimate.
@@ -199,7 +199,7 @@ The signed-off macro was read with its layout, extracted netlist, benches and wa
    * - C16
      - CI takes 36 to 45 minutes against the 30 that it aims at.
      - medium
-     - The bank's fault is aimed at the new row band_low_edge, whose bench is one tuning point a corner, so the faults, which signoff runs side by side after the spec check, last about one powerdown run, the wake-up runs end at 355 ns, the settling bench starts its wake-ups first, and vco_core is signed off beside the macro. CI still takes longer than 30 minutes on this machine (doc/datasheet.rst, Bench CPU time), and the row stays in signoff/pending.
+     - The macro's benches simulate the extracted core with each device's parallel fingers as m copies, 116 transistors against Magic's 403, which takes a third of the time (doc/design_notes.rst, Parallel fingers in the extracted core). The bank's fault is aimed at the new row band_low_edge, whose bench is one tuning point a corner, so the faults, which signoff runs side by side after the spec check, last about one powerdown run, and vco_core is signed off beside the macro. CI on a clean clone at commit 9994b23 took 15.7 minutes with every row, corner, sample and fault (doc/datasheet.rst, Bench CPU time).
      - CI's wall time on a clean clone, and the datasheet's CPU table.
    * - C17
      - layout/vco_core.py typed every device of the three schematics again.
