@@ -162,6 +162,6 @@ Checks
      - ``make model-surface``
      - the model at every code over VTUNE at each corner's card, recorded in ``doc/model_surface.txt`` and ``doc/model_surface.png``
 
-With the cards that the model bench extracted in the CI run at commit e887fa0, the model lies between −0.25% and +0.12% of the tuning bench of the same run at both ends of VTUNE, over every code and corner (``doc/model_surface.txt``).
+With the cards that the model bench extracted in the CI run at commit 9994b23, the model lies between −0.08% and +0.11% of that bench's driven transistor runs of codes 0 and 7 over VTUNE in 0.1 V steps at every corner (``doc/model_surface.txt``). The card takes the varactor at 0.2 V steps, so the points between them test the model's interpolation.
 
 The bench around the model places the sequencer (through d_cosim), the kit's two clock gates and the EN buffer as in the macro top, with CLK_REF through 50 ohm. The detector is a comparison of env with a trip level, and the latch a flip-flop clocked by STROBE and held cleared while STROBE_EN is low. A second flip-flop, set in power-down and overwritten by the first strobe, stands for a latch that kept its decision, so that TRIP is high when EN rises. A case whose level stays out of reach is a detector that never trips, and one whose level falls late trips on a later strobe. Each output is read through a probe that calls anything between 10% and 90% of VDD unknown. An output edge must start no earlier than 0.25 ns before its clock or EN edge and end within 1.5 ns of it, and each output is read four times a CLK_REF period away from its edges. An unknown reading fails. EN is never placed within 1 ns before a CLK_REF rising edge, where it races the input clock gate and the table gives no single answer.
