@@ -1,19 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from scripts import load
 
-
-def load():
-    spec = importlib.util.spec_from_file_location("datasheet_tables", ROOT / "benches" / "datasheet_tables.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-TABLES = load()
+TABLES = load("benches/datasheet_tables.py")
 
 
 def write_run(spec, bench, corner, text, log="post.log"):

@@ -1,19 +1,18 @@
-import importlib.util
+import os
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from scripts import load as load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "merge_fingers_core.spice"
-PDK = Path("/opt/pdk") / "sky130A"
+PDK = Path(os.environ.get("PDK_ROOT", "")) / "sky130A"
 
 
 def load():
-    spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "layout" / "merge_fingers.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("layout/merge_fingers.py")
 
 
 def mosfets(lines, module):

@@ -1,4 +1,3 @@
-import importlib.util
 import io
 import math
 import os
@@ -39,6 +38,7 @@ from analysis.pnoise import (
     template,
     white_term,
 )
+from scripts import load as load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "pnoise_dev"
@@ -377,10 +377,7 @@ def test_command_line_fails_on_missing_template(capsys):
 # bench driver
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("pnoise_bench", ROOT / "benches" / "pnoise.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
+    return load_script("benches/pnoise.py", "pnoise_bench")
 
 
 @pytest.fixture

@@ -1,17 +1,12 @@
-import importlib.util
 import os
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from scripts import load as load_script
 
 
 def load():
-    spec = importlib.util.spec_from_file_location("run_times", ROOT / "benches" / "run_times.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("benches/run_times.py")
 
 
 def touch(path, moment):

@@ -1,4 +1,3 @@
-import importlib.util
 import io
 import shutil
 from contextlib import redirect_stdout
@@ -7,16 +6,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from scripts import load as load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "build" / "tuning_posts_test"
 F0 = 2.44e9
 
 
 def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(f"benches/{name}.py")
 
 
 @pytest.fixture
