@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from run_times import run_seconds
+from run_times import bench_times
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 LOGS = ("post.log", "command.log", "run.log")
@@ -220,13 +220,7 @@ def devices(runs, run):
 
 
 def times(spec, run):
-    rows = []
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        seconds = [run_seconds(folder) for folder in sorted(bench.iterdir()) if folder.is_dir()]
-        if not seconds:
-            raise ValueError(f"{bench} holds no run folder")
-        rows.append((sum(seconds), bench.name, len(seconds), max(seconds)))
-    rows.sort(reverse=True)
+    rows = bench_times(spec)
     return list_table(f"Time of each run in {run}, from the first to the last file of its run folder",
                       ["Bench", "Runs", "Seconds, longest run", "Seconds, all runs"],
                       [[name, count, f"{longest:.0f}", f"{total:.0f}"] for total, name, count, longest in rows]

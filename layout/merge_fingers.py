@@ -4,17 +4,12 @@ import re
 import sys
 from pathlib import Path
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model.card import spice_number as value
+
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-
-
-def value(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
 
 
 def is_mosfet(line):
