@@ -144,3 +144,6 @@ Phase-noise bench time
 
 Sign-off time-outs under CI's load
    The clean-clone CI run at commit 27032ee was stopped after 70 minutes with its spec check unfinished. With 12 to 14 simulations on the 8 cores every run took about four times as long as in the CI run at e887fa0 (tuning 1104 against 253 s, the longest wake-up 1993 against 540 s), and the model bench passed its 20-minute time-out at every corner. The model, settling and phase-noise benches each run two simulations at once on one of signoff's threads, so the machine carries more simulations than cores. The sign-off's time-outs are now three times longer. Most of the slowdown was the netlist, not the load: the extraction had grown to 403 transistors (Parallel fingers in the extracted core). With each device's fingers merged, the spec check of signoff/amecolpitts.toml took 769 s and its planted faults 85 s on the otherwise idle machine (sign-off run at commit 445337e, outside CI).
+
+Open rows in the sign-off and the newcomer's command
+   The CI run at commit 865cf8d failed its spec check, because bias_start and bias_start_mismatch carried an out_of_reach key holding the three attempts as text, and signoff reads each entry as a file. That key belongs only where the specification is locked, so both rows now stand in signoff/pending with their best figures, and the attempts stay under Bias start-up. The sign-off then ends SIGNOFF OPEN on those two rows alone. In the CI run at commit 9994b23 the newcomer's ``make wakeup`` failed although its bench printed every figure, because signoff sim exits 1 where a binding row is missed, and bias_start is missed while it is open. The target now fails only where the bench prints no figures, and prints the exit status beside the rows, and ``make phase-sweep`` and ``make crossings`` do the same and name the rows missed.
