@@ -697,4 +697,4 @@ Each bench has a budget, which a change must keep or pay for with a measured cut
      - 10
      - 10
 
-The newcomer's ``make wakeup`` failed in that run, although the bench printed every figure, because signoff sim exits with status 1 where a binding row is missed, and bias_start is missed while it is open. The target now fails only where the bench prints no figures, and says when signoff sim exited 1. ``make wakeup`` alone on a fresh clone then took 147 s with its build, and ``bash .ci/run`` on a clean clone at commit 4868dea passed in 897 s, with a spec check of 760 s, the faults in 88 s and every figure as at 9994b23.
+The newcomer's ``make wakeup`` failed in that run, although the bench printed every figure, because signoff sim exits with status 1 where a binding row is missed, and bias_start is missed while it is open. The target now fails only where the bench prints no figures, and says when signoff sim exited 1. ``make wakeup`` alone on a fresh clone then took 147 s with its build, and ``bash .ci/run`` on a clean clone passed at commit 4868dea in 897 s (spec check 760 s, faults 88 s) and at commit fd362da in 1018 s (spec check 879 s, faults 94 s), each with every figure as at 9994b23.

@@ -16,7 +16,7 @@ amecolpitts is a 2.4 GHz differential Colpitts VCO hard macro for SKY130 at 1.8 
 
 ## Results
 
-`bash .ci/run` on a clean clone at commit 9994b23 took 15.7 minutes on 8 cores. pytest passed (246 tests), signoff/vco_core.toml ended SIGNOFF PASS, and the spec check and planted faults of signoff/amecolpitts.toml ended SIGNOFF OPEN, with bias_start and bias_start_mismatch as the only open rows. Its newcomer's `make wakeup` printed every figure but failed on the exit status that signoff sim gives a missed binding row, and the target now fails only where the bench prints no figures (doc/datasheet.rst, Bench CPU time). The whole run again at commit 4868dea passed in 15.0 minutes, with the same figures and verdicts. The figures below come from the run at 9994b23. vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted by Magic with capacitance only and with each device's parallel fingers as m copies (`make extracted`), and the tank inductor, envelope detector, latch, LO buffer and the sequencer's kit cells from their schematics. doc/datasheet.rst gives every corner, and signoff/pending, which CI prints, lists what is open.
+`bash .ci/run` on a clean clone at commit 9994b23 took 15.7 minutes on 8 cores. pytest passed (246 tests), signoff/vco_core.toml ended SIGNOFF PASS, and the spec check and planted faults of signoff/amecolpitts.toml ended SIGNOFF OPEN, with bias_start and bias_start_mismatch as the only open rows. Its newcomer's `make wakeup` printed every figure but failed on the exit status that signoff sim gives a missed binding row, and the target now fails only where the bench prints no figures (doc/datasheet.rst, Bench CPU time). The whole run again at commit 4868dea passed in 15.0 minutes, and at commit fd362da, the last change to code, in 17.0 minutes, each with the same figures and verdicts. The figures below come from the run at 9994b23. vco_core (pair, Colpitts capacitors, tail and bank) is simulated from its drawn layout, extracted by Magic with capacitance only and with each device's parallel fingers as m copies (`make extracted`), and the tank inductor, envelope detector, latch, LO buffer and the sequencer's kit cells from their schematics. doc/datasheet.rst gives every corner, and signoff/pending, which CI prints, lists what is open.
 
 | Row | Limit | Worst figure | Corner | Source |
 |---|---|---|---|---|
