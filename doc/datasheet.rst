@@ -19,13 +19,13 @@ Pins
      - analog supply, 1.62 to 1.98 V
    * - VDDD
      - supply
-     - digital supply of the sequencer and the clock gating cells
+     - digital supply of the sequencer and the clock gating cells, at VDD's level. With VDDD below VDD, the VDD-domain gates driven by the sequencer stay partly on, and at ff, 85 C with VDDD at 1.62 V and VDD at 1.98 V the power-down current was seen above the 5 uA limit.
    * - VSS
      - ground
      -
    * - EN
      - input
-     - enable, asynchronous, active high
+     - enable, asynchronous, active high. EN must be held low while VDD and VDDD come up, as it is the sequencer's only reset. With EN high at power-up, BOOST can stay on and READY low until EN is toggled.
    * - CLK_REF
      - input
      - 40 MHz reference clock at VDDD levels, gated at the input
@@ -469,6 +469,8 @@ The carrier in 10 ns windows over 200 ns from READY against the same circuit's s
 .. end table settling
 
 The worst is the mid-range run at ss_cold, +47.0 ppm in the first window after READY and -11.0 ppm 200 ns later. The step of the simulation alone moves the absolute frequency by about 0.06% (doc/design_notes.rst), so the figure compares runs at the same step.
+
+At the top of VTUNE (code 7, 1.6 V) the first window after READY was seen beyond 100 ppm at ss_cold after a short sleep, because the legs' filtered gate is held off VBN when the bypass opens.
 
 Phase noise
 -----------

@@ -241,3 +241,8 @@ The signed-off macro was read with its layout, extracted netlist, benches and wa
      - medium
      - The target builds the layout and its extraction (make extracted).
      - .ci/run runs make wakeup in a fresh clone of the checkout beside the tests.
+   * - C25
+     - EN high at power-up leaves the sequencer unreset. VDDD below VDD, or code 7 at VTUNE 1.6 V after a short sleep, exceed the power-down or settling limits.
+     - medium
+     - Datasheet and README state them.
+     - No bench runs them.

@@ -57,7 +57,7 @@ The project's own rows, from the same run:
 | pair_voltage | at most 1.9 V | 1.720 V | ff_hot | extracted core |
 | varactor_voltage | at most 1.9 V | 1.607 V | ff_hot | extracted core |
 | switch_voltage, off units | at most 1.9 V | 1.696 V | ff_hot | extracted core |
-| frequency_settling, 200 ns from READY | at most 100 ppm | 47.0 ppm | ss_cold | extracted core |
+| frequency_settling, 200 ns from READY, VTUNE 0.2 and 0.9 V | at most 100 ppm | 47.0 ppm | ss_cold | extracted core |
 | bias_release_settling | at most 5 ns | 0.95 ns | tt | extracted core |
 | cm_sensitivity_check | at most 2 dB | 0.04 dB | tt and ss_hot | extracted core |
 | phase_noise_extracted, stretch | at most -111 dBc/Hz | -118.91 dBc/Hz | ss_hot | extracted core |
